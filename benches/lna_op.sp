@@ -1,0 +1,84 @@
+* LNA and balun operating point
+
+.include $ROOT/circuit/inductor.spice
+.include $ROOT/circuit/lna.spice
+.include $ROOT/circuit/balun.spice
+
+* supplies and bias currents
+VLNA vddlna 0 {vdd}
+VBAL vddbal 0 {vdd}
+IBL 0 ibl 20u
+IBB 0 ibb 20u
+
+* enables from logic with a driver resistance
+VON on_drive 0 {vdd}
+RON on_drive on 1k
+
+* antenna side, 50 ohm
+RS rfin 0 50
+
+* chip
+XLNA rfin out on ibl vddlna 0 lna
+XBAL out outp outn ibb on vddbal 0 balun
+
+* mixer gm gates, I and Q, on each output
+XCP1 outp gp1 cap_cmim w=25.7u l=25.7u
+XCP2 outp gp2 cap_cmim w=25.7u l=25.7u
+XCN1 outn gn1 cap_cmim w=25.7u l=25.7u
+XCN2 outn gn2 cap_cmim w=25.7u l=25.7u
+CGP1 gp1 0 40f
+CGP2 gp2 0 40f
+CGN1 gn1 0 40f
+CGN2 gn2 0 40f
+RGP1 gp1 0 100k noisy=0
+RGP2 gp2 0 100k noisy=0
+RGN1 gn1 0 100k noisy=0
+RGN2 gn2 0 100k noisy=0
+
+.control
+set num_threads=1
+op
+
+* supply currents
+let lna_idd = -i(VLNA)*1e3
+let bal_idd = -i(VBAL)*1e3
+echo "lna_idd_ma = $&lna_idd"
+echo "balun_idd_ma = $&bal_idd"
+
+* input device and cascode of the LNA
+let m1_margin = @n.xlna.xm1.nsg13_lv_nmos[vds] - @n.xlna.xm1.nsg13_lv_nmos[vdss]
+let m2_margin = @n.xlna.xm2.nsg13_lv_nmos[vds] - @n.xlna.xm2.nsg13_lv_nmos[vdss]
+let m1_gm = @n.xlna.xm1.nsg13_lv_nmos[gm]*1e3
+let m1_id = @n.xlna.xm1.nsg13_lv_nmos[ids]*1e3
+let m1_gmid = @n.xlna.xm1.nsg13_lv_nmos[gm]/@n.xlna.xm1.nsg13_lv_nmos[ids]
+echo "lna_in_vds_margin = $&m1_margin"
+echo "lna_cas_vds_margin = $&m2_margin"
+echo "lna_in_gm_ms = $&m1_gm"
+echo "lna_in_id_ma = $&m1_id"
+echo "lna_in_gm_id = $&m1_gmid"
+
+* balun devices
+let cg_margin = @n.xbal.xmg.nsg13_lv_nmos[vds] - @n.xbal.xmg.nsg13_lv_nmos[vdss]
+let cs_margin = @n.xbal.xms.nsg13_lv_nmos[vds] - @n.xbal.xms.nsg13_lv_nmos[vdss]
+let cg_gm = @n.xbal.xmg.nsg13_lv_nmos[gm]*1e3
+let cs_gm = @n.xbal.xms.nsg13_lv_nmos[gm]*1e3
+echo "balun_cg_vds_margin = $&cg_margin"
+echo "balun_cs_vds_margin = $&cs_margin"
+echo "balun_cg_gm_ms = $&cg_gm"
+echo "balun_cs_gm_ms = $&cs_gm"
+
+* node voltages
+let v_gate = v(xlna.gate)
+let v_drain = v(xlna.drain)
+let v_cas = v(xlna.cas)
+let v_out = v(out)
+let v_outp = v(outp)
+let v_outn = v(outn)
+echo "lna_gate_v = $&v_gate"
+echo "lna_drain_v = $&v_drain"
+echo "lna_cas_v = $&v_cas"
+echo "lna_out_v = $&v_out"
+echo "balun_outp_v = $&v_outp"
+echo "balun_outn_v = $&v_outn"
+.endc
+.end

@@ -1,0 +1,20 @@
+* Analog front end
+.subckt frontend_analog RFIN LOIP LOIN LOQP LOQN IBIAS EN LNAON TESTON ITEST C0 C1 C2 C3
++ IFIP IFIN IFQP IFQN VDDLNA VDDBAL VDDMIX VDDTIA VDDBIAS VSS
+
+* RF input
+XLNA RFIN LNAOUT LNAON IB_LNA VDDLNA VSS lna
+XBAL LNAOUT RFP RFN IB_BAL LNAON VDDBAL VSS balun
+
+* mixers and TIAs
+XCORE RFP RFN LOIP LOIN LOQP LOQN IFIP IFIN IFQP IFQN C0 C1 C2 C3
++ IB_MIXI IB_MIXQ IB_TIAI IB_TIAQ VCM VBLOP VBLON ITPI ITNI ITPQ ITNQ EN VDDMIX VDDTIA VSS iq_core
+
+* bias
+XBIAS IBIAS EN TESTON ITEST IB_LNA IB_BAL IB_MIXI IB_MIXQ IB_TIAI IB_TIAQ VCM VBLOP VBLON
++ ITPI ITNI ITPQ ITNQ VDDBIAS VSS bias
+
+* wire load estimates
+Cw_rfp RFP VSS 30f                                     ; wire load estimate, balun to both mixers
+Cw_rfn RFN VSS 30f                                     ; wire load estimate, balun to both mixers
+.ends frontend_analog

@@ -1,0 +1,52 @@
+* Double-balanced Gilbert mixer with bleed
+.subckt gilbert RFP RFN LOP LON OUTP OUTN VBLOP VBLON VTRIM IB EN VDDMIX VSS
+
+* enable inverter
+XMENP ENB EN VDDMIX VDDMIX sg13_lv_pmos w=1u l=0.13u      ; logic inverter, minimum L
+XMENN ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u          ; logic inverter, minimum L
+
+* reference diode and gm-stage bias
+XMREF IB IB VSS VSS sg13_lv_nmos w=1.34u l=0.25u ng=1     ; 20 uA at gm/ID 12 (14.7 uA/um), unit 1/15 of the gm device
+XRBP RFP_G IB VSS rppd w=0.5u l=19u b=0                   ; 10 kohm gate return, 6 ns with Cc and Cgs
+XRBN RFN_G IB VSS rppd w=0.5u l=19u b=0                   ; 10 kohm gate return, matched
+XCRP RFP RFP_G cap_cmim w=18u l=18u                       ; 0.5 pF coupling, 1/(wC) = 200 ohm at RF against the 10 kohm return
+XCRN RFN RFN_G cap_cmim w=18u l=18u                       ; 0.5 pF coupling, matched
+
+* gm pair
+XMGP GMP RFP_G VSS VSS sg13_lv_nmos w=20u l=0.25u ng=4    ; 330 uA at gm/ID 12, gm 4 mS; L 0.25 keeps the node above 12 kohm
+XMGN GMN RFN_G VSS VSS sg13_lv_nmos w=20u l=0.25u ng=4    ; matched to XMGP
+
+* bleed replica
+XMBR BLG IB VSS VSS sg13_lv_nmos w=1.34u l=0.25u ng=1     ; copies the 20 uA reference into the PMOS diode
+XMBD BLG BLG VH VH sg13_lv_pmos w=2u l=0.5u ng=1          ; 20 uA diode at 10 uA/um, gm/ID 5.5
+XMBU BLG EN VDDMIX VDDMIX sg13_lv_pmos w=0.5u l=0.13u    ; pulls the bleed gates to the supply in power-down
+
+* main bleed and trim
+XMLP GMP BLG VH VH sg13_lv_pmos w=30u l=0.5u ng=3         ; 15 units, 280 uA of the 330 uA; low gm/ID keeps its noise down
+XMLN GMN BLG VH VH sg13_lv_pmos w=30u l=0.5u ng=3         ; matched to XMLP
+XMTP GMP VTRIM VH VH sg13_lv_pmos w=12u l=0.5u ng=2       ; trim, 50 uA nominal, wide enough for the replica error over corners, set by the input common-mode loop
+XMTN GMN VTRIM VH VH sg13_lv_pmos w=12u l=0.5u ng=2       ; matched to XMTP
+
+* supply header
+XMHD VH ENB VDDMIX VDDMIX sg13_lv_pmos w=80u l=0.13u ng=16 ; short-L off device stacks every supply path in power-down, 15 mV drop at 0.7 mA
+
+* switch quad
+XMS1 GMP LOP_G OUTP VSS sg13_lv_nmos w=10u l=0.2u ng=2    ; about 150 ohm on; L 0.2 for a lower threshold with a static LO
+XMS2 GMP LON_G OUTN VSS sg13_lv_nmos w=10u l=0.2u ng=2    ; matched quad
+XMS3 GMN LON_G OUTP VSS sg13_lv_nmos w=10u l=0.2u ng=2    ; matched quad
+XMS4 GMN LOP_G OUTN VSS sg13_lv_nmos w=10u l=0.2u ng=2    ; matched quad
+
+* LO coupling and gate returns
+XCLP LOP LOP_G cap_cmim w=12u l=12u                       ; 0.22 pF, about 0.8 of the LO swing reaches the two gates
+XCLN LON LON_G cap_cmim w=12u l=12u                       ; matched
+XRLP LOP_G VBLOP VSS rppd w=0.5u l=38u b=0                ; 20 kohm, 6 ns with the gate node
+XRLN LON_G VBLON VSS rppd w=0.5u l=38u b=0                ; matched
+
+* wire load estimates
+Cw_gmp GMP VSS 8f                                          ; wire load estimate
+Cw_gmn GMN VSS 8f                                          ; wire load estimate
+Cw_lop LOP_G VSS 10f                                       ; wire load estimate
+Cw_lon LON_G VSS 10f                                       ; wire load estimate
+Cw_outp OUTP VSS 20f                                       ; wire load estimate, line to the TIA
+Cw_outn OUTN VSS 20f                                       ; wire load estimate, line to the TIA
+.ends gilbert

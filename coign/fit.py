@@ -1,0 +1,49 @@
+"""Least-squares fits of tones at known frequencies."""
+
+import numpy as np
+
+from coign.waveform import WaveformError, uniform
+
+
+def tone(time, values, frequency, step=None):
+    """Complex amplitude of a real tone: values ~ Re(A exp(j w t)) + offset + slope t."""
+    if frequency <= 0:
+        raise ValueError("frequency must be positive")
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if step is not None:
+        time, values = uniform(time, values, step)
+    if len(time) < 8:
+        raise WaveformError("too few samples for a fit")
+    omega = 2 * np.pi * frequency
+    basis = np.column_stack([np.cos(omega * time), -np.sin(omega * time), np.ones_like(time), time - time.mean()])
+    coefficients, *_ = np.linalg.lstsq(basis, values, rcond=None)
+    return complex(coefficients[0], coefficients[1])
+
+
+def sidebands(time, in_phase, quadrature, frequency, step=None):
+    """Amplitudes of I + jQ at +frequency and -frequency: z ~ A+ exp(jwt) + A- exp(-jwt)."""
+    if frequency <= 0:
+        raise ValueError("frequency must be positive")
+    time = np.asarray(time, dtype=float)
+    in_phase = np.asarray(in_phase, dtype=float)
+    quadrature = np.asarray(quadrature, dtype=float)
+    if step is not None:
+        grid, in_phase = uniform(time, in_phase, step)
+        _, quadrature = uniform(time, quadrature, step)
+        time = grid
+    if len(time) < 8:
+        raise WaveformError("too few samples for a fit")
+    omega = 2 * np.pi * frequency
+    signal = in_phase + 1j * quadrature
+    basis = np.column_stack([np.exp(1j * omega * time), np.exp(-1j * omega * time),
+                             np.ones_like(time), time - time.mean()]).astype(complex)
+    coefficients, *_ = np.linalg.lstsq(basis, signal, rcond=None)
+    return abs(coefficients[0]), abs(coefficients[1])
+
+
+def db(ratio):
+    """Amplitude ratio in dB."""
+    if ratio <= 0:
+        raise ValueError(f"ratio {ratio} is not positive")
+    return 20 * np.log10(ratio)

@@ -1,0 +1,63 @@
+"""Input reflection from an impedance sweep written by ngspice."""
+
+import os
+import sys
+
+import numpy as np
+from skrf.network import z2s
+
+from coign.waveform import WaveformError
+
+CENTRE_HZ = 1575.42e6
+COLUMNS = ("frequency", "zin_re", "zin_im")
+
+
+def load_impedance(path):
+    """Read a wrdata file with columns frequency, zin_re, zin_im; return frequency and complex impedance."""
+    try:
+        with open(path) as handle:
+            names = tuple(handle.readline().split())
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except OSError as error:
+        raise WaveformError(f"{path}: cannot read ({error})") from error
+    except ValueError as error:
+        raise WaveformError(f"{path}: garbled ({error})") from error
+    if names != COLUMNS:
+        raise WaveformError(f"{path}: header {names}, expected {COLUMNS}")
+    if data.shape[1] != len(COLUMNS) or data.shape[0] < 1:
+        raise WaveformError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns")
+    if not np.all(np.isfinite(data)):
+        raise WaveformError(f"{path}: values that are not finite")
+    return data[:, 0], data[:, 1] + 1j * data[:, 2]
+
+
+def s11_db(impedance, z0=50.0):
+    """|S11| in dB of one-port impedances against a real reference."""
+    impedance = np.atleast_1d(np.asarray(impedance, dtype=complex))
+    s = z2s(impedance.reshape(-1, 1, 1), z0)[:, 0, 0]
+    # Floor at -240 dB so that a perfect match prints a number.
+    return 20 * np.log10(np.maximum(np.abs(s), 1e-12))
+
+
+def at_frequency(frequency, values, target=CENTRE_HZ, tolerance=1e3):
+    """The value at the sweep point within tolerance of target."""
+    index = int(np.argmin(np.abs(frequency - target)))
+    if abs(frequency[index] - target) > tolerance:
+        raise WaveformError(f"no sweep point within {tolerance:g} Hz of {target:g} Hz")
+    return values[index]
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    path = os.path.join(folder, "sparam_zin.dat")
+    print(f"reading {path}")
+    frequency, impedance = load_impedance(path)
+    zin = at_frequency(frequency, impedance)
+    print(f"zin_re_ohm = {zin.real:.4g}")
+    print(f"zin_im_ohm = {zin.imag:.4g}")
+    print(f"s11_db = {s11_db(zin)[0]:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,26 @@
+"""Figures of the testmode bench: gain range and smallest step."""
+
+import os
+import sys
+
+from coign import testmode
+from coign.rf import TEST_FIRST, TEST_PERIOD, TEST_STEP
+from coign.waveform import load
+
+
+def main(folder):
+    waves = load(os.path.join(folder, "test_run.txt"), ["if_i", "if_q"])
+    ranges, smallest = [], []
+    for channel in ("i", "q"):
+        impedances = testmode.transimpedance(waves["time"], waves[f"if_{channel}"], TEST_PERIOD, TEST_FIRST,
+                                             16, TEST_STEP)
+        print(channel, "transimpedance per code (kohm):", " ".join(f"{z / 1e3:.3f}" for z in impedances))
+        ranges.append(testmode.range_db(impedances))
+        smallest.append(float(min(testmode.steps_db(impedances))))
+    print(f"range_db = {min(ranges):.3f}")
+    print(f"min_step_db = {min(smallest):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(os.environ.get("SIGNOFF_DIR", ".")))
