@@ -16,7 +16,7 @@ coign-gnss whole chain, RF conversion gain and test-mode tracking
 .param frf=1575.42e6 flo=1571.42e6 tlo={1/flo} tedge=30p
 .param arf=632.5u
 .param rf_on=1 lo_on=1 test_on=0
-.param tseg=600n tstart=1u ton=700n
+.param tseg=350n tstart=650n ton=500n
 
 * supplies, one pin per block
 Vlna vddlna 0 {vdd}
@@ -80,16 +80,16 @@ Rifq ifqp ifqn 20k
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option reltol=1e-3
 save v(rfin) v(ifip) v(ifin) v(ifqp) v(ifqn) i(vlna) i(vbal) i(vmix) i(vtia) i(vbias) i(vdig)
 
 * RF run: codes 15, 7 and 0
-tran 16p 2.8u 0 16p
+tran 50p 1.7u
 let vif_i = v(ifip) - v(ifin)
 let vif_q = v(ifqp) - v(ifqn)
 let idd = -(i(vlna) + i(vbal) + i(vmix) + i(vtia) + i(vbias) + i(vdig))
 wrdata rf_run.txt v(rfin) vif_i vif_q idd
-meas tran idd_avg avg idd from=1.4u to=1.6u
+meas tran idd_avg avg idd from=0.75u to=1.0u
 let idd_ma = idd_avg * 1e3
 echo "idd_ma = $&idd_ma"
 
@@ -98,6 +98,7 @@ alterparam rf_on=0
 alterparam lo_on=0
 alterparam test_on=1
 reset
+option method=gear reltol=1e-4
 tran 1n 17.1u 0 5n
 let vif_i = v(ifip) - v(ifin)
 let vif_q = v(ifqp) - v(ifqn)

@@ -4,8 +4,6 @@ import os
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-
 from coign.loopgain import double_injection, lowest, phase_margin, read_wrdata
 
 LOOPS = ("differential", "input_cm", "output_cm")

@@ -1,0 +1,36 @@
+# coign-gnss build and sign-off
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+
+.PHONY: all test signoff cosim tables iip3 crossings clean
+
+all: cosim
+
+# measurement code tests
+test:
+	$(PYTHON) -m pytest -q tests
+
+# sequencer for the ngspice co-simulation
+cosim: build/cosim/sequencer.vvp
+
+build/cosim/sequencer.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv scripts/build_cosim.sh
+	scripts/build_cosim.sh
+
+# whole sign-off of the front end
+signoff: cosim
+	$(SIGNOFF) run signoff/frontend.toml
+
+# gm/ID sizing tables
+tables:
+	$(PYTHON) scripts/gmid.py
+
+# longer sweeps, recorded in runs/
+iip3: cosim
+	$(PYTHON) scripts/iip3_sweep.py
+
+crossings: cosim
+	$(PYTHON) scripts/crossings.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,128 @@
+coign-gnss noise figure estimate, LO frozen
+.include $ROOT/circuit/lna.spice
+.include $ROOT/circuit/balun.spice
+.include $ROOT/circuit/gilbert.spice
+.include $ROOT/circuit/tia_amp.spice
+.include $ROOT/circuit/tia_feedback.spice
+.include $ROOT/circuit/tia.spice
+.include $ROOT/circuit/bias.spice
+
+* supplies, one pin per block
+Vlna vddlna 0 {vdd}
+Vbal vddbal 0 {vdd}
+Vmix vddmix 0 {vdd}
+Vtia vddtia 0 {vdd}
+Vbias vddbias 0 {vdd}
+
+* 50 ohm source at the pin; the SAW is not counted
+Vs rsrc 0 dc 0 ac 1
+Rs rsrc rfin 50
+
+* active mode at code 15
+Vhigh highs 0 {vdd}
+Ren highs en 1k
+Rlnaon highs lnaon 1k
+Rc0 highs c0 1k
+Rc1 highs c1 1k
+Rc2 highs c2 1k
+Rc3 highs c3 1k
+Rteston teston 0 1k
+Iibias 0 ibias 10u
+Ribias ibias 0 100meg
+Ritest itest 0 100meg
+
+* LO pins held at their common mode
+Vlo locm 0 {vdd/2}
+Rloip locm loip 100
+Rloin locm loin 100
+Rloqp locm loqp 100
+Rloqn locm loqn 100
+
+* front end wired as frontend_analog, except the LO gate returns
+XLNA rfin lnaout lnaon ib_lna vddlna 0 lna
+XBAL lnaout rfp rfn ib_bal lnaon vddbal 0 balun
+Cw_rfp rfp 0 30f
+Cw_rfn rfn 0 30f
+XMIXI rfp rfn loip loin mip min vblop vblon vtrimi ib_mixi en vddmix 0 gilbert
+XTIAI gip gin ifip ifin vtrimi c0 c1 c2 c3 ib_tiai vcm en vddtia 0 tia
+XMIXQ rfp rfn loqp loqn gqp gqn vblop vblon vtrimq ib_mixq en vddmix 0 gilbert
+XTIAQ gqp gqn ifqp ifqn vtrimq c0 c1 c2 c3 ib_tiaq vcm en vddtia 0 tia
+XBIAS ibias en teston itest ib_lna ib_bal ib_mixi ib_mixq ib_tiai ib_tiaq vcm vblop_unused vblon_unused
++ gip gin gqp gqn vddbias 0 bias
+
+* frozen LO: the P switches fully on, the N switches off, through the gilbert cell's own 20 kohm returns
+Vfrzp vblop 0 {vdd}
+Vfrzn vblon 0 0
+
+* mixer output current, I channel
+Vamp mip gip 0
+Vamn min gin 0
+Himp imp 0 Vamp 1
+Himn imn 0 Vamn 1
+
+* commutation resistor per side, switched in for the IF run
+Rcp gip cmr 1g
+Rcn gin cmr 1g
+Ccmr cmr 0 1u
+Itz gin gip dc 0 ac 0
+
+* IF load: 1 pF per pin, 20 kohm differential
+Cifip ifip 0 1p
+Cifin ifin 0 1p
+Cifqp ifqp 0 1p
+Cifqn ifqn 0 1p
+Rifi ifip ifin 20k
+Rifq ifqp ifqn 20k
+
+.control
+set num_threads=1
+set filetype=ascii
+op
+
+* frozen state
+let vgs_on = v(xmixi.lop_g) - v(mip)
+let vgs_off = v(xmixi.lon_g) - v(min)
+echo "frozen_lop_gate_v = $&v(xmixi.lop_g)"
+echo "frozen_lon_gate_v = $&v(xmixi.lon_g)"
+echo "frozen_on_vgs_v = $&vgs_on"
+echo "frozen_off_vgs_v = $&vgs_off"
+
+* gm-node capacitance from the operating point
+let cg_gm = @n.xmixi.xmgp.nsg13_lv_nmos[cdd] + @n.xmixi.xmgp.nsg13_lv_nmos[cgdol] + @n.xmixi.xmgp.nsg13_lv_nmos[cjd]
+let cg_bleed = @n.xmixi.xmlp.nsg13_lv_pmos[cdd] + @n.xmixi.xmlp.nsg13_lv_pmos[cgdol] + @n.xmixi.xmlp.nsg13_lv_pmos[cjd]
+let cg_trim = @n.xmixi.xmtp.nsg13_lv_pmos[cdd] + @n.xmixi.xmtp.nsg13_lv_pmos[cgdol] + @n.xmixi.xmtp.nsg13_lv_pmos[cjd]
+let cg_sw1 = @n.xmixi.xms1.nsg13_lv_nmos[cdd] + @n.xmixi.xms1.nsg13_lv_nmos[cgdol] + @n.xmixi.xms1.nsg13_lv_nmos[cjd]
+let cg_sw2 = @n.xmixi.xms2.nsg13_lv_nmos[cdd] + @n.xmixi.xms2.nsg13_lv_nmos[cgdol] + @n.xmixi.xms2.nsg13_lv_nmos[cjd]
+let cg = cg_gm + cg_bleed + cg_trim + cg_sw1 + cg_sw2 + 8e-15
+let cg_ff = cg * 1e15
+let rcomm = 1/(4*1571.42e6*cg)
+echo "gm_node_cap_ff = $&cg_ff"
+echo "commutation_ohm = $&rcomm"
+set commutation = "$&rcomm"
+
+* RF noise up to the mixer output current
+noise v(imp, imn) Vs lin 1 1575.42e6 1575.42e6 1
+setplot noise1
+write nf_rf.raw all
+setplot const
+
+* RF transfer from the source EMF to the mixer output current
+ac lin 1 1575.42e6 1575.42e6
+let hrf = mag(v(imp) - v(imn))
+echo "hrf_a_per_v = $&hrf"
+
+* IF run with the commutation resistor
+alter Rcp = $commutation
+alter Rcn = $commutation
+alter @vs[acmag] = 0
+alter @itz[acmag] = 1
+ac lin 1 4e6 4e6
+let zt = mag(v(ifip) - v(ifin))
+echo "zt_4mhz_ohm = $&zt"
+alter @vs[acmag] = 1
+alter @itz[acmag] = 0
+noise v(ifip, ifin) Vs lin 1 4e6 4e6 1
+setplot noise2
+write nf_if.raw all
+.endc
+.end

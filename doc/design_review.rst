@@ -1,0 +1,140 @@
+Design review
+=============
+
+The plan was reviewed twice before design work, by reading and hand calculation only. Each finding
+below names the case that failed, how serious it was, what changed, and the bench or run that now
+shows it. Runs named "at tt" are ``signoff sim signoff/frontend.toml BENCH --corner tt`` on the
+schematic; "CI" means the bench runs at every corner in ``signoff run``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - With the LO running, each gm node is commutated between the TIA inputs and acts as a
+       resistor 1/(4 f_LO C_G) per side. Test mode reads static levels and never sees it, so the
+       RF gain steps and the test-mode steps differ, worst at code 15.
+     - serious
+     - C_G held near 70 fF (69 fF at tt from the nf bench's operating point), gm devices at
+       L = 0.25 um, TIA differential loop crossing near 380 MHz at tt.
+     - The rf bench prints the RF and test-mode steps of codes 0, 7 and 15 side by side and
+       the rows track_code0 and track_code7 (CI). The tia_zt bench prints the transimpedance
+       loss from the commutation resistor per code (CI).
+   * - R2
+     - A current is within 1 % only when its gate is within about 1/600 of its power-down step,
+       so the plan's RC count was short, and the gm current settled through three poles in
+       series.
+     - serious
+     - Every block is biased by a 20 uA line in parallel from one PMOS mirror; the bleed is a
+       replica of the gm bias, so the input common-mode loop only trims.
+     - The wakeup bench prints the 1 % time of each block supply current and each IF common
+       mode (row wakeup, CI).
+   * - R3
+     - The LNA input device at gm/ID 3.8 left VDS below Vdsat at slow_cold.
+     - serious
+     - Input device at gm/ID 8.7 (30 mS at 3.5 mA), cascode 1.6 times wider.
+     - The lna_op bench prints VDS - Vdsat of both LNA devices; row lna_headroom of the
+       project's own configuration holds it at 50 mV or more (CI).
+   * - R4
+     - With a static LO the switch gates sit at VB_LO, below threshold at slow_cold, so the
+       gm nodes are cut from the TIA.
+     - serious
+     - Switches at L = 0.2 um for a lower threshold; VB_LO comes from a replica of the switch
+       stacked on VCM (0.88 V at slow_cold, below VDD - 0.15 V). In test mode the bias block
+       drives the gate returns so that one switch of each pair is fully on.
+     - The testmode bench prints the gm-drain voltages and the gate-source voltage of the on and
+       off switches (CI).
+   * - R5
+     - The noise table left out the CG stage's noise, the commutation resistor and the frozen
+       switch state.
+     - serious
+     - CG stage biased through a lumped inductor; the gilbert cell exposes its LO gate returns,
+       and the nf bench freezes one switch of each pair on and adds the commutation resistor
+       in its IF run.
+     - The nf bench prints each device's share, the frozen state, C_G and the commutation
+       resistor with the estimate (row noise_figure, CI).
+   * - R6
+     - Long-L devices leak more in this kit, and an unstacked balun device alone could reach
+       4 uA at fast_hot.
+     - moderate
+     - Short-L off devices in series in every block that sees the full supply, balun CS
+       device cascoded.
+     - The powerdown bench prints each supply pin's current (row supply_powerdown, CI).
+   * - R7
+     - The input common-mode loop gain followed Rf over a 4.75:1 range.
+     - moderate
+     - The sense pair's tail is switched with the code bits; the loop gain stays within 1.5:1.
+     - The stability bench prints the input common-mode margin at codes 0, 7 and 15 (row
+       stability, CI).
+   * - R8
+     - A reset released asynchronously lets TEST rise inside the recovery window, so every code
+       can arrive one period late.
+     - moderate
+     - Reset asserted asynchronously and released through two flops (see the second review,
+       case S2, for the clock edges).
+     - The sequencer bench has cases with TEST rising 0.1, 5 and 9.9 ns after a TCLK falling
+       edge and EN rising mid-period (rows logic_bench and logic_reset, CI). The flow's
+       recovery timing is not built yet and is listed in signoff/pending.
+   * - R9
+     - One transient holding both the RF part and the 16 us test-mode part at the RF step.
+     - moderate
+     - The rf bench runs its RF part and its test-mode part as two transients in one deck.
+     - Run times are recorded in the README.
+   * - R10
+     - VCM as IBIAS times rppd followed the resistor corner and starved the feedback switches.
+     - moderate
+     - VCM is 0.32 V nominal; the rppd spread is -9 % to +11 % here, so VCM stays within
+       0.29 to 0.36 V. Unit switches are sized for 1.3 % of R_u.
+     - The tia_rf bench prints each code's Rf against R_u/(19 - code); row feedback_switch_ron
+       holds the excess under 3 % (CI).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - In test mode a static LO turns on all four switches, so the two TIA inputs are joined
+       through two switches and an amplifier offset is multiplied by a noise gain near 80.
+     - serious
+     - The bias block drives the LOP gate return to the supply and the LON gate return to
+       ground while TESTON is high, so each gm node reaches exactly one TIA input.
+     - The testmode bench prints the on and off switch gate-source voltages (0.88 V and
+       -0.32 V at tt).
+   * - S2
+     - With both release flops on the falling edge, code 0 lasts two periods when TEST rises
+       while TCLK idles low.
+     - serious
+     - The first release flop is clocked on the rising edge and the second on the falling
+       edge.
+     - The sequencer bench enters test mode in both TCLK phases and with the clock stopped
+       high and low (rows logic_bench, logic_reset).
+   * - S3
+     - The function rows pass when I and Q are not in quadrature, because the gain margin
+       hides a 3 dB loss.
+     - serious
+     - The rf bench fits I + jQ at -4 MHz too and withholds gain_wanted_db when the image is
+       less than 20 dB below the wanted sideband.
+     - Row image_rejection of the project's own configuration (CI).
+   * - S4
+     - A stability bench that freezes the LO with all four switches on hides the margin of
+       the loop in reception.
+     - moderate
+     - The stability bench uses the nf bench's freeze, one switch of each pair fully on, which
+       is also the test-mode state after S1.
+     - Row stability (CI).

@@ -1,0 +1,93 @@
+Design failures
+===============
+
+Each entry is a failure met while the first cut was designed, with its cause and the fix that is
+now in the sources.
+
+Circuits
+--------
+
+Gilbert bleed pull-up on the wrong phase
+   The bleed gates sat at the supply with the cell enabled, so the gm nodes fell to 0.22 V.
+   The pull-up PMOS was driven by the inverted enable. It is now driven by EN, so it conducts
+   only in power-down.
+
+Bleed replica off over corners
+   The PMOS bleed diode is fed by an NMOS copy of the reference whose drain sits at 0.27 V at
+   slow_cold and near 0.6 V at fast_hot, so the bleed current moved by 17 % over corners and
+   the trim ran out of range at fast_hot. The trim device was widened to 12 um and the main
+   bleed set to 15 units, so that the input common-mode loop balances the gm current from
+   0.32 V (slow_cold) to 0.92 V (fast_hot) on VTRIM.
+
+VCM and VB_LO out of headroom at slow_cold
+   The 20 uA stack of switch replica and VCM resistor left the feeding PMOS in triode at
+   1.08 V, so VCM fell to 0.26 V. The PMOS mirror now runs at 2.5 uA/um for a lower Vdsat and
+   the switches and their replica use L = 0.2 um for a lower threshold. VCM is 0.29 to 0.32 V
+   and VB_LO at most 0.88 V over the corners run.
+
+LNA replica width
+   A 0.57 um replica gave 4.55 mA in the input device instead of 3.5 mA, because this kit's
+   narrow devices carry more current per width. The replica width was set by simulation.
+
+LNA input headroom
+   With the cascode at the input device's width, the input drain was only 0.49 V at tt. The
+   cascode is 1.6 times wider, which leaves 0.18 V of VDS - Vdsat at slow_cold.
+
+LNA wake-up slewing
+   The 20 uA bias line charges the DC block, the extra gate capacitance and Cgs through the
+   bias resistor, so the LNA current took about 600 ns to settle. The DC block went from 4 to
+   3 pF and the CG gate decoupling from 2 to 1 pF.
+
+TIA start-up latch
+   The first operating point held both outputs at 1.09 V with the input pair starved: a high
+   input common mode starved the tail, the output NMOS weakened and the fixed PMOS sources won.
+   The PMOS output sources now copy the first-stage load current.
+
+TIA output common-mode error
+   A CMFB built as a chain of diodes had a DC loop gain near 2, because Rf ties the output
+   common mode to the input common mode, which the trim loop holds. The control node is now
+   high impedance with an R-C network, and the comparison uses copies of both pair currents.
+
+TIA input common-mode offset
+   The sense pair's drains sat at different voltages, and this kit's devices shift about 7 %
+   per 150 mV of drain voltage even at L = 4 um. The trim-gate driver is now at L = 0.5 um with
+   a gate voltage close to the mirror diode's.
+
+TIA tail current at slow_cold
+   At L = 0.25 um the tail lost a quarter of its current at its 0.19 V drain voltage. The tail
+   devices are now at L = 0.5 um and half the current density.
+
+Input common-mode loop too fast
+   It first crossed at 18 to 23 MHz with 34 to 46 degrees of margin. Half the sense current, a
+   2.4 pF dominant capacitor and a 1:4 trim copy bring it to 3 to 5 MHz with over 70 degrees.
+
+Benches and logic
+-----------------
+
+Test-mode transient 100 times slower than expected
+   The LO sources were pulses with equal levels in test mode, and ngspice still placed a
+   breakpoint at every edge, which held the step near 16 ps. The LO period is now set to 1 s
+   when the LO is static.
+
+Co-simulated logic at the operating point
+   The d_cosim outputs are 0 at the operating point, so the chain starts from power-down
+   when a transient begins. The RF and LO now start at 0.7 us, after the bias has settled.
+
+Late codes from d_cosim
+   Codes arrived 1.1 ns after the TCLK edge because of d_cosim's default 1 ns output delay.
+   The delay is set to 150 ps.
+
+Icarus string case
+   A case statement on strings gave "VVP ERROR: %cmp/u operand width mismatch" and still
+   printed figures. The bench uses if/else on strings, and its run script fails on any
+   "ERROR" in the log.
+
+Device fT from cgg alone
+   PSP's cgg leaves out the overlap capacitances, which put fT about 3.5 times too high at
+   moderate inversion. The tables add cgsol and cgdol, checked against the gate current of an
+   AC run.
+
+Noise contributions counted twice
+   ngspice lists each device's total noise and also its parts under the same name with a
+   suffix. The noise script keeps only the totals and checks that they add up to the output
+   noise.
