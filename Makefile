@@ -3,7 +3,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all test signoff cosim tables iip3 crossings clean
+.PHONY: all test signoff cosim tables iip3 clean
 
 all: cosim
 
@@ -28,9 +28,6 @@ tables:
 # longer sweeps, recorded in runs/
 iip3: cosim
 	$(PYTHON) scripts/iip3_sweep.py
-
-crossings: cosim
-	$(PYTHON) scripts/crossings.py
 
 clean:
 	rm -rf build

@@ -15,8 +15,9 @@ coign-gnss whole chain, RF conversion gain and test-mode tracking
 
 .param frf=1575.42e6 flo=1571.42e6 tlo={1/flo} tedge=30p
 .param arf=632.5u
-.param rf_on=1 lo_on=1 test_on=0
-.param tseg=350n tstart=650n ton=500n
+.param ton=500n tseg=350n tstart=650n
+.param nlo={floor((tstart+3*tseg-ton)/tlo)} toff={ton+nlo*tlo}
+.param ttest=1.8u tclk0=3u
 
 * supplies, one pin per block
 Vlna vddlna 0 {vdd}
@@ -26,18 +27,16 @@ Vtia vddtia 0 {vdd}
 Vbias vddbias 0 {vdd}
 Vdig vddd 0 {vdd}
 
-* antenna: -60 dBm available from 50 ohm, through the SAW
-Vrf rfs 0 sin(0 {arf*rf_on} {frf} {ton})
+* antenna: -60 dBm available from 50 ohm, through the SAW, from ton to toff
+Brf rfs 0 v={arf}*sin(6.283185307179586*{frf}*(time-{ton}))*(time>{ton})*(time<{toff})
 Rrf rfs rfa 50
 XSAW rfa rfin saw
 
-* quadrature LO, 100 ohm per line; Q lags I by a quarter period
-* The LO starts at ton, after the bias has settled; a static LO has no edges, so no breakpoints.
-.param tlos={lo_on*tlo + (1-lo_on)*1}
-Vloip loips 0 pulse({vdd/2*(1-lo_on)} {vdd/2*(1+lo_on)} {ton} {tedge} {tedge} {tlos/2-tedge} {tlos})
-Vloin loins 0 pulse({vdd/2*(1+lo_on)} {vdd/2*(1-lo_on)} {ton} {tedge} {tedge} {tlos/2-tedge} {tlos})
-Vloqp loqps 0 pulse({vdd/2*(1-lo_on)} {vdd/2*(1+lo_on)} {ton+tlos/4} {tedge} {tedge} {tlos/2-tedge} {tlos})
-Vloqn loqns 0 pulse({vdd/2*(1+lo_on)} {vdd/2*(1-lo_on)} {ton+tlos/4} {tedge} {tedge} {tlos/2-tedge} {tlos})
+* quadrature LO, 100 ohm per line, Q lagging I by a quarter period; nlo periods from ton, then static
+Vloip loips 0 pulse(0 {vdd} {ton} {tedge} {tedge} {tlo/2-tedge} {tlo} {nlo})
+Vloin loins 0 pulse({vdd} 0 {ton} {tedge} {tedge} {tlo/2-tedge} {tlo} {nlo})
+Vloqp loqps 0 pulse(0 {vdd} {ton+tlo/4} {tedge} {tedge} {tlo/2-tedge} {tlo} {nlo})
+Vloqn loqns 0 pulse({vdd} 0 {ton+tlo/4} {tedge} {tedge} {tlo/2-tedge} {tlo} {nlo})
 Rloip loips loip 100
 Rloin loins loin 100
 Rloqp loqps loqp 100
@@ -47,14 +46,14 @@ Rloqn loqns loqn 100
 Iibias 0 ibias 10u
 Ribias ibias 0 100meg
 
-* digital pins through 1 kohm; codes 15, 7, 0 in the RF run
+* digital pins through 1 kohm: codes 15, 7 and 0 with RF, then test mode from ttest
 Ven ens 0 {vdd}
-Vg3 g3s 0 pwl(0 {vdd*(1-test_on)} {tstart+tseg} {vdd*(1-test_on)} {tstart+tseg+100p} 0)
-Vg2 g2s 0 pwl(0 {vdd*(1-test_on)} {tstart+2*tseg} {vdd*(1-test_on)} {tstart+2*tseg+100p} 0)
-Vg1 g1s 0 pwl(0 {vdd*(1-test_on)} {tstart+2*tseg} {vdd*(1-test_on)} {tstart+2*tseg+100p} 0)
-Vg0 g0s 0 pwl(0 {vdd*(1-test_on)} {tstart+2*tseg} {vdd*(1-test_on)} {tstart+2*tseg+100p} 0)
-Vtest tests 0 pwl(0 0 100n 0 100.1n {vdd*test_on})
-Vtclk tclks 0 pulse(0 {vdd*test_on} 1u 100p 100p {0.5u-100p} 1u)
+Vg3 g3s 0 pwl(0 {vdd} {tstart+tseg} {vdd} {tstart+tseg+100p} 0)
+Vg2 g2s 0 pwl(0 {vdd} {tstart+2*tseg} {vdd} {tstart+2*tseg+100p} 0)
+Vg1 g1s 0 pwl(0 {vdd} {tstart+2*tseg} {vdd} {tstart+2*tseg+100p} 0)
+Vg0 g0s 0 pwl(0 {vdd} {tstart+2*tseg} {vdd} {tstart+2*tseg+100p} 0)
+Vtest tests 0 pwl(0 0 {ttest} 0 {ttest+100p} {vdd})
+Vtclk tclks 0 pulse(0 {vdd} {tclk0} 100p 100p {0.5u-100p} 1u)
 Ren ens en 1k
 Rg3 g3s g3 1k
 Rg2 g2s g2 1k
@@ -64,7 +63,7 @@ Rtest tests test 1k
 Rtclk tclks tclk 1k
 
 * tester current: 15 uA in the first half of each TCLK period, 5 uA in the second
-Iitest 0 itest pulse({5u*test_on} {15u*test_on} 1u 1n 1n {0.5u-1n} 1u)
+Iitest 0 itest pulse(5u 15u {tclk0} 1n 1n {0.5u-1n} 1u)
 Ritest itest 0 100meg
 
 XDUT rfin loip loin loqp loqn ibias en g0 g1 g2 g3 test tclk itest
@@ -83,8 +82,8 @@ set num_threads=1
 option reltol=1e-3
 save v(rfin) v(ifip) v(ifin) v(ifqp) v(ifqn) i(vlna) i(vbal) i(vmix) i(vtia) i(vbias) i(vdig)
 
-* RF run: codes 15, 7 and 0
-tran 50p 1.7u
+* codes 15, 7 and 0 with RF, then test mode through every code
+tran 5n 19u
 let vif_i = v(ifip) - v(ifin)
 let vif_q = v(ifqp) - v(ifqn)
 let idd = -(i(vlna) + i(vbal) + i(vmix) + i(vtia) + i(vbias) + i(vdig))
@@ -92,16 +91,5 @@ wrdata rf_run.txt v(rfin) vif_i vif_q idd
 meas tran idd_avg avg idd from=0.75u to=1.0u
 let idd_ma = idd_avg * 1e3
 echo "idd_ma = $&idd_ma"
-
-* test-mode run: LO static, RF off, sequencer steps every code
-alterparam rf_on=0
-alterparam lo_on=0
-alterparam test_on=1
-reset
-option method=gear reltol=1e-4
-tran 1n 17.1u 0 5n
-let vif_i = v(ifip) - v(ifin)
-let vif_q = v(ifqp) - v(ifqn)
-wrdata test_run.txt vif_i vif_q
 .endc
 .end

@@ -15,7 +15,7 @@ FIRST_SEGMENT = 650e-9
 SETTLE = 100e-9
 CODES = (15, 7, 0)
 TEST_PERIOD = 1e-6
-TEST_FIRST = 1e-6
+TEST_FIRST = 3e-6
 TEST_STEP = 10e-6
 IMAGE_MARGIN_DB = 20.0
 
@@ -52,7 +52,7 @@ def tracking(gains, impedances, code):
 
 def main(folder):
     rf_waves = load(os.path.join(folder, "rf_run.txt"), ["rfin", "if_i", "if_q", "idd"])
-    test_waves = load(os.path.join(folder, "test_run.txt"), ["if_i", "if_q"])
+    test_waves = rf_waves
     gains = rf_gains(rf_waves)
     impedances = test_impedances(test_waves)
 

@@ -4,15 +4,17 @@ import os
 import sys
 
 from coign import testmode
-from coign.rf import TEST_FIRST, TEST_PERIOD, TEST_STEP
+from coign.rf import TEST_PERIOD, TEST_STEP
 from coign.waveform import load
+
+FIRST_PERIOD = 1e-6
 
 
 def main(folder):
     waves = load(os.path.join(folder, "test_run.txt"), ["if_i", "if_q"])
     ranges, smallest = [], []
     for channel in ("i", "q"):
-        impedances = testmode.transimpedance(waves["time"], waves[f"if_{channel}"], TEST_PERIOD, TEST_FIRST,
+        impedances = testmode.transimpedance(waves["time"], waves[f"if_{channel}"], TEST_PERIOD, FIRST_PERIOD,
                                              16, TEST_STEP)
         print(channel, "transimpedance per code (kohm):", " ".join(f"{z / 1e3:.3f}" for z in impedances))
         ranges.append(testmode.range_db(impedances))

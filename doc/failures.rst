@@ -38,6 +38,12 @@ LNA wake-up slewing
    bias resistor, so the LNA current took about 600 ns to settle. The DC block went from 4 to
    3 pF and the CG gate decoupling from 2 to 1 pF.
 
+Noise figure over its limit at slow_hot
+   With 77 ohm balun loads the nf bench gave 7.24 dB at slow_hot, because the RF gain ahead of
+   the mixer fell by 3.5 dB there and the mixer's gm pair, bleed and trim devices, which make
+   about a third of the noise factor at tt, grew in proportion. The loads are now 100 ohm, which
+   gives 2.2 dB more RF gain and 6.04 dB at slow_hot (nf bench, schematic).
+
 TIA start-up latch
    The first operating point held both outputs at 1.09 V with the input pair starved: a high
    input common mode starved the tail, the output NMOS weakened and the fixed PMOS sources won.

@@ -12,9 +12,9 @@ GAINS = {15: 180.0, 7: 60.0, 0: 40.0}
 IMPEDANCES = [1700.0 * (1 + 0.1 * code) for code in range(16)]
 
 
-def write_rf(path, gains=GAINS, quadrature_sign=1.0, q_scale=1.0):
-    time = np.arange(0, 1.7e-6 + 1e-12, 0.25e-9)
-    rfin = PIN * np.cos(2 * np.pi * RF_TEST_FREQUENCY * time)
+def write_run(path, gains=GAINS, quadrature_sign=1.0, q_scale=1.0, impedances=IMPEDANCES):
+    time = np.concatenate([np.arange(0, 1.7e-6, 0.25e-9), np.arange(1.7e-6, 19e-6 + 1e-12, 2e-9)])
+    rfin = PIN * np.cos(2 * np.pi * RF_TEST_FREQUENCY * time) * (time < 1.7e-6)
     in_phase = np.zeros_like(time)
     quadrature = np.zeros_like(time)
     for index, code in enumerate(rf.CODES):
@@ -23,23 +23,18 @@ def write_rf(path, gains=GAINS, quadrature_sign=1.0, q_scale=1.0):
         phase = 2 * np.pi * rf.IF_FREQUENCY * time[part]
         in_phase[part] = gains[code] * PIN * np.cos(phase)
         quadrature[part] = q_scale * quadrature_sign * gains[code] * PIN * np.sin(phase)
+    for code, impedance in enumerate(impedances):
+        begin = rf.TEST_FIRST + code * rf.TEST_PERIOD
+        high = (time >= begin) & (time < begin + rf.TEST_PERIOD / 2)
+        low = (time >= begin + rf.TEST_PERIOD / 2) & (time < begin + rf.TEST_PERIOD)
+        for values, scale in ((in_phase, 1.0), (quadrature, q_scale)):
+            values[high] = -scale * impedance * rf.TEST_STEP / 2
+            values[low] = scale * impedance * rf.TEST_STEP / 2
     idd = np.full_like(time, 10e-3)
     columns = []
     for values in (rfin, in_phase, quadrature, idd):
         columns += [time, values]
     np.savetxt(path / "rf_run.txt", np.column_stack(columns))
-
-
-def write_test(path, impedances=IMPEDANCES):
-    time = np.arange(0, 17.1e-6 + 1e-12, 2e-9)
-    in_phase = np.zeros_like(time)
-    for code, impedance in enumerate(impedances):
-        begin = rf.TEST_FIRST + code * rf.TEST_PERIOD
-        high = (time >= begin) & (time < begin + rf.TEST_PERIOD / 2)
-        low = (time >= begin + rf.TEST_PERIOD / 2) & (time < begin + rf.TEST_PERIOD)
-        in_phase[high] = -impedance * rf.TEST_STEP / 2
-        in_phase[low] = impedance * rf.TEST_STEP / 2
-    np.savetxt(path / "test_run.txt", np.column_stack([time, in_phase, time, in_phase]))
 
 
 @pytest.fixture(autouse=True)
@@ -58,8 +53,7 @@ def figures(text):
 
 def test_known_gains_and_tracking(tmp_path, capsys):
     print("gains 180, 60 and 40 at codes 15, 7 and 0; test-mode steps differ from them")
-    write_rf(tmp_path)
-    write_test(tmp_path)
+    write_run(tmp_path)
     assert rf.main(str(tmp_path)) == 0
     found = figures(capsys.readouterr().out)
     assert found["gain_wanted_db"] == pytest.approx(20 * np.log10(180), abs=0.01)
@@ -72,8 +66,7 @@ def test_known_gains_and_tracking(tmp_path, capsys):
 
 
 def test_lower_channel_is_reported(tmp_path, capsys):
-    write_rf(tmp_path, q_scale=0.5)
-    write_test(tmp_path)
+    write_run(tmp_path, q_scale=0.5)
     rf.main(str(tmp_path))
     found = figures(capsys.readouterr().out)
     assert found["gain_code15_db"] == pytest.approx(20 * np.log10(90), abs=0.01)
@@ -81,11 +74,10 @@ def test_lower_channel_is_reported(tmp_path, capsys):
 
 def test_lost_quadrature_withholds_gain(tmp_path, capsys):
     print("Q equal to I: the image is as large as the wanted sideband")
-    write_rf(tmp_path, quadrature_sign=0.0, q_scale=1.0)
-    time = np.loadtxt(tmp_path / "rf_run.txt")
-    time[:, 5] = time[:, 3]
-    np.savetxt(tmp_path / "rf_run.txt", time)
-    write_test(tmp_path)
+    write_run(tmp_path, quadrature_sign=0.0)
+    data = np.loadtxt(tmp_path / "rf_run.txt")
+    data[:, 5] = data[:, 3]
+    np.savetxt(tmp_path / "rf_run.txt", data)
     rf.main(str(tmp_path))
     found = figures(capsys.readouterr().out)
     assert "gain_wanted_db" not in found
@@ -93,8 +85,7 @@ def test_lost_quadrature_withholds_gain(tmp_path, capsys):
 
 
 def test_swapped_quadrature_is_image(tmp_path, capsys):
-    write_rf(tmp_path, quadrature_sign=-1.0)
-    write_test(tmp_path)
+    write_run(tmp_path, quadrature_sign=-1.0)
     rf.main(str(tmp_path))
     assert "gain_wanted_db" not in figures(capsys.readouterr().out)
 
@@ -112,6 +103,5 @@ def test_worse_tracking_channel_in_both_orders():
 
 
 def test_missing_file_fails(tmp_path):
-    write_test(tmp_path)
     with pytest.raises(WaveformError):
         rf.main(str(tmp_path))

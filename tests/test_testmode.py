@@ -65,3 +65,20 @@ def test_zero_step_fails():
 def test_nonpositive_impedance_fails():
     with pytest.raises(ValueError):
         testmode.steps_db([1.0, 0.0])
+
+
+def test_bench_figures(tmp_path, capsys):
+    print("sixteen codes from 1.7 to 8 kohm in the testmode bench's timing")
+    from coign import testmode_bench
+    impedances = [1700.0 * (8000.0 / 1700.0) ** (code / 15) for code in range(16)]
+    time = np.linspace(0, 17.1e-6, 34201)
+    values = np.zeros_like(time)
+    for code, impedance in enumerate(impedances):
+        begin = testmode_bench.FIRST_PERIOD + code * PERIOD
+        values[(time >= begin) & (time < begin + PERIOD / 2)] = impedance * 5e-6
+        values[(time >= begin + PERIOD / 2) & (time < begin + PERIOD)] = -impedance * 5e-6
+    np.savetxt(tmp_path / "test_run.txt", np.column_stack([time, values, time, values]))
+    testmode_bench.main(str(tmp_path))
+    out = capsys.readouterr().out
+    assert "range_db = 13.453" in out
+    assert "min_step_db = 0.8969" in out

@@ -42,7 +42,6 @@ that everything that failed is listed in `signoff/pending`.
 | `make test` | runs the pytest suite of the measurement code |
 | `make tables` | rebuilds the gm/ID tables in `tables/` |
 | `make iip3` | sweeps the two-tone level and corners, records `runs/iip3.csv` |
-| `make crossings` | runs each block's shortest bench at the corner crossings, records `runs/crossings.csv` |
 
 `.ci/run` installs what it uses, runs `make test`, then `signoff run` on each configuration in
 `signoff/`, and prints the pending list.
