@@ -21,6 +21,29 @@ def tone(time, values, frequency, step=None):
     return complex(coefficients[0], coefficients[1])
 
 
+def tones(time, values, frequencies, step=None):
+    """Complex amplitudes of several tones fitted together, with offset and slope.
+
+    Fitting the tones one at a time leaks a large tone into a small one once a slope term breaks
+    their orthogonality over the window, so intermodulation products must be fitted jointly.
+    """
+    if not frequencies or min(frequencies) <= 0:
+        raise ValueError("frequencies must be positive")
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if step is not None:
+        time, values = uniform(time, values, step)
+    if len(time) < 2 * len(frequencies) + 4:
+        raise WaveformError("too few samples for a fit")
+    centred = time - time.mean()
+    columns = [np.ones_like(time), centred]
+    for frequency in frequencies:
+        omega = 2 * np.pi * frequency
+        columns += [np.cos(omega * time), -np.sin(omega * time)]
+    coefficients, *_ = np.linalg.lstsq(np.column_stack(columns), values, rcond=None)
+    return [complex(coefficients[2 + 2 * index], coefficients[3 + 2 * index]) for index in range(len(frequencies))]
+
+
 def sidebands(time, in_phase, quadrature, frequency, step=None):
     """Amplitudes of I + jQ at +frequency and -frequency: z ~ A+ exp(jwt) + A- exp(-jwt)."""
     if frequency <= 0:

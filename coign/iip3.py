@@ -24,8 +24,9 @@ def intercept(tone_dbm, fundamentals, products):
 def main(folder):
     tone_dbm = figure_from_log(os.path.join(folder, "run.log"), "tone_dbm")
     waves = window(load(os.path.join(folder, "iip3_run.txt"), ["if_i"]), *FIT_WINDOW)
-    amplitudes = {frequency: abs(fit.tone(waves["time"], waves["if_i"], frequency, step=0.2e-9))
-                  for frequency in TONES + PRODUCTS}
+    frequencies = TONES + PRODUCTS
+    fitted = fit.tones(waves["time"], waves["if_i"], list(frequencies), step=0.2e-9)
+    amplitudes = {frequency: abs(value) for frequency, value in zip(frequencies, fitted)}
     for frequency, amplitude in amplitudes.items():
         print(f"if_{frequency / 1e6:.0f}mhz_mv = {amplitude * 1e3:.5g}")
     result = intercept(tone_dbm, [amplitudes[f] for f in TONES], [amplitudes[f] for f in PRODUCTS])

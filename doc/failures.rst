@@ -83,6 +83,18 @@ Late codes from d_cosim
    Codes arrived 1.1 ns after the TCLK edge because of d_cosim's default 1 ns output delay.
    The delay is set to 150 ps.
 
+Intermodulation read from one tone at a time
+   The first IIP3 figure, -34.5 dBm at tt, came from fitting each frequency on its own with an
+   offset and a slope. Over the 1 us window the slope term breaks the tones' orthogonality, so
+   the 55 mV tones leaked into the 1 MHz product and made it 5.1 mV instead of 0.06 mV. All
+   four frequencies are now fitted together, which gives -15.2 dBm from the same run.
+
+rf bench test-mode part after reset
+   The rf bench first ran its test-mode part as a second transient after alterparam and reset.
+   After reset, d_cosim reported "mismatched XSPICE/co-simulator input counts: 7/0" and the
+   logic did not run. The bench now runs one transient: the LO (a fixed number of pulses) and
+   the RF stop after the three RF codes, and test mode follows in the same run.
+
 Icarus string case
    A case statement on strings gave "VVP ERROR: %cmp/u operand width mismatch" and still
    printed figures. The bench uses if/else on strings, and its run script fails on any

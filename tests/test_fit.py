@@ -69,3 +69,19 @@ def test_too_few_samples_fail():
 def test_bad_frequency_fails():
     with pytest.raises(ValueError):
         fit.tone(TIME, TIME, 0)
+
+
+def test_joint_fit_separates_small_product_from_large_tones():
+    print("two 50 mV tones, a 20 uV product at 1 MHz and a slope")
+    time = np.linspace(0, 1e-6, 20001)
+    values = (0.05 * np.cos(2 * np.pi * 3e6 * time) + 0.05 * np.cos(2 * np.pi * 5e6 * time + 1.0)
+              + 20e-6 * np.cos(2 * np.pi * 1e6 * time + 0.3) + 3e4 * time)
+    amplitudes = fit.tones(time, values, [3e6, 5e6, 1e6, 7e6])
+    assert abs(amplitudes[0]) == pytest.approx(0.05, rel=1e-6)
+    assert abs(amplitudes[2]) == pytest.approx(20e-6, rel=1e-3)
+    assert abs(amplitudes[3]) < 1e-9
+
+
+def test_joint_fit_needs_frequencies():
+    with pytest.raises(ValueError):
+        fit.tones(TIME, TIME, [])
