@@ -7,8 +7,10 @@ XMIXI RFP RFN LOIP LOIN GIP GIN VBLOP VBLON VTRIMI IB_MIXI EN VDDMIX VSS gilbert
 XTIAI GIP GIN IFIP IFIN VTRIMI C0 C1 C2 C3 IB_TIAI VCM EN VDDTIA VSS tia
 
 * Q channel
+* The Q outputs are crossed, so that with the LO's Q phase lagging I the upper sideband comes out
+* as I + jQ at +4 MHz.
 XMIXQ RFP RFN LOQP LOQN GQP GQN VBLOP VBLON VTRIMQ IB_MIXQ EN VDDMIX VSS gilbert
-XTIAQ GQP GQN IFQP IFQN VTRIMQ C0 C1 C2 C3 IB_TIAQ VCM EN VDDTIA VSS tia
+XTIAQ GQP GQN IFQN IFQP VTRIMQ C0 C1 C2 C3 IB_TIAQ VCM EN VDDTIA VSS tia
 
 * test injectors at the virtual grounds
 Rw_itpi ITPI GIP 1                                     ; wire estimate

@@ -65,7 +65,7 @@ XMNC NC DB VSS VSS sg13_lv_nmos w=2u l=2u                       ; copy of the re
 XMNCE PB EN NC VSS sg13_lv_nmos w=1u l=0.13u                    ; short-L off device in power-down
 XMPB PB PB VDDTIA VDDTIA sg13_lv_pmos w=4u l=0.5u               ; diode, L 0.5 for ro
 XMPF CMC PB VDDTIA VDDTIA sg13_lv_pmos w=4u l=0.5u              ; sources the reference-side copy, so CMC balances at equal pair currents
-XRCM CMC CMR VSS rppd w=0.5u l=36u b=0                          ; 18 kohm, sets the loop gain above the zero, 30 to 40 MHz crossover
+XRCM CMC CMR VSS rppd w=0.5u l=32u b=0                          ; 16 kohm, sets the loop gain above the zero, 27 to 45 MHz crossover
 XCCM CMR VDDTIA cap_cmim w=30u l=30u                            ; 1.35 pF, integrator and a zero near 10 MHz
 
 * input common-mode sense tail, scaled with the feedback units

@@ -67,6 +67,17 @@ Input common-mode loop too fast
    It first crossed at 18 to 23 MHz with 34 to 46 degrees of margin. Half the sense current, a
    2.4 pF dominant capacitor and a 1:4 trim copy bring it to 3 to 5 MHz with over 70 degrees.
 
+Output common-mode margin at slow_cold
+   With 18 kohm in the output common-mode R-C network the loop crossed at 48 MHz at slow_cold
+   with 45.5 degrees, just at the limit. 16 kohm gives 52 degrees there (stability bench,
+   schematic). The crossover falls to 23 MHz at fast_hot, under the 25 MHz that the plan aimed
+   at; the margin there is 98 degrees.
+
+Image instead of the wanted sideband
+   The first rf run put I + jQ at -4 MHz, 42.6 dB above +4 MHz: with the LO's Q phase lagging
+   I by a quarter period, the Q channel's sign was reversed. The Q TIA's outputs are now crossed
+   in the core.
+
 Benches and logic
 -----------------
 
