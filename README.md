@@ -23,11 +23,52 @@ ground of a two-stage differential TIA, whose switched rppd/MIM feedback sets th
 
 ## Results
 
-Figures at the typical corner (tt, 1.2 V, 27 C), from the schematic with the kit's junction
-estimates and estimated wire loads. Each comes from `signoff sim signoff/frontend.toml BENCH
---corner tt` as noted; the whole `signoff run` prints them at every corner.
+Figures from the schematic, with the kit's pre-layout junction estimates and estimated wire loads,
+from the `signoff run signoff/frontend.toml` of `.ci/run` on a clean clone of this revision. The tt
+column is the typical corner (1.2 V, 27 C); the worst column is the worst over tt, slow_cold,
+slow_hot and fast_hot, with its corner. Nothing here is from an extracted layout yet.
 
-RESULTS_TABLE
+| Row | tt | Worst | Limit | Bench |
+| --- | --- | --- | --- | --- |
+| Gain of I + jQ at +4 MHz, code 15 (function) | 45.0 dB | 42.4 dB, slow_hot | at least 30 dB | rf |
+| Conversion gain at code 15, lower of I and Q | 45.0 dB | 42.4 dB, slow_hot | at least 30 dB | rf |
+| Test-mode gain range, code 0 to 15 | 13.44 dB | 13.41 dB, slow_hot | at least 11 dB | testmode |
+| Smallest test-mode step | 0.471 dB | 0.471 dB | at least 0.01 dB | testmode |
+| Range and smallest step, 10 mismatch samples at tt | 13.41 dB, 0.467 dB | | at least 11 dB, 0.01 dB | testmode |
+| Test-mode step less RF step, code 0 | -0.28 dB | -0.36 dB, slow_hot | within 0.5 dB | rf |
+| Test-mode step less RF step, code 7 | -0.14 dB | -0.25 dB, slow_hot | within 0.5 dB | rf |
+| Noise figure, DSB estimate from .noise, code 15 | 4.31 dB | 6.04 dB, slow_hot | at most 7 dB | nf |
+| Wake-up to 1 % of every block current and IF common mode | 0.41 us | 0.51 us, slow_cold | at most 2 us | wakeup |
+| Active supply current | 10.2 mA | | at most 12 mA | rf |
+| Power-down supply current | 0.02 uA | 0.95 uA, fast_hot | at most 10 uA | powerdown |
+| Lowest phase margin of every TIA loop | 57.6 deg | 52.3 deg, slow_cold | at least 45 deg | stability |
+| State after a supply ramp against an enable wake-up | 0.0 % | 0.0002 %, slow_cold | at most 1 % | startup |
+| Sequencer bench failures and unknown outputs | 0, 0 | | 0 | sequencer |
+| Sequencer setup and hold slack, slow and fast, 5 % derate | 5.04 ns, 0.137 ns | | at least 0 | flow |
+| Sequencer routing and DRC violations | 0 | | 0 | flow |
+| S11 at 1575.42 MHz (stretch) | -48.3 dB | -16.5 dB, fast_hot | at most -10 dB | sparam |
+| IIP3 at code 0, tones at -45 dBm (stretch) | -15.6 dBm | tt only | at least -35 dBm | iip3 |
+| Image of I + jQ below the wanted sideband (own row) | 42.6 dB | 42.6 dB, tt | at least 20 dB | rf |
+| LNA input VDS - Vdsat (own row) | 0.35 V | 0.18 V, slow_cold | at least 0.05 V | lna_op |
+| Feedback Rf above R_u/(19 - code) (own row) | 1.27 % | 2.13 %, slow_hot | at most 3 % | tia_rf |
+
+The model agreement row has no bench yet and stands in `signoff/pending`, with the drawn core, the
+model, the routed sequencer in the test-mode benches, the remaining planted faults, the corner
+crossings and the datasheet. The flow's violation count leaves out KLayout's global density and
+coverage rules, which a block of 140 um cannot meet on its own and which the chip's fill meets.
+
+The noise figure is an estimate: ngspice has no periodic noise analysis. The nf bench freezes the
+LO with one switch of each pair on, folds all circuit noise at the switch input from every odd LO
+harmonic (times pi^2/8), adds the commutation resistor 1/(4 f_LO C_G) per side in a 4 MHz run, and
+compares with the double-sideband source noise. The figure is per channel.
+
+## Run time
+
+On this 8-core machine the whole `.ci/run` took 28 minutes, of which `signoff run` took 27. The rf
+bench, the longest, took 22 to 27 minutes a corner with its four corners in parallel (tt 23.5,
+slow_cold 23.8, slow_hot 22.2, fast_hot 26.7 minutes); the iip3 bench took about as long at tt.
+The LO edges set the rf bench's time step near 7 ps, so its RF part is kept to 1.2 us: the three
+codes are each settled for 100 ns and fitted over one IF period.
 
 ## Set-up and use
 
