@@ -3,12 +3,16 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all test signoff cosim tables iip3 clean
+.PHONY: all setup test signoff cosim tables iip3 clean
 
 all: cosim
 
+# Python packages that the measurement code imports
+setup:
+	$(PYTHON) -m pip install -q -r requirements.txt
+
 # measurement code tests
-test:
+test: setup
 	$(PYTHON) -m pytest -q tests
 
 # sequencer for the ngspice co-simulation
@@ -18,7 +22,7 @@ build/cosim/sequencer.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv scripts/build
 	scripts/build_cosim.sh
 
 # whole sign-off of the front end
-signoff: cosim
+signoff: setup cosim
 	$(SIGNOFF) run signoff/frontend.toml
 
 # gm/ID sizing tables
@@ -26,7 +30,7 @@ tables:
 	$(PYTHON) scripts/gmid.py
 
 # longer sweeps, recorded in runs/
-iip3: cosim
+iip3: setup cosim
 	$(PYTHON) scripts/iip3_sweep.py
 
 clean:

@@ -103,5 +103,9 @@ let vgs_on = vlop_g - max(gmp_i, vout_p)
 let vgs_off = vlon_g - min(gmp_i, vout_n)
 echo "switch_on_vgs_v = $&vgs_on"
 echo "switch_off_vgs_v = $&vgs_off"
+let ov_on = @n.xdut.xana.xcore.xmixi.xms1.nsg13_lv_nmos[vgs] - @n.xdut.xana.xcore.xmixi.xms1.nsg13_lv_nmos[vth]
+let ov_off = @n.xdut.xana.xcore.xmixi.xms2.nsg13_lv_nmos[vgs] - @n.xdut.xana.xcore.xmixi.xms2.nsg13_lv_nmos[vth]
+echo "switch_on_overdrive_v = $&ov_on"
+echo "switch_off_overdrive_v = $&ov_off"
 .endc
 .end

@@ -69,5 +69,17 @@ let bias = -i(vbias)
 let cm_i = (v(ifip) + v(ifin))/2
 let cm_q = (v(ifqp) + v(ifqn))/2
 wrdata wakeup_run.txt lna balun mixer tia bias cm_i cm_q
+
+* switch overdrive with the LO static at its common mode, at the end of the run
+let ov1 = @n.xdut.xana.xcore.xmixi.xms1.nsg13_lv_nmos[vgs] - @n.xdut.xana.xcore.xmixi.xms1.nsg13_lv_nmos[vth]
+let ov2 = @n.xdut.xana.xcore.xmixi.xms2.nsg13_lv_nmos[vgs] - @n.xdut.xana.xcore.xmixi.xms2.nsg13_lv_nmos[vth]
+let ov3 = @n.xdut.xana.xcore.xmixi.xms3.nsg13_lv_nmos[vgs] - @n.xdut.xana.xcore.xmixi.xms3.nsg13_lv_nmos[vth]
+let ov4 = @n.xdut.xana.xcore.xmixi.xms4.nsg13_lv_nmos[vgs] - @n.xdut.xana.xcore.xmixi.xms4.nsg13_lv_nmos[vth]
+let overdrive = min(min(ov1, ov2), min(ov3, ov4))
+echo "switch1_overdrive_v = $&ov1"
+echo "switch2_overdrive_v = $&ov2"
+echo "switch3_overdrive_v = $&ov3"
+echo "switch4_overdrive_v = $&ov4"
+echo "switch_overdrive_v = $&overdrive"
 .endc
 .end

@@ -25,9 +25,11 @@ First review
      - serious
      - C_G held near 70 fF (69 fF at tt from the nf bench's operating point), gm devices at
        L = 0.25 um, TIA differential loop crossing near 380 MHz at tt.
-     - The rf bench prints the RF and test-mode steps of codes 0, 7 and 15 side by side and
-       the rows track_code0 and track_code7 (CI). The tia_zt bench prints the transimpedance
-       loss from the commutation resistor per code (CI).
+     - The rf bench prints the RF and test-mode steps of codes 0, 7 and 15 side by side, and
+       the rows track_code0 and track_code7 hold them (CI; worst -0.36 dB at slow_hot). The
+       tia_zt bench prints the TIA's own loss from the commutation resistor per code; no row
+       uses it, so it runs by hand (0.38 dB at code 15 and 0.12 dB at code 0 at tt, above the
+       plan's 0.2 dB share, while the whole-chain rows hold).
    * - R2
      - A current is within 1 % only when its gate is within about 1/600 of its power-down step,
        so the plan's RC count was short, and the gm current settled through three poles in
@@ -50,8 +52,10 @@ First review
      - Switches at L = 0.2 um for a lower threshold; VB_LO comes from a replica of the switch
        stacked on VCM (0.88 V at slow_cold, below VDD - 0.15 V). In test mode the bias block
        drives the gate returns so that one switch of each pair is fully on.
-     - The testmode bench prints the gm-drain voltages and the gate-source voltage of the on and
-       off switches (CI).
+     - The wakeup bench prints VGS - Vth of the four switches with the LO static outside test
+       mode, and row static_switch_overdrive holds it at 0.1 V or more (0.12 V at slow_cold).
+       The testmode bench prints the gm-drain voltages and the on and off switches' gate-source
+       voltage and VGS - Vth in test mode (CI).
    * - R5
      - The noise table left out the CG stage's noise, the commutation resistor and the frozen
        switch state.

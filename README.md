@@ -79,8 +79,8 @@ that everything that failed is listed in `signoff/pending`.
 
 | Command | What it does |
 | --- | --- |
-| `make signoff` | builds the co-simulated sequencer and runs `signoff run signoff/frontend.toml` |
-| `make test` | runs the pytest suite of the measurement code |
+| `make signoff` | installs the Python packages, builds the co-simulated sequencer and runs `signoff run signoff/frontend.toml` |
+| `make test` | installs the Python packages and runs the pytest suite of the measurement code |
 | `make tables` | rebuilds the gm/ID tables in `tables/` |
 | `make iip3` | sweeps the two-tone level and corners, records `runs/iip3.csv` |
 
@@ -93,6 +93,7 @@ that everything that failed is listed in `signoff/pending`.
 | --- | --- |
 | `circuit/` | one SPICE subcircuit a file: the leaf blocks and the levels above them |
 | `rtl/`, `tb/` | the sequencer in SystemVerilog, its co-simulation wrapper and its Icarus bench |
+| `flow/` | the sequencer's configuration and constraints for the kit's OpenROAD flow |
 | `benches/` | ngspice decks, one per bench of the sign-off, and their bench library |
 | `coign/` | measurement code that the benches' post scripts run |
 | `tests/` | pytest tests; `tests/cases/` holds inputs written for them, `tests/faults/` the planted faults |
