@@ -10,27 +10,37 @@ from pathlib import Path
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_hot")
 LEVELS = (-50, -45, -40)
 OUTPUT = Path("runs/iip3.csv")
+LINE = re.compile(r"^iip3 (\w+) ptone=(-?[0-9.]+): (.*)$")
 
 
-def run(corner, level):
-    """One signoff sim of the iip3 bench; returns the IIP3 in dBm or None with the reason."""
-    command = ["signoff", "sim", "signoff/frontend.toml", "iip3", "--corner", corner, "--at", f"ptone={level}"]
-    print("running", " ".join(command), flush=True)
-    result = subprocess.run(command, capture_output=True, text=True, timeout=3600)
-    found = re.search(r"iip3_dbm=(-?[0-9.]+)", result.stdout)
-    if result.returncode != 0 or not found:
-        reason = (result.stdout + result.stderr).strip().splitlines()
-        return None, reason[0] if reason else "no output"
-    return float(found.group(1)), ""
+def parse(text):
+    """IIP3 or the failure of each (corner, level) run that signoff sim printed."""
+    results = {}
+    for line in text.splitlines():
+        found = LINE.match(line.strip())
+        if not found:
+            continue
+        corner, level, rest = found.group(1), float(found.group(2)), found.group(3)
+        value = re.search(r"iip3_dbm=(-?[0-9.]+)", rest)
+        results[(corner, level)] = (float(value.group(1)), "") if value else (None, rest[:200])
+    return results
 
 
 def main():
     OUTPUT.parent.mkdir(exist_ok=True)
+
+    # run every corner and level in one call, so that signoff spreads the runs over the cores
+    command = ["signoff", "sim", "signoff/frontend.toml", "iip3", "--corner", ",".join(CORNERS),
+               "--at", "ptone=" + ",".join(str(level) for level in LEVELS)]
+    print("running", " ".join(command), flush=True)
+    result = subprocess.run(command, capture_output=True, text=True, timeout=4 * 3600)
+    print(result.stdout, flush=True)
+    results = parse(result.stdout)
+
     rows = []
     for corner in CORNERS:
         for level in LEVELS:
-            value, reason = run(corner, level)
-            print(f"{corner} {level} dBm: {value if value is not None else 'failed: ' + reason}", flush=True)
+            value, reason = results.get((corner, float(level)), (None, "no result printed"))
             rows.append({"corner": corner, "tone_dbm": level,
                          "iip3_dbm": "" if value is None else f"{value:.2f}", "failure": reason})
     with OUTPUT.open("w", newline="") as handle:
@@ -39,8 +49,8 @@ def main():
         writer.writeheader()
         writer.writerows(rows)
     failed = [row for row in rows if row["failure"]]
-    print(f"{len(rows) - len(failed)} passed, {len(failed)} failed")
-    return 1 if failed else 0
+    print(f"iip3 sweep: {len(rows) - len(failed)} of {len(rows)} runs gave a figure, in {OUTPUT}")
+    return 1 if failed or result.returncode != 0 else 0
 
 
 if __name__ == "__main__":

@@ -67,7 +67,7 @@ def test_missing_source_fails():
 
 
 def test_raw_file_reads():
-    plot = load_ascii(f"{CASES}/noise_small.raw")
+    plot = load_ascii(f"{CASES}/noise_small.txt")
     assert abs(plot["onoise_spectrum"][0]) == pytest.approx(2.0)
     assert abs(plot["onoise_rs"][0]) == pytest.approx(1.2)
 

@@ -24,23 +24,16 @@ def figures(text):
     return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
 
 
-def test_slowest_signal_sets_wakeup(tmp_path, capsys):
-    print("seven signals, the slowest with a 300 ns pole")
-    taus = [50e-9, 100e-9, 300e-9, 80e-9, 20e-9, 60e-9, 40e-9]
+@pytest.mark.parametrize("slowest", ["mixer", "lna"])
+def test_slowest_signal_sets_wakeup(tmp_path, capsys, slowest):
+    print(f"seven signals, the {slowest} current with a 300 ns pole")
+    taus = [50e-9, 100e-9, 80e-9, 90e-9, 20e-9, 60e-9, 40e-9]
+    taus[wakeup.SIGNALS.index(slowest)] = 300e-9
     write(tmp_path, "wakeup_run.txt", taus)
     wakeup.main(str(tmp_path))
     found = figures(capsys.readouterr().out)
     assert found["wakeup_us"] == pytest.approx(0.3 * np.log(100), rel=0.01)
-    assert found["mixer_settle_us"] == pytest.approx(0.3 * np.log(100), rel=0.01)
-
-
-def test_slowest_in_other_order(tmp_path, capsys):
-    taus = [300e-9, 100e-9, 50e-9, 80e-9, 20e-9, 60e-9, 40e-9]
-    write(tmp_path, "wakeup_run.txt", taus)
-    wakeup.main(str(tmp_path))
-    found = figures(capsys.readouterr().out)
-    assert found["wakeup_us"] == pytest.approx(0.3 * np.log(100), rel=0.01)
-    assert found["lna_settle_us"] == pytest.approx(0.3 * np.log(100), rel=0.01)
+    assert found[f"{slowest}_settle_us"] == pytest.approx(0.3 * np.log(100), rel=0.01)
 
 
 def test_startup_error(tmp_path, capsys):
