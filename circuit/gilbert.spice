@@ -24,7 +24,7 @@ XMBU BLG EN VDDMIX VDDMIX sg13_lv_pmos w=0.5u l=0.13u    ; pulls the bleed gates
 * main bleed and trim
 XMLP GMP BLG VH VH sg13_lv_pmos w=30u l=0.5u ng=3         ; 15 units, 280 uA of the 330 uA; low gm/ID keeps its noise down
 XMLN GMN BLG VH VH sg13_lv_pmos w=30u l=0.5u ng=3         ; matched to XMLP
-XMTP GMP VTRIM VH VH sg13_lv_pmos w=12u l=0.5u ng=2       ; trim, 50 uA nominal, wide enough for the replica error over corners, set by the input common-mode loop
+XMTP GMP VTRIM VH VH sg13_lv_pmos w=12u l=0.5u ng=2       ; trim, about 60 uA at tt, wide enough for the replica error over corners, set by the input common-mode loop
 XMTN GMN VTRIM VH VH sg13_lv_pmos w=12u l=0.5u ng=2       ; matched to XMTP
 
 * supply header

@@ -50,6 +50,7 @@ slow_hot and fast_hot, with its corner. Nothing here is from an extracted layout
 | IIP3 at code 0, tones at -45 dBm (stretch) | -15.6 dBm | tt only | at least -35 dBm | iip3 |
 | Image of I + jQ below the wanted sideband (own row) | 42.6 dB | 42.6 dB, tt | at least 20 dB | rf |
 | LNA input VDS - Vdsat (own row) | 0.35 V | 0.18 V, slow_cold | at least 0.05 V | lna_op |
+| Mixer switch VGS - Vth, LO static outside test mode (own row) | 0.126 V | 0.121 V, slow_cold | at least 0.1 V | wakeup |
 | Feedback Rf above R_u/(19 - code) (own row) | 1.27 % | 2.13 %, slow_hot | at most 3 % | tia_rf |
 
 The model agreement row has no bench yet and stands in `signoff/pending`, with the drawn core, the
@@ -64,9 +65,11 @@ compares with the double-sideband source noise. The figure is per channel.
 
 ## Run time
 
-On this 8-core machine the whole `.ci/run` took 28 minutes, of which `signoff run` took 27. The rf
-bench, the longest, took 22 to 27 minutes a corner with its four corners in parallel (tt 23.5,
-slow_cold 23.8, slow_hot 22.2, fast_hot 26.7 minutes); the iip3 bench took about as long at tt.
+On this 8-core machine the whole `.ci/run` took 19 minutes, of which the spec check of `signoff run`
+took 18. The rf bench, the longest, took 14 to 18 minutes a corner with its four corners in
+parallel (tt 15.1, slow_cold 15.0, slow_hot 14.4, fast_hot 17.6 minutes), and the iip3 bench 14
+minutes at tt. An earlier run of the same benches, sharing the machine with other work, took 28
+minutes in all and 22 to 27 minutes for each rf corner.
 The LO edges set the rf bench's time step near 7 ps, so its RF part is kept to 1.2 us: the three
 codes are each settled for 100 ns and fitted over one IF period.
 
