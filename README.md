@@ -24,7 +24,7 @@ ground of a two-stage differential TIA, whose switched rppd/MIM feedback sets th
 ## Results
 
 Figures from the schematic, with the kit's pre-layout junction estimates and estimated wire loads,
-from the `signoff run signoff/frontend.toml` of `.ci/run` on a clean clone of this revision. The tt
+from the `signoff run signoff/frontend.toml` of `.ci/run` on a clean clone of the project. The tt
 column is the typical corner (1.2 V, 27 C); the worst column is the worst over tt, slow_cold,
 slow_hot and fast_hot, with its corner. Nothing here is from an extracted layout yet.
 
