@@ -63,6 +63,12 @@ LO with one switch of each pair on, folds all circuit noise at the switch input 
 harmonic (times pi^2/8), adds the commutation resistor 1/(4 f_LO C_G) per side in a 4 MHz run, and
 compares with the double-sideband source noise. The figure is per channel.
 
+`make iip3` ran the iip3 bench at every corner with tones at -50, -45 and -40 dBm
+(`runs/iip3.csv`, schematic): every figure lies between -21.0 dBm (slow_cold, -50 dBm tones) and
+-12.4 dBm (fast_hot, -40 dBm tones), against the stretch limit of -35 dBm. The spread over tone
+levels is wider than a clean third-order product would give, because at -50 dBm the products are
+near the accuracy of the reltol 1e-3 transient, so the lowest figure is the one to quote.
+
 ## Run time
 
 On this 8-core machine the whole `.ci/run` took 19 minutes, of which the spec check of `signoff run`
