@@ -88,7 +88,7 @@ Test-mode transient 100 times slower than expected
 
 Co-simulated logic at the operating point
    The d_cosim outputs are 0 at the operating point, so the chain starts from power-down
-   when a transient begins. The RF and LO now start at 0.7 us, after the bias has settled.
+   when a transient begins. The RF and LO now start at 0.5 us, after the bias has settled.
 
 Late codes from d_cosim
    Codes arrived 1.1 ns after the TCLK edge because of d_cosim's default 1 ns output delay.
