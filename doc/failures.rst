@@ -81,6 +81,12 @@ Image instead of the wanted sideband
 Benches and logic
 -----------------
 
+Stability bench on a stand-in bias
+   The stability bench first fed the TIA and the mixer from ideal 20 uA sources and a fixed
+   0.32 V VCM, which is not what the bias block gives at slow_cold (0.30 V). It now uses the
+   bias block from the bench reference current; the lowest margin moved from 52.3 to 55.5
+   degrees at slow_cold (stability bench, schematic).
+
 Test-mode transient 100 times slower than expected
    The LO sources were pulses with equal levels in test mode, and ngspice still placed a
    breakpoint at every edge, which held the step near 16 ps. The LO period is now set to 1 s

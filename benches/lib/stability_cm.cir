@@ -8,13 +8,15 @@
 * supplies and bias
 VDDT VDDT 0 {vdd}
 VDDM VDDM 0 {vdd}
-IBT 0 IBT 20u
-IBM 0 IBM 20u
-VCMS VCMS 0 0.32
-RCM VCMS VCM 16.5k
-CCM VCM 0 1p
 VEN ENS 0 {vdd}
 REN ENS EN 1k
+
+* the product's bias block, fed by the bench reference current, gives IB and VCM
+IBIAS 0 IBIAS 10u
+RIBIAS IBIAS 0 100meg
+RTESTON TESTON 0 1k
+RITEST ITEST 0 100meg
+XBIAS IBIAS EN TESTON ITEST IBL IBB IBM IBMQ IBT IBTQ VCM VBLOP_B VBLON_B ITPI ITNI ITPQ ITNQ VDDT 0 bias
 
 * code pins
 VC0 C0S 0 {b0*vdd}

@@ -41,7 +41,7 @@ slow_hot and fast_hot, with its corner. Nothing here is from an extracted layout
 | Wake-up to 1 % of every block current and IF common mode | 0.41 us | 0.51 us, slow_cold | at most 2 us | wakeup |
 | Active supply current | 10.2 mA | | at most 12 mA | rf |
 | Power-down supply current | 0.02 uA | 0.95 uA, fast_hot | at most 10 uA | powerdown |
-| Lowest phase margin of every TIA loop | 57.6 deg | 52.3 deg, slow_cold | at least 45 deg | stability |
+| Lowest phase margin of every TIA loop | 58.1 deg | 55.5 deg, slow_cold | at least 45 deg | stability |
 | State after a supply ramp against an enable wake-up | 0.0 % | 0.0002 %, slow_cold | at most 1 % | startup |
 | Sequencer bench failures and unknown outputs | 0, 0 | | 0 | sequencer |
 | Sequencer setup and hold slack, slow and fast, 5 % derate | 5.04 ns, 0.137 ns | | at least 0 | flow |
