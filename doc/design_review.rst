@@ -50,7 +50,8 @@ First review
        gm nodes are cut from the TIA.
      - serious
      - Switches at L = 0.2 um for a lower threshold; VB_LO comes from a replica of the switch
-       stacked on VCM (0.88 V at slow_cold, below VDD - 0.15 V). In test mode the bias block
+       stacked on VCM (0.88 V at slow_cold in a DC run of the bias block alone made while it was
+       sized; no committed bench prints VB_LO), below VDD - 0.15 V. In test mode the bias block
        drives the gate returns so that one switch of each pair is fully on.
      - The wakeup bench prints VGS - Vth of the four switches with the LO static outside test
        mode, and row static_switch_overdrive holds it at 0.1 V or more (0.12 V at slow_cold).
@@ -75,7 +76,8 @@ First review
    * - R7
      - The input common-mode loop gain followed Rf over a 4.75:1 range.
      - moderate
-     - The sense pair's tail is switched with the code bits; the loop gain stays within 1.5:1.
+     - The sense pair's tail is switched with the code bits; the input common-mode crossover
+       stays between 3.7 and 4.9 MHz over codes 0, 7 and 15 at tt (stability bench).
      - The stability bench prints the input common-mode margin at codes 0, 7 and 15 (row
        stability, CI).
    * - R8
@@ -90,12 +92,16 @@ First review
    * - R9
      - One transient holding both the RF part and the 16 us test-mode part at the RF step.
      - moderate
-     - The rf bench runs its RF part and its test-mode part as two transients in one deck.
+     - The rf bench runs one transient whose LO stops after a fixed number of periods, so the
+       16 us test-mode part that follows steps at up to 5 ns. Two transients in one deck did
+       not work, because the co-simulated logic does not survive ngspice's reset.
      - Run times are recorded in the README.
    * - R10
      - VCM as IBIAS times rppd followed the resistor corner and starved the feedback switches.
      - moderate
-     - VCM is 0.32 V nominal; the rppd spread is -9 % to +11 % here, so VCM stays within
+     - VCM is 0.32 V nominal; a DC run of one rppd at the four corners, made while sizing, gave
+       -9 % to +11 %, and the wakeup bench reads the IF common mode, which equals VCM, at 0.297 to
+       0.321 V over the corners; so VCM stays within
        0.29 to 0.36 V. Unit switches are sized for 1.3 % of R_u.
      - The tia_rf bench prints each code's Rf against R_u/(19 - code); row feedback_switch_ron
        holds the excess under 3 % (CI).

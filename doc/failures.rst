@@ -17,13 +17,15 @@ Bleed replica off over corners
    slow_cold and near 0.6 V at fast_hot, so the bleed current moved by 17 % over corners and
    the trim ran out of range at fast_hot. The trim device was widened to 12 um and the main
    bleed set to 15 units, so that the input common-mode loop balances the gm current from
-   0.32 V (slow_cold) to 0.92 V (fast_hot) on VTRIM.
+   0.32 V (slow_cold) to 0.92 V (fast_hot) on VTRIM, in a DC run of the mixer alone made while
+   it was sized.
 
 VCM and VB_LO out of headroom at slow_cold
    The 20 uA stack of switch replica and VCM resistor left the feeding PMOS in triode at
    1.08 V, so VCM fell to 0.26 V. The PMOS mirror now runs at 2.5 uA/um for a lower Vdsat and
    the switches and their replica use L = 0.2 um for a lower threshold. VCM is 0.29 to 0.32 V
-   and VB_LO at most 0.88 V over the corners run.
+   and VB_LO at most 0.88 V over tt, slow_cold and fast_hot, in DC runs of the bias block alone
+   made while it was sized.
 
 LNA replica width
    A 0.57 um replica gave 4.55 mA in the input device instead of 3.5 mA, because this kit's

@@ -12,7 +12,7 @@ GAINS = {15: 180.0, 7: 60.0, 0: 40.0}
 IMPEDANCES = [1700.0 * (1 + 0.1 * code) for code in range(16)]
 
 
-def write_run(path, gains=GAINS, quadrature_sign=1.0, q_scale=1.0, impedances=IMPEDANCES):
+def write_run(path, gains=GAINS, quadrature_sign=1.0, q_scale=1.0, impedances=IMPEDANCES, i_scale=1.0):
     time = np.concatenate([np.arange(0, 1.7e-6, 0.25e-9), np.arange(1.7e-6, 19e-6 + 1e-12, 2e-9)])
     rfin = PIN * np.cos(2 * np.pi * RF_TEST_FREQUENCY * time) * (time < 1.7e-6)
     in_phase = np.zeros_like(time)
@@ -21,13 +21,13 @@ def write_run(path, gains=GAINS, quadrature_sign=1.0, q_scale=1.0, impedances=IM
         start = rf.FIRST_SEGMENT + index * rf.SEGMENT
         part = (time >= start) & (time < start + rf.SEGMENT)
         phase = 2 * np.pi * rf.IF_FREQUENCY * time[part]
-        in_phase[part] = gains[code] * PIN * np.cos(phase)
+        in_phase[part] = i_scale * gains[code] * PIN * np.cos(phase)
         quadrature[part] = q_scale * quadrature_sign * gains[code] * PIN * np.sin(phase)
     for code, impedance in enumerate(impedances):
         begin = rf.TEST_FIRST + code * rf.TEST_PERIOD
         high = (time >= begin) & (time < begin + rf.TEST_PERIOD / 2)
         low = (time >= begin + rf.TEST_PERIOD / 2) & (time < begin + rf.TEST_PERIOD)
-        for values, scale in ((in_phase, 1.0), (quadrature, q_scale)):
+        for values, scale in ((in_phase, i_scale), (quadrature, q_scale)):
             values[high] = -scale * impedance * rf.TEST_STEP / 2
             values[low] = scale * impedance * rf.TEST_STEP / 2
     idd = np.full_like(time, 10e-3)
@@ -65,8 +65,10 @@ def test_known_gains_and_tracking(tmp_path, capsys):
     assert found["image_rejection_db"] > 60
 
 
-def test_lower_channel_is_reported(tmp_path, capsys):
-    write_run(tmp_path, q_scale=0.5)
+@pytest.mark.parametrize("scales", [(1.0, 0.5), (0.5, 1.0)])
+def test_lower_channel_is_reported(tmp_path, capsys, scales):
+    print("one channel at half the gain, Q then I")
+    write_run(tmp_path, i_scale=scales[0], q_scale=scales[1])
     rf.main(str(tmp_path))
     found = figures(capsys.readouterr().out)
     assert found["gain_code15_db"] == pytest.approx(20 * np.log10(90), abs=0.01)

@@ -82,3 +82,25 @@ def test_bench_figures(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "range_db = 13.453" in out
     assert "min_step_db = 0.8969" in out
+
+
+@pytest.mark.parametrize("narrow", ["i", "q"])
+def test_bench_takes_the_worse_channel(tmp_path, capsys, narrow):
+    print(f"the {narrow} channel with a smaller range")
+    from coign import testmode_bench
+    full = [1700.0 * (8000.0 / 1700.0) ** (code / 15) for code in range(16)]
+    small = [1700.0 * (4000.0 / 1700.0) ** (code / 15) for code in range(16)]
+    time = np.linspace(0, 17.1e-6, 34201)
+    waves = {}
+    for channel in ("i", "q"):
+        impedances = small if channel == narrow else full
+        values = np.zeros_like(time)
+        for code, impedance in enumerate(impedances):
+            begin = testmode_bench.FIRST_PERIOD + code * PERIOD
+            values[(time >= begin) & (time < begin + PERIOD / 2)] = impedance * 5e-6
+            values[(time >= begin + PERIOD / 2) & (time < begin + PERIOD)] = -impedance * 5e-6
+        waves[channel] = values
+    np.savetxt(tmp_path / "test_run.txt", np.column_stack([time, waves["i"], time, waves["q"]]))
+    testmode_bench.main(str(tmp_path))
+    out = capsys.readouterr().out
+    assert f"range_db = {20 * np.log10(4000 / 1700):.3f}" in out
