@@ -87,8 +87,9 @@ First review
      - Reset asserted asynchronously and released through two flops (see the second review,
        case S2, for the clock edges).
      - The sequencer bench has cases with TEST rising 0.1, 5 and 9.9 ns after a TCLK falling
-       edge and EN rising mid-period (rows logic_bench and logic_reset, CI). The flow's
-       recovery timing is not built yet and is listed in signoff/pending.
+       edge and EN rising mid-period (rows logic_bench and logic_reset, CI). The flow bench
+       gives TEST and EN input delays against TCLK, so recovery and removal are timed at the
+       slow and fast corners with a 5 % derate (rows logic_setup and logic_hold, CI).
    * - R9
      - One transient holding both the RF part and the 16 us test-mode part at the RF step.
      - moderate
