@@ -54,6 +54,19 @@ XBIAS ibias en teston itest ib_lna ib_bal ib_mixi ib_mixq ib_tiai ib_tiaq vcm vb
 Vfrzp vblop 0 {vdd}
 Vfrzn vblon 0 0
 
+* join estimates, mixer outputs to the TIA inputs
+Cw_gip gip 0 20f
+Cw_gin gin 0 20f
+Cw_gqp gqp 0 20f
+Cw_gqn gqn 0 20f
+
+* AC ground at the switch outputs and a test current into the gm node, for C_G only
+Racp mip acgp 1g
+Racn min acgn 1g
+Cacp acgp 0 1
+Cacn acgn 0 1
+Icg 0 xmixi.gmp dc 0 ac 0
+
 * mixer output current, I channel
 Vamp mip gip 0
 Vamn min gin 0
@@ -87,22 +100,25 @@ echo "frozen_lon_gate_v = $&v(xmixi.lon_g)"
 echo "frozen_on_vgs_v = $&vgs_on"
 echo "frozen_off_vgs_v = $&vgs_off"
 
-* gm-node capacitance from the operating point
-let cg_gm = @n.xmixi.xmgp.nsg13_lv_nmos[cdd] + @n.xmixi.xmgp.nsg13_lv_nmos[cgdol] + @n.xmixi.xmgp.nsg13_lv_nmos[cjd]
-let cg_bleed = @n.xmixi.xmlp.nsg13_lv_pmos[cdd] + @n.xmixi.xmlp.nsg13_lv_pmos[cgdol] + @n.xmixi.xmlp.nsg13_lv_pmos[cjd]
-let cg_trim = @n.xmixi.xmtp.nsg13_lv_pmos[cdd] + @n.xmixi.xmtp.nsg13_lv_pmos[cgdol] + @n.xmixi.xmtp.nsg13_lv_pmos[cjd]
-let cg_sw1 = @n.xmixi.xms1.nsg13_lv_nmos[cdd] + @n.xmixi.xms1.nsg13_lv_nmos[cgdol] + @n.xmixi.xms1.nsg13_lv_nmos[cjd]
-let cg_sw2 = @n.xmixi.xms2.nsg13_lv_nmos[cdd] + @n.xmixi.xms2.nsg13_lv_nmos[cgdol] + @n.xmixi.xms2.nsg13_lv_nmos[cjd]
-let cg = cg_gm + cg_bleed + cg_trim + cg_sw1 + cg_sw2 + 8e-15
+* gm-node capacitance from the admittance at the gm node, switch outputs at AC ground
+alter Racp = 1m
+alter Racn = 1m
+alter @vs[acmag] = 0
+alter @icg[acmag] = 1
+ac lin 1 1571.42e6 1571.42e6
+let cg = imag(1/v(xmixi.gmp))/(2*pi*1571.42e6)
 let cg_ff = cg * 1e15
 let rcomm = 1/(4*1571.42e6*cg)
 echo "gm_node_cap_ff = $&cg_ff"
 echo "commutation_ohm = $&rcomm"
 set commutation = "$&rcomm"
+alter @icg[acmag] = 0
+alter @vs[acmag] = 1
+alter Racp = 1g
+alter Racn = 1g
 
 * RF noise up to the mixer output current
 noise v(imp, imn) Vs lin 1 1575.42e6 1575.42e6 1
-setplot noise1
 write nf_rf.raw all
 setplot const
 
@@ -122,7 +138,6 @@ echo "zt_4mhz_ohm = $&zt"
 alter @vs[acmag] = 1
 alter @itz[acmag] = 0
 noise v(ifip, ifin) Vs lin 1 4e6 4e6 1
-setplot noise2
 write nf_if.raw all
 .endc
 .end

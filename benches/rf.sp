@@ -15,9 +15,11 @@ coign-gnss whole chain, RF conversion gain and test-mode tracking
 
 .param frf=1575.42e6 flo=1571.42e6 tlo={1/flo} tedge=30p
 .param arf=632.5u
-.param ton=500n tseg=350n tstart=650n
-.param nlo={floor((tstart+3*tseg-ton)/tlo)} toff={ton+nlo*tlo}
-.param ttest=1.8u tclk0=3u
+* one LO lead, then a fit window per code and a settling time after each change
+.param ton=500n tlead=100n tsettle=75n twin=250n
+.param t7={ton+tlead+twin} t0={t7+tsettle+twin} tend={t0+tsettle+twin}
+.param nlo={floor((tend-ton)/tlo)+2} toff={ton+nlo*tlo}
+.param ttest=1.55u tclk0=2.8u
 
 * supplies, one pin per block
 Vlna vddlna 0 {vdd}
@@ -48,10 +50,10 @@ Ribias ibias 0 100meg
 
 * digital pins through 1 kohm: codes 15, 7 and 0 with RF, then test mode from ttest
 Ven ens 0 {vdd}
-Vg3 g3s 0 pwl(0 {vdd} {tstart+tseg} {vdd} {tstart+tseg+100p} 0)
-Vg2 g2s 0 pwl(0 {vdd} {tstart+2*tseg} {vdd} {tstart+2*tseg+100p} 0)
-Vg1 g1s 0 pwl(0 {vdd} {tstart+2*tseg} {vdd} {tstart+2*tseg+100p} 0)
-Vg0 g0s 0 pwl(0 {vdd} {tstart+2*tseg} {vdd} {tstart+2*tseg+100p} 0)
+Vg3 g3s 0 pwl(0 {vdd} {t7} {vdd} {t7+100p} 0)
+Vg2 g2s 0 pwl(0 {vdd} {t0} {vdd} {t0+100p} 0)
+Vg1 g1s 0 pwl(0 {vdd} {t0} {vdd} {t0+100p} 0)
+Vg0 g0s 0 pwl(0 {vdd} {t0} {vdd} {t0+100p} 0)
 Vtest tests 0 pwl(0 0 {ttest} 0 {ttest+100p} {vdd})
 Vtclk tclks 0 pulse(0 {vdd} {tclk0} 100p 100p {0.5u-100p} 1u)
 Ren ens en 1k
@@ -83,12 +85,12 @@ option reltol=1e-3
 save v(rfin) v(ifip) v(ifin) v(ifqp) v(ifqn) i(vlna) i(vbal) i(vmix) i(vtia) i(vbias) i(vdig)
 
 * codes 15, 7 and 0 with RF, then test mode through every code
-tran 5n 19u
+tran 5n 18.8u
 let vif_i = v(ifip) - v(ifin)
 let vif_q = v(ifqp) - v(ifqn)
 let idd = -(i(vlna) + i(vbal) + i(vmix) + i(vtia) + i(vbias) + i(vdig))
 wrdata rf_run.txt v(rfin) vif_i vif_q idd
-meas tran idd_avg avg idd from=0.75u to=1.0u
+meas tran idd_avg avg idd from=0.6u to=0.85u
 let idd_ma = idd_avg * 1e3
 echo "idd_ma = $&idd_ma"
 .endc

@@ -45,7 +45,7 @@ RRFN RFN 0 50
 XMIX RFP RFN LOP LON INP INN VBLOP VBLON TB IBM EN VDDM 0 gilbert
 
 * amplifier and feedback network with the output probes between them
-XAMP INP INN AP AN TA C0 C1 C2 C3 IBT VCM EN VDDT 0 tia_amp
+XAMP INP INN AP AN TA C0 C1 C2 C3 IBT VCM CMO CMG EN VDDT 0 tia_amp
 VIP BP AP dc 0 ac 0
 VIN BN AN dc 0 ac 0
 IIP 0 BP dc 0 ac 0
@@ -55,6 +55,10 @@ CLP BP 0 1p
 CLN BN 0 1p
 RLD BP BN 20k
 
+* common-mode control probe between the amplifier's CMO and CMG ports, which tia joins
+VIC CMG CMO dc 0 ac 0
+IIC 0 CMG dc 0 ac 0
+
 * trim-gate probe between amplifier and mixer
 VIT TB TA dc 0 ac 0
 IIT 0 TB dc 0 ac 0
@@ -63,7 +67,7 @@ IIT 0 TB dc 0 ac 0
 set num_threads=1
 set wr_singlescale
 option klu
-save v(AP) v(AN) v(BP) v(BN) v(TA) v(TB) i(VIP) i(VIN) i(VIT)
+save v(AP) v(AN) v(BP) v(BN) v(TA) v(TB) v(CMO) v(CMG) i(VIP) i(VIN) i(VIT) i(VIC)
 foreach c 0 7 15
   alterparam code=$c
   reset
@@ -101,18 +105,11 @@ foreach c 0 7 15
   let tvc = {$vplot}.tv
   wrdata input_cm_code{$c}.txt tvc ti
   alter @IIT[acmag] = 0
-end
 
-* output common-mode loop, broken at the CMFB gate line of a probed copy
-shell python3 $ROOT/benches/lib/cmfb_probe.py $ROOT
-source stability_cm.cir
-save v(CMD) v(CMG) i(VIC)
-foreach c 0 7 15
-  alterparam code=$c
-  reset
+  * output common-mode loop
   alter @VIC[acmag] = 1
   ac dec 40 1e4 1e10
-  let tv = -v(CMD)/v(CMG)
+  let tv = -v(CMO)/v(CMG)
   set vplot = $curplot
   alter @VIC[acmag] = 0
   alter @IIC[acmag] = 1

@@ -10,6 +10,7 @@ coign-gnss test mode, all codes
 .include $ROOT/circuit/frontend_analog.spice
 .include $ROOT/circuit/frontend.spice
 .include $ROOT/benches/lib/sequencer_cosim.spice
+.include $ROOT/benches/lib/switch_replica.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param frf=1575.42e6 flo=1571.42e6 tlo={1/flo} tedge=30p
@@ -67,6 +68,10 @@ Ritest itest 0 100meg
 XDUT rfin loip loin loqp loqn ibias en g0 g1 g2 g3 test tclk itest
 + ifip ifin ifqp ifqn vddlna vddbal vddmix vddtia vddbias vddd 0 frontend
 
+* replicas of the I mixer's switches XMS1 (on) and XMS2 (off)
+XREPON xdut.xana.xcore.xmixi.gmp xdut.xana.xcore.xmixi.lop_g xdut.xana.itpi switch_replica
+XREPOFF xdut.xana.xcore.xmixi.gmp xdut.xana.xcore.xmixi.lon_g xdut.xana.itni switch_replica
+
 * IF load: 1 pF per pin, 20 kohm differential
 Cifip ifip 0 1p
 Cifin ifin 0 1p
@@ -78,7 +83,7 @@ Rifq ifqp ifqn 20k
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save v(ifip) v(ifin) v(ifqp) v(ifqn) v(xdut.xana.xcore.gip) v(xdut.xana.xcore.gin) v(xdut.xana.xcore.xmixi.gmp)
+save v(ifip) v(ifin) v(ifqp) v(ifqn) v(xdut.xana.itpi) v(xdut.xana.itni) v(xdut.xana.xcore.xmixi.gmp)
 + v(xdut.xana.xcore.xmixi.gmn) v(xdut.xana.xcore.xmixi.lop_g) v(xdut.xana.xcore.xmixi.lon_g)
 + v(xdut.xana.xcore.xmixq.gmp) v(xdut.xana.xcore.xmixq.gmn)
 tran 1n 17.1u 0 5n
@@ -93,8 +98,8 @@ meas tran gmp_q avg v(xdut.xana.xcore.xmixq.gmp) from=1.2u to=1.4u
 meas tran gmn_q avg v(xdut.xana.xcore.xmixq.gmn) from=1.2u to=1.4u
 meas tran vlop_g avg v(xdut.xana.xcore.xmixi.lop_g) from=1.2u to=1.4u
 meas tran vlon_g avg v(xdut.xana.xcore.xmixi.lon_g) from=1.2u to=1.4u
-meas tran vout_p avg v(xdut.xana.xcore.gip) from=1.2u to=1.4u
-meas tran vout_n avg v(xdut.xana.xcore.gin) from=1.2u to=1.4u
+meas tran vout_p avg v(xdut.xana.itpi) from=1.2u to=1.4u
+meas tran vout_n avg v(xdut.xana.itni) from=1.2u to=1.4u
 echo "gm_drain_ip_v = $&gmp_i"
 echo "gm_drain_in_v = $&gmn_i"
 echo "gm_drain_qp_v = $&gmp_q"
@@ -103,8 +108,8 @@ let vgs_on = vlop_g - max(gmp_i, vout_p)
 let vgs_off = vlon_g - min(gmp_i, vout_n)
 echo "switch_on_vgs_v = $&vgs_on"
 echo "switch_off_vgs_v = $&vgs_off"
-let ov_on = @n.xdut.xana.xcore.xmixi.xms1.nsg13_lv_nmos[vgs] - @n.xdut.xana.xcore.xmixi.xms1.nsg13_lv_nmos[vth]
-let ov_off = @n.xdut.xana.xcore.xmixi.xms2.nsg13_lv_nmos[vgs] - @n.xdut.xana.xcore.xmixi.xms2.nsg13_lv_nmos[vth]
+let ov_on = @n.xrepon.xm.nsg13_lv_nmos[vgs] - @n.xrepon.xm.nsg13_lv_nmos[vth]
+let ov_off = @n.xrepoff.xm.nsg13_lv_nmos[vgs] - @n.xrepoff.xm.nsg13_lv_nmos[vth]
 echo "switch_on_overdrive_v = $&ov_on"
 echo "switch_off_overdrive_v = $&ov_off"
 .endc

@@ -26,7 +26,7 @@ XFB INP INN OUTP OUTN C0 C1 C2 C3 VDDT 0 tia_feedback
 * lone unit resistor at the same bias
 VRA RA 0 0.34
 VRB RB 0 0.32
-XRU RA RB 0 rppd w=0.5u l=62.7u b=0
+XRU RA RB 0 rppd w=1u l=62u b=0
 
 .control
 set num_threads=1

@@ -10,6 +10,7 @@ coign-gnss wake-up from enable
 .include $ROOT/circuit/frontend_analog.spice
 .include $ROOT/circuit/frontend.spice
 .include $ROOT/benches/lib/sequencer_cosim.spice
+.include $ROOT/benches/lib/switch_replica.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 
@@ -48,6 +49,12 @@ Ritest itest 0 100meg
 XDUT rfin loip loin loqp loqn ibias en g0 g1 g2 g3 test tclk itest
 + ifip ifin ifqp ifqn vddlna vddbal vddmix vddtia vddbias vddd 0 frontend
 
+* replicas of the I mixer's four switches
+XREP1 xdut.xana.xcore.xmixi.gmp xdut.xana.xcore.xmixi.lop_g xdut.xana.itpi switch_replica
+XREP2 xdut.xana.xcore.xmixi.gmp xdut.xana.xcore.xmixi.lon_g xdut.xana.itni switch_replica
+XREP3 xdut.xana.xcore.xmixi.gmn xdut.xana.xcore.xmixi.lon_g xdut.xana.itpi switch_replica
+XREP4 xdut.xana.xcore.xmixi.gmn xdut.xana.xcore.xmixi.lop_g xdut.xana.itni switch_replica
+
 * IF load: 1 pF per pin, 20 kohm differential
 Cifip ifip 0 1p
 Cifin ifin 0 1p
@@ -71,10 +78,10 @@ let cm_q = (v(ifqp) + v(ifqn))/2
 wrdata wakeup_run.txt lna balun mixer tia bias cm_i cm_q
 
 * switch overdrive with the LO static at its common mode, at the end of the run
-let ov1 = @n.xdut.xana.xcore.xmixi.xms1.nsg13_lv_nmos[vgs] - @n.xdut.xana.xcore.xmixi.xms1.nsg13_lv_nmos[vth]
-let ov2 = @n.xdut.xana.xcore.xmixi.xms2.nsg13_lv_nmos[vgs] - @n.xdut.xana.xcore.xmixi.xms2.nsg13_lv_nmos[vth]
-let ov3 = @n.xdut.xana.xcore.xmixi.xms3.nsg13_lv_nmos[vgs] - @n.xdut.xana.xcore.xmixi.xms3.nsg13_lv_nmos[vth]
-let ov4 = @n.xdut.xana.xcore.xmixi.xms4.nsg13_lv_nmos[vgs] - @n.xdut.xana.xcore.xmixi.xms4.nsg13_lv_nmos[vth]
+let ov1 = @n.xrep1.xm.nsg13_lv_nmos[vgs] - @n.xrep1.xm.nsg13_lv_nmos[vth]
+let ov2 = @n.xrep2.xm.nsg13_lv_nmos[vgs] - @n.xrep2.xm.nsg13_lv_nmos[vth]
+let ov3 = @n.xrep3.xm.nsg13_lv_nmos[vgs] - @n.xrep3.xm.nsg13_lv_nmos[vth]
+let ov4 = @n.xrep4.xm.nsg13_lv_nmos[vgs] - @n.xrep4.xm.nsg13_lv_nmos[vth]
 let overdrive = min(min(ov1, ov2), min(ov3, ov4))
 echo "switch1_overdrive_v = $&ov1"
 echo "switch2_overdrive_v = $&ov2"

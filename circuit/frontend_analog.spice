@@ -17,4 +17,10 @@ XBIAS IBIAS EN TESTON ITEST IB_LNA IB_BAL IB_MIXI IB_MIXQ IB_TIAI IB_TIAQ VCM VB
 * wire load estimates
 Cw_rfp RFP VSS 30f                                     ; wire load estimate, balun to both mixers
 Cw_rfn RFN VSS 30f                                     ; wire load estimate, balun to both mixers
+
+* join estimates of the core, mixer outputs to the TIA inputs
+Cw_itpi ITPI VSS 20f                                   ; wire load estimate, line to the TIA
+Cw_itni ITNI VSS 20f                                   ; wire load estimate, line to the TIA
+Cw_itpq ITPQ VSS 20f                                   ; wire load estimate, line to the TIA
+Cw_itnq ITNQ VSS 20f                                   ; wire load estimate, line to the TIA
 .ends frontend_analog

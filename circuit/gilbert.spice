@@ -42,11 +42,4 @@ XCLN LON LON_G cap_cmim w=12u l=12u                       ; matched
 XRLP LOP_G VBLOP VSS rppd w=0.5u l=38u b=0                ; 20 kohm, 6 ns with the gate node
 XRLN LON_G VBLON VSS rppd w=0.5u l=38u b=0                ; matched
 
-* wire load estimates
-Cw_gmp GMP VSS 8f                                          ; wire load estimate
-Cw_gmn GMN VSS 8f                                          ; wire load estimate
-Cw_lop LOP_G VSS 10f                                       ; wire load estimate
-Cw_lon LON_G VSS 10f                                       ; wire load estimate
-Cw_outp OUTP VSS 20f                                       ; wire load estimate, line to the TIA
-Cw_outn OUTN VSS 20f                                       ; wire load estimate, line to the TIA
 .ends gilbert

@@ -1,5 +1,7 @@
 * Two-stage differential TIA amplifier
-.subckt tia_amp INP INN OUTP OUTN VTRIM C0 C1 C2 C3 IB VCM EN VDDTIA VSS
+* The common-mode control line leaves as CMO (amplifier side) and returns as CMG (output
+* source gates); the level above joins them, and the stability bench breaks the loop there.
+.subckt tia_amp INP INN OUTP OUTN VTRIM C0 C1 C2 C3 IB VCM CMO CMG EN VDDTIA VSS
 
 * enable and code inverters
 XMENP ENB EN VDDTIA VDDTIA sg13_lv_pmos w=0.3u l=0.13u          ; logic inverter, minimum size
@@ -38,8 +40,8 @@ XM5P OUTP A1P VSS VSS sg13_lv_nmos w=56u l=0.13u ng=8           ; 600 uA at tt, 
 XM5N OUTN A1N VSS VSS sg13_lv_nmos w=56u l=0.13u ng=8           ; matched to XM5P
 XM7P OUTP VBP2 VDDTIA VDDTIA sg13_lv_pmos w=30u l=0.25u ng=4    ; 330 uA at tt, follows the output-stage current through XMB2
 XM7N OUTN VBP2 VDDTIA VDDTIA sg13_lv_pmos w=30u l=0.25u ng=4    ; matched to XM7P
-XM8P OUTP CMC VDDTIA VDDTIA sg13_lv_pmos w=16u l=0.25u ng=2     ; 250 uA part set by the output common-mode loop, twice that at full range
-XM8N OUTN CMC VDDTIA VDDTIA sg13_lv_pmos w=16u l=0.25u ng=2     ; matched to XM8P
+XM8P OUTP CMG VDDTIA VDDTIA sg13_lv_pmos w=16u l=0.25u ng=2     ; 250 uA part set by the output common-mode loop, twice that at full range
+XM8N OUTN CMG VDDTIA VDDTIA sg13_lv_pmos w=16u l=0.25u ng=2     ; matched to XM8P
 
 * Miller compensation
 XRZP A1P ZP VSS rppd w=2u l=2u b=0                              ; nulling resistor, moves the zero into the left half plane
@@ -59,13 +61,13 @@ XMCA DA SC TC VDDTIA sg13_lv_pmos w=4u l=0.25u                  ; 2.5 uA in weak
 XMCB DB VCM TC VDDTIA sg13_lv_pmos w=4u l=0.25u                 ; matched to XMCA
 XMNA DA DA VSS VSS sg13_lv_nmos w=2u l=2u                       ; diode, L 2 so drain voltage barely moves the copy
 XMNB DB DB VSS VSS sg13_lv_nmos w=2u l=2u                       ; matched to XMNA
-XMNM NM DA VSS VSS sg13_lv_nmos w=2u l=2u                       ; copy of the sense side, sinks from CMC
-XMNME CMC EN NM VSS sg13_lv_nmos w=4u l=0.13u                   ; short-L off device in power-down
+XMNM NM DA VSS VSS sg13_lv_nmos w=2u l=2u                       ; copy of the sense side, sinks from CMO
+XMNME CMO EN NM VSS sg13_lv_nmos w=4u l=0.13u                   ; short-L off device in power-down
 XMNC NC DB VSS VSS sg13_lv_nmos w=2u l=2u                       ; copy of the reference side
 XMNCE PB EN NC VSS sg13_lv_nmos w=1u l=0.13u                    ; short-L off device in power-down
 XMPB PB PB VDDTIA VDDTIA sg13_lv_pmos w=4u l=0.5u               ; diode, L 0.5 for ro
-XMPF CMC PB VDDTIA VDDTIA sg13_lv_pmos w=4u l=0.5u              ; sources the reference-side copy, so CMC balances at equal pair currents
-XRCM CMC CMR VSS rppd w=0.5u l=32u b=0                          ; 16 kohm, sets the loop gain above the zero, 27 to 45 MHz crossover
+XMPF CMO PB VDDTIA VDDTIA sg13_lv_pmos w=4u l=0.5u              ; sources the reference-side copy, so CMO balances at equal pair currents
+XRCM CMO CMR VSS rppd w=0.5u l=32u b=0                          ; 16 kohm, sets the loop gain above the zero, 27 to 45 MHz crossover
 XCCM CMR VDDTIA cap_cmim w=30u l=30u                            ; 1.35 pF, integrator and a zero near 10 MHz
 
 * input common-mode sense tail, scaled with the feedback units
@@ -89,7 +91,7 @@ XMSR1 DS VCM TSS VDDTIA sg13_lv_pmos w=8u l=1u ng=2               ; reference si
 XMSR2 DS VCM TSS VDDTIA sg13_lv_pmos w=8u l=1u ng=2               ; matched to XMSR1
 XMSD DS DS VSS VSS sg13_lv_nmos w=12u l=2u ng=2                ; mirror diode, L 2 for accuracy, wide for a low floor at X
 XMSX X DS VSS VSS sg13_lv_nmos w=12u l=2u ng=2                    ; mirror output, X is the dominant node
-XCX X VSS cap_cmim w=40u l=40u                                  ; 2.4 pF, sets the loop crossover near 3 MHz
+XCX X VSS cap_cmim w=28.3u l=28.3u                              ; 1.2 pF, holds the loop crossover near 3 MHz with R_u of 16 kohm
 
 * trim gate driver
 XMX NX X VSS VSS sg13_lv_nmos w=6u l=0.5u                      ; 10 uA at tt, VGS near that of XMSD so the pair drains match
@@ -99,7 +101,7 @@ XMTD VTRIM VTRIM VDDTIA VDDTIA sg13_lv_pmos w=3u l=0.5u         ; diode, 1:4 to 
 * power-down clamps
 XMPB1 VBP1 EN VDDTIA VDDTIA sg13_lv_pmos w=0.3u l=0.13u        ; PMOS gate line to the supply
 XMPB2 VBP2 EN VDDTIA VDDTIA sg13_lv_pmos w=0.3u l=0.13u        ; PMOS gate line to the supply
-XMPBC CMC EN VDDTIA VDDTIA sg13_lv_pmos w=0.3u l=0.13u         ; PMOS gate line to the supply
+XMPBC CMO EN VDDTIA VDDTIA sg13_lv_pmos w=0.3u l=0.13u         ; PMOS gate line to the supply
 XMPBS VBS EN VDDTIA VDDTIA sg13_lv_pmos w=0.3u l=0.13u         ; PMOS gate line to the supply
 XMPBB PB EN VDDTIA VDDTIA sg13_lv_pmos w=0.3u l=0.13u          ; PMOS gate line to the supply
 XMPBT VTRIM EN VDDTIA VDDTIA sg13_lv_pmos w=0.3u l=0.13u       ; mixer trim gates to the supply

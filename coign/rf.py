@@ -10,22 +10,27 @@ from coign.waveform import load, window
 
 RF_FREQUENCY = 1575.42e6
 IF_FREQUENCY = 4e6
-SEGMENT = 350e-9
-FIRST_SEGMENT = 650e-9
-SETTLE = 100e-9
 CODES = (15, 7, 0)
+LO_START = 500e-9
+LEAD = 100e-9
+SETTLE = 75e-9
+WINDOW = 1 / IF_FREQUENCY
 TEST_PERIOD = 1e-6
-TEST_FIRST = 3e-6
+TEST_FIRST = 2.8e-6
 TEST_STEP = 10e-6
 IMAGE_MARGIN_DB = 20.0
+
+
+def window_starts():
+    """Start of each code's fit window: one lead after the LO starts, then a settling time after each change."""
+    return {code: LO_START + LEAD + index * (WINDOW + SETTLE) for index, code in enumerate(CODES)}
 
 
 def rf_gains(waves):
     """Pin-referred conversion gain of I, Q and I + jQ, and the image, per code."""
     gains = {}
-    for index, code in enumerate(CODES):
-        start = FIRST_SEGMENT + index * SEGMENT + SETTLE
-        part = window(waves, start, start + 1 / IF_FREQUENCY)
+    for code, start in window_starts().items():
+        part = window(waves, start, start + WINDOW)
         pin = abs(fit.tone(part["time"], part["rfin"], RF_FREQUENCY, step=5e-12))
         if pin <= 0:
             raise ValueError(f"code {code}: no RF at the pin")

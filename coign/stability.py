@@ -10,20 +10,19 @@ LOOPS = ("differential", "input_cm", "output_cm")
 CODES = (0, 7, 15)
 
 
-def main():
+def main(names):
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
     margins = []
-    for loop in LOOPS:
-        for code in CODES:
-            freq, (tv, ti) = read_wrdata(run / f"{loop}_code{code}.txt", 2)
-            pm, fc = phase_margin(freq, double_injection(tv, ti))
-            print(f"{loop}_code{code}_pm_deg = {pm:.2f}")
-            print(f"{loop}_code{code}_fc_mhz = {fc / 1e6:.3f}")
-            margins.append((f"{loop}_code{code}", pm, fc))
+    for name in names or [f"{loop}_code{code}" for loop in LOOPS for code in CODES]:
+        freq, (tv, ti) = read_wrdata(run / f"{name}.txt", 2)
+        pm, fc = phase_margin(freq, double_injection(tv, ti))
+        print(f"{name}_pm_deg = {pm:.2f}")
+        print(f"{name}_fc_mhz = {fc / 1e6:.3f}")
+        margins.append((name, pm, fc))
     name, pm, _ = lowest(margins)
     print(f"# lowest margin in {name}")
     print(f"pm_min_deg = {pm:.2f}")
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv[1:])

@@ -12,17 +12,25 @@ GAINS = {15: 180.0, 7: 60.0, 0: 40.0}
 IMPEDANCES = [1700.0 * (1 + 0.1 * code) for code in range(16)]
 
 
-def write_run(path, gains=GAINS, quadrature_sign=1.0, q_scale=1.0, impedances=IMPEDANCES, i_scale=1.0):
-    time = np.concatenate([np.arange(0, 1.7e-6, 0.25e-9), np.arange(1.7e-6, 19e-6 + 1e-12, 2e-9)])
-    rfin = PIN * np.cos(2 * np.pi * RF_TEST_FREQUENCY * time) * (time < 1.7e-6)
-    in_phase = np.zeros_like(time)
-    quadrature = np.zeros_like(time)
-    for index, code in enumerate(rf.CODES):
-        start = rf.FIRST_SEGMENT + index * rf.SEGMENT
-        part = (time >= start) & (time < start + rf.SEGMENT)
-        phase = 2 * np.pi * rf.IF_FREQUENCY * time[part]
-        in_phase[part] = i_scale * gains[code] * PIN * np.cos(phase)
-        quadrature[part] = q_scale * quadrature_sign * gains[code] * PIN * np.sin(phase)
+def code_spans():
+    """Time span of each code with RF: from the LO start or the code change to the next change."""
+    starts = rf.window_starts()
+    edges = [rf.LO_START] + [starts[code] + rf.WINDOW for code in rf.CODES]
+    return {code: (edges[index], edges[index + 1]) for index, code in enumerate(rf.CODES)}
+
+
+def write_run(path, gains=GAINS, quadrature_sign=1.0, q_scale=1.0, impedances=IMPEDANCES, i_scale=1.0, pole=None):
+    end_rf = code_spans()[0][1]
+    time = np.concatenate([np.arange(0, end_rf, 0.25e-9), np.arange(end_rf, 18.8e-6 + 1e-12, 2e-9)])
+    rfin = PIN * np.cos(2 * np.pi * RF_TEST_FREQUENCY * time) * (time < end_rf)
+    envelope = np.zeros(len(time), dtype=complex)
+    for code, (begin, end) in code_spans().items():
+        envelope[(time >= begin) & (time < end)] = gains[code] * PIN
+    analytic = envelope * np.exp(1j * 2 * np.pi * rf.IF_FREQUENCY * time)
+    if pole is not None:
+        analytic = filtered(time, code_spans(), gains, pole)
+    in_phase = i_scale * analytic.real
+    quadrature = q_scale * quadrature_sign * analytic.imag
     for code, impedance in enumerate(impedances):
         begin = rf.TEST_FIRST + code * rf.TEST_PERIOD
         high = (time >= begin) & (time < begin + rf.TEST_PERIOD / 2)
@@ -35,6 +43,23 @@ def write_run(path, gains=GAINS, quadrature_sign=1.0, q_scale=1.0, impedances=IM
     for values in (rfin, in_phase, quadrature, idd):
         columns += [time, values]
     np.savetxt(path / "rf_run.txt", np.column_stack(columns))
+
+
+def filtered(time, spans, gains, pole):
+    """I + jQ of a tone whose amplitude steps at each code change, through a first-order pole."""
+    omega = 2 * np.pi * rf.IF_FREQUENCY
+    rate = 2 * np.pi * pole
+    response = rate / (rate + 1j * omega)
+    output = np.zeros(len(time), dtype=complex)
+    previous = 0.0
+    for code, (begin, end) in spans.items():
+        late = time >= begin
+        step = (gains[code] - previous) * PIN
+        tail = np.exp(1j * omega * begin) * np.exp(-rate * (time[late] - begin))
+        output[late] += step * response * (np.exp(1j * omega * time[late]) - tail)
+        previous = gains[code]
+    output[time >= spans[0][1]] = 0
+    return output
 
 
 @pytest.fixture(autouse=True)
@@ -63,6 +88,18 @@ def test_known_gains_and_tracking(tmp_path, capsys):
     assert found["track_code0_db"] == pytest.approx(expected0, abs=0.01)
     assert found["track_code7_db"] == pytest.approx(expected7, abs=0.01)
     assert found["image_rejection_db"] > 60
+
+
+def test_settling_after_code_change(tmp_path, capsys):
+    print("steps through an 8 MHz IF pole: the windows must still give the settled gains")
+    pole = 8e6
+    write_run(tmp_path, pole=pole)
+    assert rf.main(str(tmp_path)) == 0
+    found = figures(capsys.readouterr().out)
+    loss = 20 * np.log10(abs(1 / (1 + 1j * rf.IF_FREQUENCY / pole)))
+    assert found["gain_code15_db"] == pytest.approx(20 * np.log10(180) + loss, abs=0.05)
+    assert found["rf_code7_i_db"] == pytest.approx(20 * np.log10(60) + loss, abs=0.05)
+    assert found["rf_code0_i_db"] == pytest.approx(20 * np.log10(40) + loss, abs=0.05)
 
 
 @pytest.mark.parametrize("scales", [(1.0, 0.5), (0.5, 1.0)])
