@@ -3,9 +3,9 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all setup test signoff cosim tables iip3 clean
+.PHONY: all setup test signoff cosim layout extracted tables iip3 crossings mismatch clean
 
-all: cosim
+all: cosim extracted
 
 # Python packages that the measurement code imports
 setup:
@@ -21,8 +21,20 @@ cosim: build/cosim/sequencer.vvp
 build/cosim/sequencer.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv scripts/build_cosim.sh
 	scripts/build_cosim.sh
 
+# drawn core: GDS of the leaves and iq_core, then their extracted netlists with merged fingers
+DRAWN := gilbert tia_amp tia_feedback iq_core
+
+layout: setup
+	$(PYTHON) layout/draw.py
+
+extracted: layout
+	$(SIGNOFF) extract signoff/core.toml $(DRAWN) --to build/extracted/magic
+	for cell in $(DRAWN); do \
+	  $(PYTHON) scripts/merge_fingers.py build/extracted/magic/$$cell.spice build/extracted/merged/$$cell.spice || exit 1; \
+	done
+
 # whole sign-off of the front end
-signoff: setup cosim
+signoff: setup cosim extracted
 	$(SIGNOFF) run signoff/frontend.toml
 
 # gm/ID sizing tables
@@ -30,8 +42,14 @@ tables:
 	$(PYTHON) scripts/gmid.py
 
 # longer sweeps, recorded in runs/
-iip3: setup cosim
+iip3: setup cosim extracted
 	$(PYTHON) scripts/iip3_sweep.py
+
+crossings: setup cosim extracted
+	$(PYTHON) scripts/crossings.py
+
+mismatch: setup extracted
+	$(PYTHON) scripts/mismatch.py
 
 clean:
 	rm -rf build

@@ -13,11 +13,13 @@ coign-gnss two-tone intermodulation at code 0
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param frf=1575.42e6 flo=1571.42e6 tlo={1/flo} tedge=30p
-* two tones at IF 3 and 5 MHz, level per tone in dBm available from 50 ohm
-.param ptone=-45
+* two tones at IF 2 and 6 MHz, level per tone in dBm available from 50 ohm; in I + jQ the
+* products fall at -2 and 10 MHz, and every line is a multiple of 4 MHz, so one 250 ns window
+* separates them
+.param ptone=-40
 .param atone={sqrt(8*50*1e-3*pwr(10, ptone/10))}
 .param rf_on=1 lo_on=1 test_on=0
-.param tseg=350n tstart=650n ton=500n
+.param ton=500n
 
 * supplies, one pin per block
 Vlna vddlna 0 {vdd}
@@ -28,8 +30,8 @@ Vbias vddbias 0 {vdd}
 Vdig vddd 0 {vdd}
 
 * two tones from 50 ohm at the pin; the SAW passes both and is not counted
-Vrf1 rfs1 0 sin(0 {atone} {flo+3e6} {ton})
-Vrf2 rfs rfs1 sin(0 {atone} {flo+5e6} {ton})
+Vrf1 rfs1 0 sin(0 {atone} {flo+2e6} {ton})
+Vrf2 rfs rfs1 sin(0 {atone} {flo+6e6} {ton})
 Rrf rfs rfin 50
 Vlevel level 0 {ptone}
 
@@ -83,10 +85,11 @@ Rifq ifqp ifqn 20k
 .control
 set num_threads=1
 option reltol=1e-3
-save v(ifip) v(ifin) v(level)
-tran 50p 1.7u
+save v(ifip) v(ifin) v(ifqp) v(ifqn) v(level)
+tran 50p 0.9u
 let vif_i = v(ifip) - v(ifin)
-wrdata iip3_run.txt vif_i
+let vif_q = v(ifqp) - v(ifqn)
+wrdata iip3_run.txt vif_i vif_q
 let tone = v(level)[0]
 echo "tone_dbm = $&tone"
 .endc

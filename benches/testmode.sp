@@ -89,7 +89,7 @@ save v(ifip) v(ifin) v(ifqp) v(ifqn) v(xdut.xana.itpi) v(xdut.xana.itni) v(xdut.
 tran 1n 17.1u 0 5n
 let vif_i = v(ifip) - v(ifin)
 let vif_q = v(ifqp) - v(ifqn)
-wrdata test_run.txt vif_i vif_q
+wrdata test_run.txt vif_i vif_q v(ifip) v(ifin) v(ifqp) v(ifqn)
 
 * static-LO state of the I mixer in the code-0 period
 meas tran gmp_i avg v(xdut.xana.xcore.xmixi.gmp) from=1.2u to=1.4u

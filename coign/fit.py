@@ -5,8 +5,12 @@ import numpy as np
 from coign.waveform import WaveformError, uniform
 
 
-def tone(time, values, frequency, step=None):
-    """Complex amplitude of a real tone: values ~ Re(A exp(j w t)) + offset + slope t."""
+def tone(time, values, frequency, step=None, slope=True):
+    """Complex amplitude of a real tone: values ~ Re(A exp(j w t)) + offset + slope t.
+
+    Over a whole number of periods the tone is orthogonal to the offset but not to the slope,
+    so a fit over one period is steadier with slope=False.
+    """
     if frequency <= 0:
         raise ValueError("frequency must be positive")
     time = np.asarray(time, dtype=float)
@@ -16,8 +20,10 @@ def tone(time, values, frequency, step=None):
     if len(time) < 8:
         raise WaveformError("too few samples for a fit")
     omega = 2 * np.pi * frequency
-    basis = np.column_stack([np.cos(omega * time), -np.sin(omega * time), np.ones_like(time), time - time.mean()])
-    coefficients, *_ = np.linalg.lstsq(basis, values, rcond=None)
+    columns = [np.cos(omega * time), -np.sin(omega * time), np.ones_like(time)]
+    if slope:
+        columns.append(time - time.mean())
+    coefficients, *_ = np.linalg.lstsq(np.column_stack(columns), values, rcond=None)
     return complex(coefficients[0], coefficients[1])
 
 
@@ -44,7 +50,7 @@ def tones(time, values, frequencies, step=None):
     return [complex(coefficients[2 + 2 * index], coefficients[3 + 2 * index]) for index in range(len(frequencies))]
 
 
-def sidebands(time, in_phase, quadrature, frequency, step=None):
+def sidebands(time, in_phase, quadrature, frequency, step=None, slope=True):
     """Amplitudes of I + jQ at +frequency and -frequency: z ~ A+ exp(jwt) + A- exp(-jwt)."""
     if frequency <= 0:
         raise ValueError("frequency must be positive")
@@ -59,8 +65,10 @@ def sidebands(time, in_phase, quadrature, frequency, step=None):
         raise WaveformError("too few samples for a fit")
     omega = 2 * np.pi * frequency
     signal = in_phase + 1j * quadrature
-    basis = np.column_stack([np.exp(1j * omega * time), np.exp(-1j * omega * time),
-                             np.ones_like(time), time - time.mean()]).astype(complex)
+    columns = [np.exp(1j * omega * time), np.exp(-1j * omega * time), np.ones_like(time)]
+    if slope:
+        columns.append(time - time.mean())
+    basis = np.column_stack(columns).astype(complex)
     coefficients, *_ = np.linalg.lstsq(basis, signal, rcond=None)
     return abs(coefficients[0]), abs(coefficients[1])
 

@@ -3,34 +3,60 @@
 import os
 import sys
 
+import numpy as np
+
 from coign import fit
 from coign.nf import figure_from_log
-from coign.waveform import load, window
+from coign.waveform import WaveformError, load, uniform, window
 
-TONES = (3e6, 5e6)
-PRODUCTS = (1e6, 7e6)
-FIT_WINDOW = (0.7e-6, 1.7e-6)
+TONES = (2e6, 6e6)
+PRODUCT = 10e6
+IMAGE_SIDE = -2e6
+FIT_WINDOW = (0.65e-6, 0.9e-6)
 
 
-def intercept(tone_dbm, fundamentals, products):
-    """Input IP3 in dBm from the tone level and the output amplitudes, on the worse side."""
-    if min(fundamentals) <= 0 or min(products) <= 0:
+def lines(time, in_phase, quadrature, frequencies, step):
+    """Complex amplitudes of I + jQ at signed frequencies, fitted together with an offset."""
+    grid, in_phase = uniform(time, in_phase, step)
+    _, quadrature = uniform(time, quadrature, step)
+    if len(grid) < 2 * len(frequencies) + 2:
+        raise WaveformError("too few samples for a fit")
+    signal = in_phase + 1j * quadrature
+    basis = np.column_stack([np.exp(2j * np.pi * f * grid) for f in frequencies] + [np.ones_like(grid)])
+    coefficients, *_ = np.linalg.lstsq(basis, signal, rcond=None)
+    return [abs(value) for value in coefficients[:len(frequencies)]]
+
+
+def pole(low, high, frequencies=TONES):
+    """IF pole in Hz from the two tones' output amplitudes, for equal tones at the pin."""
+    ratio = (high / low) ** 2
+    if not 0 < ratio < 1:
+        raise ValueError("the upper tone must come out smaller than the lower one")
+    f_low, f_high = frequencies
+    return float(np.sqrt((f_high ** 2 * ratio - f_low ** 2) / (1 - ratio)))
+
+
+def intercept(tone_dbm, tone, product, attenuation_db=0.0):
+    """Input IP3 in dBm from a tone and its product, with the IF attenuation of the product over the tone."""
+    if tone <= 0 or product <= 0:
         raise ValueError("amplitudes must be positive")
-    low = tone_dbm + (fit.db(fundamentals[0]) - fit.db(products[0])) / 2
-    high = tone_dbm + (fit.db(fundamentals[1]) - fit.db(products[1])) / 2
-    return min(low, high)
+    return tone_dbm + (fit.db(tone) - fit.db(product) + attenuation_db) / 2
 
 
 def main(folder):
     tone_dbm = figure_from_log(os.path.join(folder, "run.log"), "tone_dbm")
-    waves = window(load(os.path.join(folder, "iip3_run.txt"), ["if_i"]), *FIT_WINDOW)
-    frequencies = TONES + PRODUCTS
-    fitted = fit.tones(waves["time"], waves["if_i"], list(frequencies), step=0.2e-9)
-    amplitudes = {frequency: abs(value) for frequency, value in zip(frequencies, fitted)}
-    for frequency, amplitude in amplitudes.items():
-        print(f"if_{frequency / 1e6:.0f}mhz_mv = {amplitude * 1e3:.5g}")
-    result = intercept(tone_dbm, [amplitudes[f] for f in TONES], [amplitudes[f] for f in PRODUCTS])
-    print(f"iip3_dbm = {result:.2f}")
+    waves = window(load(os.path.join(folder, "iip3_run.txt"), ["if_i", "if_q"]), *FIT_WINDOW)
+    frequencies = [*TONES, IMAGE_SIDE, PRODUCT]
+    low, high, image_side, product = lines(waves["time"], waves["if_i"], waves["if_q"], frequencies, step=0.2e-9)
+    for frequency, amplitude in zip(frequencies, (low, high, image_side, product)):
+        print(f"if_{frequency / 1e6:+.0f}mhz_mv = {amplitude * 1e3:.5g}")
+
+    # refer the 10 MHz product to the 6 MHz tone through the measured IF pole
+    corner = pole(low, high)
+    attenuation = 10 * np.log10((1 + (PRODUCT / corner) ** 2) / (1 + (TONES[1] / corner) ** 2))
+    print(f"if_pole_mhz = {corner / 1e6:.3f}")
+    print("# the -2 MHz line holds the image of the 2 MHz tone as well as a product, so it is printed, not used")
+    print(f"iip3_dbm = {intercept(tone_dbm, high, product, attenuation):.2f}")
     return 0
 
 

@@ -34,9 +34,9 @@ def rf_gains(waves):
         pin = abs(fit.tone(part["time"], part["rfin"], RF_FREQUENCY, step=5e-12))
         if pin <= 0:
             raise ValueError(f"code {code}: no RF at the pin")
-        in_phase = abs(fit.tone(part["time"], part["if_i"], IF_FREQUENCY, step=0.1e-9))
-        quadrature = abs(fit.tone(part["time"], part["if_q"], IF_FREQUENCY, step=0.1e-9))
-        wanted, image = fit.sidebands(part["time"], part["if_i"], part["if_q"], IF_FREQUENCY, step=0.1e-9)
+        in_phase = abs(fit.tone(part["time"], part["if_i"], IF_FREQUENCY, step=0.1e-9, slope=False))
+        quadrature = abs(fit.tone(part["time"], part["if_q"], IF_FREQUENCY, step=0.1e-9, slope=False))
+        wanted, image = fit.sidebands(part["time"], part["if_i"], part["if_q"], IF_FREQUENCY, step=0.1e-9, slope=False)
         gains[code] = {"i": in_phase / pin, "q": quadrature / pin, "wanted": wanted / pin, "image": image / pin}
     return gains
 

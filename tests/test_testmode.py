@@ -67,6 +67,12 @@ def test_nonpositive_impedance_fails():
         testmode.steps_db([1.0, 0.0])
 
 
+def columns(time, in_phase, quadrature, common=0.32):
+    """The bench's columns: differential I and Q, then the four pins around a common mode."""
+    pins = [common + in_phase / 2, common - in_phase / 2, common + quadrature / 2, common - quadrature / 2]
+    return np.column_stack([time, in_phase, time, quadrature] + [part for pin in pins for part in (time, pin)])
+
+
 def test_bench_figures(tmp_path, capsys):
     print("sixteen codes from 1.7 to 8 kohm in the testmode bench's timing")
     from coign import testmode_bench
@@ -77,11 +83,13 @@ def test_bench_figures(tmp_path, capsys):
         begin = testmode_bench.FIRST_PERIOD + code * PERIOD
         values[(time >= begin) & (time < begin + PERIOD / 2)] = impedance * 5e-6
         values[(time >= begin + PERIOD / 2) & (time < begin + PERIOD)] = -impedance * 5e-6
-    np.savetxt(tmp_path / "test_run.txt", np.column_stack([time, values, time, values]))
+    np.savetxt(tmp_path / "test_run.txt", columns(time, values + 0.003, values))
     testmode_bench.main(str(tmp_path))
     out = capsys.readouterr().out
     assert "range_db = 13.453" in out
     assert "min_step_db = 0.8969" in out
+    assert "offset_code15_mv = 3.000" in out
+    assert f"lowest_pin_code15_v = {0.32 - 8000.0 * 5e-6 / 2 - 0.0015:.4f}" in out
 
 
 @pytest.mark.parametrize("narrow", ["i", "q"])
@@ -100,7 +108,7 @@ def test_bench_takes_the_worse_channel(tmp_path, capsys, narrow):
             values[(time >= begin) & (time < begin + PERIOD / 2)] = impedance * 5e-6
             values[(time >= begin + PERIOD / 2) & (time < begin + PERIOD)] = -impedance * 5e-6
         waves[channel] = values
-    np.savetxt(tmp_path / "test_run.txt", np.column_stack([time, waves["i"], time, waves["q"]]))
+    np.savetxt(tmp_path / "test_run.txt", columns(time, waves["i"], waves["q"]))
     testmode_bench.main(str(tmp_path))
     out = capsys.readouterr().out
     assert f"range_db = {20 * np.log10(4000 / 1700):.3f}" in out

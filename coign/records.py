@@ -1,0 +1,19 @@
+"""Figures printed by one bench run, for the sweep records."""
+
+import re
+from pathlib import Path
+
+FIGURE = re.compile(r"^(\w+) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$")
+
+
+def figures(folder):
+    """Every 'name = number' line that a run's deck and post script printed, in order."""
+    found = {}
+    for log in ("run.log", "post.log"):
+        path = Path(folder) / log
+        if path.exists():
+            for line in path.read_text(errors="replace").splitlines():
+                match = FIGURE.match(line.strip())
+                if match:
+                    found[match.group(1)] = float(match.group(2))
+    return found
