@@ -28,7 +28,7 @@ layout: setup
 	$(PYTHON) layout/draw.py
 
 extracted: layout
-	$(SIGNOFF) extract signoff/core.toml $(DRAWN) --to build/extracted/magic
+	$(SIGNOFF) extract signoff/support/magic.toml $(DRAWN) --to build/extracted/magic
 	for cell in $(DRAWN); do \
 	  $(PYTHON) scripts/merge_fingers.py build/extracted/magic/$$cell.spice build/extracted/merged/$$cell.spice || exit 1; \
 	done

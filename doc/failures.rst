@@ -1,8 +1,8 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first cut was designed, with its cause and the fix that is
-now in the sources.
+Each entry is a failure met while the design was made and closed over corners, with its cause and
+the fix that is now in the sources.
 
 Circuits
 --------
@@ -80,8 +80,42 @@ Image instead of the wanted sideband
    I by a quarter period, the Q channel's sign was reversed. The Q TIA's outputs are now crossed
    in the core.
 
+Tracking margin at the slow-transistor, fast-passive crossing
+   With R_u = 32 kohm the rf bench gave track_code0 = -0.449 dB at ss, 85 C, 1.08 V with bcs
+   passives and -0.356 dB at slow_hot, against the aim of 0.35 dB. The commutation resistor
+   costs code 15 more than code 0 because the TIA's loop gain at 4 MHz falls with Rf. The
+   feedback units are now 16 kohm and 1 pF (the plan's fallback), with unit switches of
+   12 um so that Ron stays near 1.5 % of R_u. The tia_zt bench at slow_hot gives a loss of
+   0.28 dB at code 15 and 0.11 dB at code 0, against 0.49 and 0.15 dB before. The input
+   common-mode sense capacitor went from 2.4 to 1.2 pF because that loop's gain halved with Rf.
+
+Noise figure at the slow-transistor, fast-passive crossing
+   With 100 ohm balun loads and R_u = 16 kohm the nf bench gave 6.72 dB at ss, 85 C, 1.08 V
+   with bcs passives, where the RF gain ahead of the mixer falls to 10.6 mA/V (18.7 at tt).
+   The loads are now 150 ohm, which gives 15.4 mA/V and 5.18 dB there, and 3.45 dB at tt
+   (nf bench, schematic). The balun's pole stays above 5 GHz.
+
 Benches and logic
 -----------------
+
+One-period fits with a slope term
+   The rf bench fitted each code's IF tone with an offset and a slope over one IF period. Over
+   one period the slope is not orthogonal to the sine, so a small step near the end of the
+   last window moved the code-0 amplitude of I by 0.1 dB and I and Q differed by 0.26 dB. The
+   fits over whole periods now have an offset only, which gives track_code0 = -0.118 dB at tt
+   and -0.155 dB at the slow-transistor, fast-passive crossing from the same runs, with I and
+   Q within 0.01 dB. The image rejection of the same fit rose from 44 to 62 dB at tt.
+
+Noise plots renumbered
+   Adding an AC run for the gm-node capacitance before the first noise run renamed the second
+   noise plot, so the nf bench failed with "no such plot named noise2". Each noise run is now
+   written from the current plot right after the analysis.
+
+Switch replicas on a port net
+   The switch replicas in the wakeup and testmode benches first named the virtual ground as a
+   net inside iq_core, which is a port there, so ngspice made a new floating node and the
+   operating point failed. A port net takes the name of the level where it is internal
+   (xdut.xana.itpi).
 
 Stability bench on a stand-in bias
    The stability bench first fed the TIA and the mixer from ideal 20 uA sources and a fixed

@@ -33,9 +33,12 @@ def build_devices(modules, out):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("cells", nargs="*", default=CELLS, choices=CELLS)
+    parser.add_argument("cells", nargs="*", default=CELLS, help=f"any of {' '.join(CELLS)}")
     parser.add_argument("--out", default=str(ROOT / "build" / "gds"))
     args = parser.parse_args()
+    unknown = sorted(set(args.cells) - set(CELLS))
+    if unknown:
+        parser.error(f"unknown cells: {' '.join(unknown)}")
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
 

@@ -10,7 +10,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from coign.records import figures  # noqa: E402
 
-CONFIG = "signoff/sweeps/crossings.toml"
+CONFIG = "signoff/support/crossings.toml"
 CROSSINGS = ("fast_cold", "slow_hot_bcs", "slow_cold_bcs", "fast_hot_low")
 BENCHES = ("testmode", "powerdown", "wakeup", "nf", "startup", "sparam", "stability", "lna_op", "tia_zt", "tia_rf", "rf")
 OUT = Path("build/signoff/crossings")

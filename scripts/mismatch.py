@@ -9,7 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from coign.records import figures  # noqa: E402
 
-CONFIG = "signoff/sweeps/mismatch.toml"
+CONFIG = "signoff/support/mismatch.toml"
 SAMPLES = 10
 OUT = Path("build/signoff/mismatch")
 OUTPUT = Path("runs/mismatch.csv")

@@ -1,0 +1,258 @@
+"""I and Q mixer and TIA core."""
+
+import functools
+
+import gdstk
+
+import gilbert
+import kit
+import tia_amp
+import tia_feedback
+
+UNITS = gilbert.UNITS + tia_amp.UNITS + tia_feedback.UNITS
+
+GRID = 0.005
+TRACK = 0.3
+GROUND_TRACK = 0.2
+PAD = 0.3
+RAIL = 2.0
+STRAP = 3.0
+
+# shared trunks on Metal3 at the left edge; every branch leaves them on Metal4
+SIGNAL_TRUNKS = ["C3", "C2", "C1", "C0", "VCM", "EN", "VBLON", "VBLOP", "RFN", "RFP"]
+TRUNK_X0, TRUNK_PITCH = 1.0, 1.0
+SUPPLY_X = {"VDDTIA": 11.5, "VDDMIX": 15.5, "VSS": 19.5}
+MIXER_X = 26.5
+
+# gaps beside tia_amp and between the rows
+MIXER_GAP = 4.0
+FEEDBACK_GAP = 7.5
+ROW_GAP = 4.0
+
+# ITP climbs to the tia_feedback INP height here, clear of the amp's Metal4 pads and sense plates
+GROUND_JOG_X = 64.0
+
+# mixer ports whose Metal3 tab already carries a Metal4 pad (top-plate drops)
+PADDED = {"RFP", "RFN", "LOP", "LON"}
+
+CHANNELS = {
+    "I": {"LOP": "LOIP", "LON": "LOIN", "IB_MIX": "IB_MIXI", "IB_TIA": "IB_TIAI",
+          "ITP": "ITPI", "ITN": "ITNI", "OUTP": "IFIP", "OUTN": "IFIN"},
+    "Q": {"LOP": "LOQP", "LON": "LOQN", "IB_MIX": "IB_MIXQ", "IB_TIA": "IB_TIAQ",
+          "ITP": "ITPQ", "ITN": "ITNQ", "OUTP": "IFQN", "OUTN": "IFQP"},
+}
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def pins(cell):
+    """Port centres of a leaf, read from its own labels."""
+    return {text.text: text.origin for text in cell.labels}
+
+
+def size(cell):
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    return x1 - x0, y1 - y0
+
+
+def hline(cell, layer, x0, x1, y, width=TRACK):
+    kit.rect(cell, layer, min(x0, x1) - width / 2, y - width / 2, max(x0, x1) + width / 2, y + width / 2)
+
+
+def vline(cell, layer, x, y0, y1, width=TRACK):
+    kit.rect(cell, layer, x - width / 2, min(y0, y1) - width / 2, x + width / 2, max(y0, y1) + width / 2)
+
+
+def drop(cell, x, y):
+    """One Via3 from a Metal4 line onto a Metal3 tab."""
+    kit.via(cell, x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2, "metal3", "metal4")
+
+
+class Trunks:
+    """Vertical Metal3 trunks of the shared nets, grown as branches are added."""
+
+    def __init__(self):
+        self.top = {}
+
+    def x(self, net):
+        return TRUNK_X0 + SIGNAL_TRUNKS.index(net) * TRUNK_PITCH
+
+    def branch(self, cell, net, x1, y, padded=False):
+        """A Metal4 branch from the trunk to a leaf port at (x1, y)."""
+        x0 = self.x(net)
+        drop(cell, x0, y)
+        if padded:
+            hline(cell, "metal4", x0, x1 + 0.6, y)
+        else:
+            hline(cell, "metal4", x0, x1, y)
+            drop(cell, x1, y)
+        self.top[net] = max(self.top.get(net, 0.0), y)
+
+    def draw(self, cell):
+        for net in SIGNAL_TRUNKS:
+            x = self.x(net)
+            kit.rect(cell, "metal3", x - TRACK / 2, 0, x + TRACK / 2, self.top[net] + TRACK / 2)
+            kit.label(cell, "metal3", net, x, 0.5)
+
+
+def draw_row(cell, trunks, base, names, leaves, tops):
+    """One channel: mixer, amplifier and feedback network side by side, joined."""
+    mixer, amp, feedback = leaves
+    mixer_pins, amp_pins, feedback_pins = (pins(leaf) for leaf in leaves)
+    mixer_width, mixer_height = size(mixer)
+    amp_width, amp_height = size(amp)
+    feedback_height = size(feedback)[1]
+
+    # place the leaves, the mixer raised so that its outputs straddle the amp inputs
+    rise = snap((amp_pins["INP"][1] + amp_pins["INN"][1] - mixer_pins["OUTP"][1] - mixer_pins["OUTN"][1]) / 2)
+    mixer_x, mixer_y = MIXER_X, snap(base + rise)
+    amp_x = snap(mixer_x + mixer_width + MIXER_GAP)
+    feedback_x = snap(amp_x + amp_width + FEEDBACK_GAP)
+    kit.place(cell, mixer, mixer_x, mixer_y)
+    kit.place(cell, amp, amp_x, base)
+    kit.place(cell, feedback, feedback_x, base)
+
+    def at(origin_x, origin_y, leaf_pins, name):
+        x, y = leaf_pins[name]
+        return origin_x + x, origin_y + y
+
+    def mixer_pin(name):
+        return at(mixer_x, mixer_y, mixer_pins, name)
+
+    def amp_pin(name):
+        return at(amp_x, base, amp_pins, name)
+
+    def feedback_pin(name):
+        return at(feedback_x, base, feedback_pins, name)
+
+    mixer_right = snap(mixer_x + mixer_width)
+    amp_right = snap(amp_x + amp_width)
+
+    # shared mixer inputs from the trunks, per-channel ones from the left edge
+    for port in ("RFP", "RFN", "VBLOP", "VBLON", "EN"):
+        x, y = mixer_pin(port)
+        trunks.branch(cell, port, x, y, padded=port in PADDED)
+    for port, net in (("LOP", names["LOP"]), ("LON", names["LON"]), ("IB", names["IB_MIX"])):
+        x, y = mixer_pin(port)
+        if port in PADDED:
+            hline(cell, "metal4", TRACK / 2, x + 0.6, y)
+        else:
+            hline(cell, "metal4", TRACK / 2, x, y)
+            drop(cell, x, y)
+        kit.label(cell, "metal4", net, 0.3, y)
+
+    # amplifier controls and bias
+    for port in ("EN", "C0", "C1", "C2", "C3", "VCM"):
+        trunks.branch(cell, port, *amp_pin(port))
+    x, y = amp_pin("IB")
+    hline(cell, "metal4", TRACK / 2, x, y)
+    drop(cell, x, y)
+    kit.label(cell, "metal4", names["IB_TIA"], 0.3, y)
+
+    # feedback codes straight across the amplifier
+    for port in ("C0", "C1", "C2", "C3"):
+        trunks.branch(cell, port, *feedback_pin(port))
+
+    # ITN: mixer OUTN up past the amp INN to the feedback INN height
+    ground_n, ground_p, trim = mixer_right + 1.0, mixer_right + 2.0, mixer_right + 3.0
+    x, y = mixer_pin("OUTN")
+    amp_n = amp_pin("INN")
+    feedback_n = feedback_pin("INN")
+    hline(cell, "metal3", x, ground_n, y)
+    drop(cell, ground_n, y)
+    vline(cell, "metal4", ground_n, y, feedback_n[1], GROUND_TRACK)
+    hline(cell, "metal4", ground_n, amp_n[0], amp_n[1], GROUND_TRACK)
+    drop(cell, *amp_n)
+    hline(cell, "metal4", ground_n, feedback_n[0], feedback_n[1], GROUND_TRACK)
+    drop(cell, *feedback_n)
+    kit.label(cell, "metal4", names["ITN"], ground_n, (y + amp_n[1]) / 2)
+
+    # ITP: mixer OUTP down to the amp INP, over the amp, up to the feedback INP
+    x, y = mixer_pin("OUTP")
+    amp_p = amp_pin("INP")
+    feedback_p = feedback_pin("INP")
+    jog = amp_x + GROUND_JOG_X
+    hline(cell, "metal3", x, ground_p, y)
+    drop(cell, ground_p, y)
+    vline(cell, "metal4", ground_p, y, amp_p[1], GROUND_TRACK)
+    hline(cell, "metal4", ground_p, jog, amp_p[1], GROUND_TRACK)
+    drop(cell, *amp_p)
+    vline(cell, "metal4", jog, amp_p[1], feedback_p[1], GROUND_TRACK)
+    hline(cell, "metal4", jog, feedback_p[0], feedback_p[1], GROUND_TRACK)
+    drop(cell, *feedback_p)
+    kit.label(cell, "metal4", names["ITP"], ground_p, (y + amp_p[1]) / 2)
+
+    # trim voltage on Metal3 beside the ground joins
+    x, y = mixer_pin("VTRIM")
+    target = amp_pin("VTRIM")
+    kit.wire(cell, "metal3", [(x, y), (trim, y), (trim, target[1]), target], TRACK)
+
+    # common-mode output onto its gate next to the amp edge
+    cmg, cmo = amp_pin("CMG"), amp_pin("CMO")
+    kit.rect(cell, "metal3", amp_right - 0.6, cmg[1] - 0.25, amp_right + 0.6, cmo[1] + 0.25)
+
+    # outputs on Metal3, OUTN inside OUTP so the two never cross
+    for port, column in (("OUTN", amp_right + 5.4), ("OUTP", amp_right + 6.4)):
+        start, end = amp_pin(port), feedback_pin(port)
+        kit.wire(cell, "metal3", [start, (column, start[1]), (column, end[1]), end], TRACK)
+        kit.label(cell, "metal3", names[port], column, (start[1] + end[1]) / 2)
+
+    # VDDTIA strap from the amp rail up to the feedback rail, and on to the trunk on Metal4
+    strap_x = amp_right + 1.4
+    amp_rail = base + amp_height - RAIL
+    top_rail = base + feedback_height - RAIL
+    kit.rect(cell, "metal3", amp_right, amp_rail, strap_x + STRAP, amp_rail + RAIL)
+    kit.rect(cell, "metal3", strap_x, amp_rail, strap_x + STRAP, top_rail + RAIL)
+    kit.rect(cell, "metal3", strap_x, top_rail, feedback_x, top_rail + RAIL)
+    kit.via(cell, strap_x, top_rail, strap_x + STRAP, top_rail + RAIL, "metal3", "metal4")
+    supply = SUPPLY_X["VDDTIA"]
+    kit.rect(cell, "metal4", supply, top_rail, strap_x + STRAP, top_rail + RAIL)
+    kit.via(cell, supply, top_rail, supply + STRAP, top_rail + RAIL, "metal3", "metal4")
+    tops["VDDTIA"] = max(tops.get("VDDTIA", 0.0), top_rail + RAIL)
+
+    # VDDMIX rail out to its trunk, over the VSS trunk on Metal4
+    supply = SUPPLY_X["VDDMIX"]
+    mixer_rail = mixer_y + mixer_height - RAIL
+    landing = SUPPLY_X["VSS"] + STRAP + 0.7
+    kit.via(cell, landing, mixer_rail, mixer_x, mixer_rail + RAIL, "metal3", "metal4")
+    kit.rect(cell, "metal4", supply, mixer_rail, mixer_x, mixer_rail + RAIL)
+    kit.via(cell, supply, mixer_rail, supply + STRAP, mixer_rail + RAIL, "metal3", "metal4")
+    tops["VDDMIX"] = max(tops.get("VDDMIX", 0.0), mixer_rail + RAIL)
+
+    # VSS rails of the three leaves onto the VSS trunk
+    supply = SUPPLY_X["VSS"]
+    kit.rect(cell, "metal3", supply, base, amp_x, base + RAIL)
+    kit.rect(cell, "metal3", amp_right, base, feedback_x, base + RAIL)
+    kit.rect(cell, "metal3", supply, mixer_y, mixer_x, mixer_y + RAIL)
+    tops["VSS"] = max(tops.get("VSS", 0.0), mixer_y + RAIL)
+
+    return {"mixer": (mixer_x, mixer_y), "amp": (amp_x, base), "feedback": (feedback_x, base),
+            "height": feedback_height, "width": feedback_x + size(feedback)[0]}
+
+
+@functools.cache
+def draw():
+    cell = gdstk.Cell("iq_core")
+    leaves = (gilbert.draw(), tia_amp.draw(), tia_feedback.draw())
+    trunks = Trunks()
+    tops = {}
+
+    # rows, I at the bottom
+    print("iq_core: I row")
+    row = draw_row(cell, trunks, 0.0, CHANNELS["I"], leaves, tops)
+    print(f"iq_core: I row mixer {row['mixer']}, amp {row['amp']}, feedback {row['feedback']}")
+    print("iq_core: Q row")
+    base = snap(row["height"] + ROW_GAP)
+    row = draw_row(cell, trunks, base, CHANNELS["Q"], leaves, tops)
+    print(f"iq_core: Q row mixer {row['mixer']}, amp {row['amp']}, feedback {row['feedback']}")
+
+    # trunks and supply straps with their labels at the bottom edge
+    print("iq_core: trunks")
+    trunks.draw(cell)
+    for net, x in SUPPLY_X.items():
+        kit.rect(cell, "metal3", x, 0, x + STRAP, tops[net])
+        kit.label(cell, "metal3", net, x + STRAP / 2, 1.0)
+    print(f"iq_core: {row['width']:.2f} x {base + row['height']:.2f} um")
+    return cell
