@@ -19,10 +19,14 @@ RAIL = 2.0
 STRAP = 3.0
 
 # shared trunks on Metal3 at the left edge; every branch leaves them on Metal4
-SIGNAL_TRUNKS = ["C3", "C2", "C1", "C0", "VCM", "EN", "VBLON", "VBLOP", "RFN", "RFP"]
-TRUNK_X0, TRUNK_PITCH = 1.0, 1.0
-SUPPLY_X = {"VDDTIA": 11.5, "VDDMIX": 15.5, "VSS": 19.5}
-MIXER_X = 26.5
+TRUNK_X = {"C3": 1.0, "C2": 2.0, "C1": 3.0, "C0": 4.0, "VCM": 5.0, "EN": 6.0, "VBLON": 7.0, "VBLOP": 8.0,
+           "RFN": 10.5, "RFP": 13.5}
+SUPPLY_X = {"VDDTIA": 16.0, "VDDMIX": 20.0, "VSS": 24.0}
+MIXER_X = 31.0
+
+# The RF trunks stand 2.5 um or more from their neighbours and start at the I mixer, with their
+# ports on the left edge, because side coupling on them loads the balun at 1.6 GHz.
+EDGE_TRUNKS = {"RFP", "RFN"}
 
 # gaps beside tia_amp and between the rows
 MIXER_GAP = 4.0
@@ -44,7 +48,7 @@ CHANNELS = {
 
 
 def snap(value):
-    return round(value / GRID) * GRID
+    return round(round(value / GRID) * GRID, 6)
 
 
 def pins(cell):
@@ -74,27 +78,30 @@ class Trunks:
     """Vertical Metal3 trunks of the shared nets, grown as branches are added."""
 
     def __init__(self):
-        self.top = {}
-
-    def x(self, net):
-        return TRUNK_X0 + SIGNAL_TRUNKS.index(net) * TRUNK_PITCH
+        self.span = {}
 
     def branch(self, cell, net, x1, y, padded=False):
         """A Metal4 branch from the trunk to a leaf port at (x1, y)."""
-        x0 = self.x(net)
+        x0 = TRUNK_X[net]
         drop(cell, x0, y)
         if padded:
             hline(cell, "metal4", x0, x1 + 0.6, y)
         else:
             hline(cell, "metal4", x0, x1, y)
             drop(cell, x1, y)
-        self.top[net] = max(self.top.get(net, 0.0), y)
+        low, high = self.span.get(net, (y, y))
+        self.span[net] = (min(low, y), max(high, y))
 
     def draw(self, cell):
-        for net in SIGNAL_TRUNKS:
-            x = self.x(net)
-            kit.rect(cell, "metal3", x - TRACK / 2, 0, x + TRACK / 2, self.top[net] + TRACK / 2)
-            kit.label(cell, "metal3", net, x, 0.5)
+        for net, x in TRUNK_X.items():
+            low, high = self.span[net]
+            if net in EDGE_TRUNKS:
+                kit.rect(cell, "metal3", x - TRACK / 2, low - TRACK / 2, x + TRACK / 2, high + TRACK / 2)
+                hline(cell, "metal4", TRACK / 2, x, low)
+                kit.label(cell, "metal4", net, 0.3, low)
+            else:
+                kit.rect(cell, "metal3", x - TRACK / 2, 0, x + TRACK / 2, high + TRACK / 2)
+                kit.label(cell, "metal3", net, x, 0.5)
 
 
 def draw_row(cell, trunks, base, names, leaves, tops):
@@ -105,7 +112,7 @@ def draw_row(cell, trunks, base, names, leaves, tops):
     amp_width, amp_height = size(amp)
     feedback_height = size(feedback)[1]
 
-    # place the leaves, the mixer raised so that its outputs straddle the amp inputs
+    # place the leaves, mixer outputs straddling the amp inputs
     rise = snap((amp_pins["INP"][1] + amp_pins["INN"][1] - mixer_pins["OUTP"][1] - mixer_pins["OUTN"][1]) / 2)
     mixer_x, mixer_y = MIXER_X, snap(base + rise)
     amp_x = snap(mixer_x + mixer_width + MIXER_GAP)
@@ -130,7 +137,7 @@ def draw_row(cell, trunks, base, names, leaves, tops):
     mixer_right = snap(mixer_x + mixer_width)
     amp_right = snap(amp_x + amp_width)
 
-    # shared mixer inputs from the trunks, per-channel ones from the left edge
+    # feed the mixer inputs, shared ones from the trunks
     for port in ("RFP", "RFN", "VBLOP", "VBLON", "EN"):
         x, y = mixer_pin(port)
         trunks.branch(cell, port, x, y, padded=port in PADDED)
@@ -143,7 +150,7 @@ def draw_row(cell, trunks, base, names, leaves, tops):
             drop(cell, x, y)
         kit.label(cell, "metal4", net, 0.3, y)
 
-    # amplifier controls and bias
+    # feed the amplifier controls and bias
     for port in ("EN", "C0", "C1", "C2", "C3", "VCM"):
         trunks.branch(cell, port, *amp_pin(port))
     x, y = amp_pin("IB")
@@ -151,11 +158,11 @@ def draw_row(cell, trunks, base, names, leaves, tops):
     drop(cell, x, y)
     kit.label(cell, "metal4", names["IB_TIA"], 0.3, y)
 
-    # feedback codes straight across the amplifier
+    # run the feedback codes across the amplifier
     for port in ("C0", "C1", "C2", "C3"):
         trunks.branch(cell, port, *feedback_pin(port))
 
-    # ITN: mixer OUTN up past the amp INN to the feedback INN height
+    # join ITN, mixer OUTN up to the feedback INN height
     ground_n, ground_p, trim = mixer_right + 1.0, mixer_right + 2.0, mixer_right + 3.0
     x, y = mixer_pin("OUTN")
     amp_n = amp_pin("INN")
@@ -169,7 +176,7 @@ def draw_row(cell, trunks, base, names, leaves, tops):
     drop(cell, *feedback_n)
     kit.label(cell, "metal4", names["ITN"], ground_n, (y + amp_n[1]) / 2)
 
-    # ITP: mixer OUTP down to the amp INP, over the amp, up to the feedback INP
+    # join ITP, mixer OUTP down to the amp INP
     x, y = mixer_pin("OUTP")
     amp_p = amp_pin("INP")
     feedback_p = feedback_pin("INP")
@@ -184,22 +191,22 @@ def draw_row(cell, trunks, base, names, leaves, tops):
     drop(cell, *feedback_p)
     kit.label(cell, "metal4", names["ITP"], ground_p, (y + amp_p[1]) / 2)
 
-    # trim voltage on Metal3 beside the ground joins
+    # route the trim voltage on Metal3
     x, y = mixer_pin("VTRIM")
     target = amp_pin("VTRIM")
     kit.wire(cell, "metal3", [(x, y), (trim, y), (trim, target[1]), target], TRACK)
 
-    # common-mode output onto its gate next to the amp edge
+    # tie CMO to CMG
     cmg, cmo = amp_pin("CMG"), amp_pin("CMO")
     kit.rect(cell, "metal3", amp_right - 0.6, cmg[1] - 0.25, amp_right + 0.6, cmo[1] + 0.25)
 
-    # outputs on Metal3, OUTN inside OUTP so the two never cross
+    # route the outputs, OUTN inside OUTP
     for port, column in (("OUTN", amp_right + 5.4), ("OUTP", amp_right + 6.4)):
         start, end = amp_pin(port), feedback_pin(port)
         kit.wire(cell, "metal3", [start, (column, start[1]), (column, end[1]), end], TRACK)
         kit.label(cell, "metal3", names[port], column, (start[1] + end[1]) / 2)
 
-    # VDDTIA strap from the amp rail up to the feedback rail, and on to the trunk on Metal4
+    # strap VDDTIA to the trunk
     strap_x = amp_right + 1.4
     amp_rail = base + amp_height - RAIL
     top_rail = base + feedback_height - RAIL
@@ -212,7 +219,7 @@ def draw_row(cell, trunks, base, names, leaves, tops):
     kit.via(cell, supply, top_rail, supply + STRAP, top_rail + RAIL, "metal3", "metal4")
     tops["VDDTIA"] = max(tops.get("VDDTIA", 0.0), top_rail + RAIL)
 
-    # VDDMIX rail out to its trunk, over the VSS trunk on Metal4
+    # strap VDDMIX over the VSS trunk
     supply = SUPPLY_X["VDDMIX"]
     mixer_rail = mixer_y + mixer_height - RAIL
     landing = SUPPLY_X["VSS"] + STRAP + 0.7
@@ -221,7 +228,7 @@ def draw_row(cell, trunks, base, names, leaves, tops):
     kit.via(cell, supply, mixer_rail, supply + STRAP, mixer_rail + RAIL, "metal3", "metal4")
     tops["VDDMIX"] = max(tops.get("VDDMIX", 0.0), mixer_rail + RAIL)
 
-    # VSS rails of the three leaves onto the VSS trunk
+    # tie the VSS rails to the trunk
     supply = SUPPLY_X["VSS"]
     kit.rect(cell, "metal3", supply, base, amp_x, base + RAIL)
     kit.rect(cell, "metal3", amp_right, base, feedback_x, base + RAIL)
@@ -232,6 +239,11 @@ def draw_row(cell, trunks, base, names, leaves, tops):
             "height": feedback_height, "width": feedback_x + size(feedback)[0]}
 
 
+def report(channel, row):
+    origins = ", ".join(f"{leaf} at ({row[leaf][0]:.3f}, {row[leaf][1]:.3f})" for leaf in ("mixer", "amp", "feedback"))
+    print(f"iq_core: {channel} row {origins}")
+
+
 @functools.cache
 def draw():
     cell = gdstk.Cell("iq_core")
@@ -239,16 +251,16 @@ def draw():
     trunks = Trunks()
     tops = {}
 
-    # rows, I at the bottom
+    # draw the rows, I at the bottom
     print("iq_core: I row")
     row = draw_row(cell, trunks, 0.0, CHANNELS["I"], leaves, tops)
-    print(f"iq_core: I row mixer {row['mixer']}, amp {row['amp']}, feedback {row['feedback']}")
+    report("I", row)
     print("iq_core: Q row")
     base = snap(row["height"] + ROW_GAP)
     row = draw_row(cell, trunks, base, CHANNELS["Q"], leaves, tops)
-    print(f"iq_core: Q row mixer {row['mixer']}, amp {row['amp']}, feedback {row['feedback']}")
+    report("Q", row)
 
-    # trunks and supply straps with their labels at the bottom edge
+    # draw the trunks and supply straps
     print("iq_core: trunks")
     trunks.draw(cell)
     for net, x in SUPPLY_X.items():
