@@ -84,7 +84,8 @@ Rifq ifqp ifqn 20k
 
 .control
 set num_threads=1
-option reltol=1e-3
+* KLU, because the coupling capacitors of the extracted leaves make the default solver four times slower
+option reltol=1e-3 klu
 save v(ifip) v(ifin) v(ifqp) v(ifqn) v(level)
 tran 50p 0.9u
 let vif_i = v(ifip) - v(ifin)

@@ -57,7 +57,7 @@ Rifq ifqp ifqn 20k
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option method=gear reltol=1e-4 klu
 save i(vlna) i(vbal) i(vmix) i(vtia) i(vbias) i(vdig)
 tran 1n 3u 0 20n
 meas tran lna_mean avg i(vlna) from=2u to=3u

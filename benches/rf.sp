@@ -81,7 +81,8 @@ Rifq ifqp ifqn 20k
 
 .control
 set num_threads=1
-option reltol=1e-3
+* KLU, because the coupling capacitors of the extracted leaves make the default solver four times slower
+option reltol=1e-3 klu
 save v(rfin) v(ifip) v(ifin) v(ifqp) v(ifqn) i(vlna) i(vbal) i(vmix) i(vtia) i(vbias) i(vdig)
 
 * codes 15, 7 and 0 with RF, then test mode through every code

@@ -82,7 +82,7 @@ Rifq ifqp ifqn 20k
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option method=gear reltol=1e-4 klu
 save v(ifip) v(ifin) v(ifqp) v(ifqn) v(xdut.xana.itpi) v(xdut.xana.itni) v(xdut.xana.xcore.xmixi.gmp)
 + v(xdut.xana.xcore.xmixi.gmn) v(xdut.xana.xcore.xmixi.lop_g) v(xdut.xana.xcore.xmixi.lon_g)
 + v(xdut.xana.xcore.xmixq.gmp) v(xdut.xana.xcore.xmixq.gmn)

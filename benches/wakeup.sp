@@ -65,7 +65,7 @@ Rifq ifqp ifqn 20k
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option method=gear reltol=1e-4 klu
 save i(vlna) i(vbal) i(vmix) i(vtia) i(vbias) v(ifip) v(ifin) v(ifqp) v(ifqn)
 tran 1n 11u 0 10n
 let lna = -i(vlna)

@@ -106,6 +106,13 @@ One-period fits with a slope term
    and -0.155 dB at the slow-transistor, fast-passive crossing from the same runs, with I and
    Q within 0.01 dB. The image rejection of the same fit rose from 44 to 62 dB at tt.
 
+Extracted transients four times slower
+   With the extracted leaves, a transient of the core took 157 s where the schematic took 36 s,
+   with the same 8,800 time points and 27,500 iterations: the 1,600 coupling capacitors of
+   each channel made ngspice's default sparse solver fill in. KLU took 44 s on the same
+   extracted run, so every transient deck now selects it. The nf bench keeps the default
+   solver, because KLU breaks .noise.
+
 Noise plots renumbered
    Adding an AC run for the gm-node capacitance before the first noise run renamed the second
    noise plot, so the nf bench failed with "no such plot named noise2". Each noise run is now
