@@ -3,7 +3,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all setup test signoff cosim layout extracted tables iip3 crossings mismatch clean
+.PHONY: all setup test signoff cosim layout extracted tables iip3 crossings mismatch cpu clean
 
 all: cosim extracted
 
@@ -50,6 +50,9 @@ crossings: setup cosim extracted
 
 mismatch: setup extracted
 	$(PYTHON) scripts/mismatch.py
+
+cpu: setup cosim extracted
+	$(PYTHON) scripts/bench_cpu.py
 
 clean:
 	rm -rf build
