@@ -44,8 +44,8 @@ XM8P OUTP CMG VDDTIA VDDTIA sg13_lv_pmos w=16u l=0.25u ng=2     ; 250 uA part se
 XM8N OUTN CMG VDDTIA VDDTIA sg13_lv_pmos w=16u l=0.25u ng=2     ; matched to XM8P
 
 * Miller compensation
-XRZP A1P ZP VSS rppd w=2u l=2u b=0                              ; nulling resistor, moves the zero into the left half plane
-XRZN A1N ZN VSS rppd w=2u l=2u b=0                              ; matched to XRZP
+XRZP A1P ZP VSS rppd w=1u l=2u b=0                              ; nulling resistor, 2 squares, sets a left-half-plane zero under the output pole
+XRZN A1N ZN VSS rppd w=1u l=2u b=0                              ; matched to XRZP
 XCCP ZP OUTP cap_cmim w=17.5u l=17.5u                           ; 0.46 pF, GBW above 300 MHz at slow_hot
 XCCN ZN OUTN cap_cmim w=17.5u l=17.5u                               ; matched to XCCP
 

@@ -95,6 +95,13 @@ Noise figure at the slow-transistor, fast-passive crossing
    The loads are now 150 ohm, which gives 15.4 mA/V and 5.18 dB there, and 3.45 dB at tt
    (nf bench, schematic). The balun's pole stays above 5 GHz.
 
+Differential margin at the slow-cold, fast-passive crossing
+   With the 16 kohm units and the extracted leaves, the TIA's differential loop at code 0 had
+   45.6 degrees at ss, -40 C, 1.08 V with bcs passives (stability bench, crossings run), just
+   above the 45-degree row. The Miller nulling resistors went from one square to two (rppd
+   1 um by 2 um), which puts their zero under the output pole: 56.3 degrees there on the
+   schematic, with the crossover unchanged near 360 MHz.
+
 Benches and logic
 -----------------
 

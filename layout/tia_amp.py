@@ -644,7 +644,7 @@ def wire_caps(amp, cmr):
     that landing sits just outside the capacitor's footprint."""
     # place the nulling resistors under the Miller capacitors' tabs
     for x, net in [(40.6, 0), (52.6, 1)]:
-        kit.place(amp.top, kit.device("rppd", w="2u", l="2u", b="0"), x, 17.9)
+        kit.place(amp.top, kit.device("rppd", w="1u", l="2u", b="0"), x + 0.5, 17.9)
         amp.riser(x + 1.0, c1(net), 17.62, "metal2", "metal1")
     amp.h("metal2", amp.xm5.x1, 53.6, c1(1))
 
