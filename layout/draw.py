@@ -21,6 +21,7 @@ CELLS = LEAVES + ["iq_core"]
 def build_devices(modules, out):
     """Generate the kit PCells that the schematics and the layout modules name."""
     units = [unit for module in modules for unit in getattr(module, "UNITS", [])]
+    out.parent.mkdir(parents=True, exist_ok=True)
     units_path = out.with_suffix(".units.json")
     units_path.write_text(json.dumps(units))
     python = os.environ.get("PYTHON_EXE", "python3")

@@ -19,7 +19,15 @@ A cascode LNA with inductive degeneration drives a common-gate/common-source bal
 differential RF feeds two double-balanced Gilbert mixers whose gm stages are biased mostly by a
 PMOS bleed, so that the switches carry no DC. Each mixer delivers its IF current into the virtual
 ground of a two-stage differential TIA, whose switched rppd/MIM feedback sets the gain from
-1.68 kohm (code 0) to 8 kohm (code 15) and holds the IF pole near 10 MHz at every code.
+0.84 kohm (code 0) to 4 kohm (code 15) and holds the IF pole near 10 MHz at every code.
+
+Both mixers and both TIAs with their feedback networks form the drawn core, iq_core (441.6 um by
+288.0 um), which `layout/draw.py` draws from the kit's PCells with hand-set wiring. The LNA, the
+balun and the bias block stay schematics with estimated wire loads, and their inductors are
+lumped models with a Q of 10.
+
+![The drawn core: the I channel below, the Q channel above; each row holds the Gilbert mixer,
+the TIA amplifier and the feedback array](doc/iq_core.png)
 
 ## Results
 
