@@ -101,8 +101,8 @@ echo "frozen_on_vgs_v = $&vgs_on"
 echo "frozen_off_vgs_v = $&vgs_off"
 
 * gm-node capacitance from the admittance at the gm node, switch outputs at AC ground
-alter Racp = 1m
-alter Racn = 1m
+alter Racp = 1
+alter Racn = 1
 alter @vs[acmag] = 0
 alter @icg[acmag] = 1
 ac lin 1 1571.42e6 1571.42e6

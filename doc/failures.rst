@@ -120,6 +120,13 @@ Extracted transients four times slower
    extracted run, so every transient deck now selects it. The nf bench keeps the default
    solver, because KLU breaks .noise.
 
+Operating point of the nf bench at slow_cold
+   The AC ground for the gm-node admittance was first a 1 mohm resistor to a 1 F capacitor. At
+   slow_cold the operating points of that run and of the IF run then failed gmin and source
+   stepping and came from ngspice's transient fallback, with C_G read as 75.8 fF. A 1 ohm
+   resistor, still small against the switch's 150 ohm, lets every operating point converge
+   directly, and C_G reads 65.6 fF there (nf bench, extracted leaves).
+
 Noise plots renumbered
    Adding an AC run for the gm-node capacitance before the first noise run renamed the second
    noise plot, so the nf bench failed with "no such plot named noise2". Each noise run is now
