@@ -182,12 +182,15 @@ Review after the first landing
      - ``make extracted`` takes Magic's netlists from ``signoff extract`` and
        ``scripts/merge_fingers.py`` merges parallel fingers into one device with ng, keeping
        every capacitor. Both configurations sign off on these netlists (``extracted``).
-     - pex and lvs of the leaves in signoff/core.toml; the iip3 bench at tt on the extracted
-       leaves against the schematic gives the extracted rate (README).
+     - pex and lvs of the leaves in signoff/core.toml. The extracted rate, measured on a 400 ns
+       transient of the core with 100 ns of LO at tt: 36 s on the schematic, 157 s extracted with
+       ngspice's default solver and 44 s with KLU, which every transient deck now selects
+       (README).
    * - R13
      - A model fault cannot move the model's agreement figure.
      - serious
-     - Not built yet: the model and its short bench are listed in signoff/pending.
+     - Not built yet: the model, its short bench and its planted fault are listed in
+       signoff/pending.
      - None yet.
    * - R14
      - Device-parameter probes fail on extracted netlists.
@@ -196,7 +199,8 @@ Review after the first landing
        ground; the wakeup and testmode benches read VGS - Vth from bench replicas of the
        switch held at the switch's own node voltages.
      - Every deck of the front end ran once on the extracted leaves at tt before the layout
-       keys landed; the nf bench gives C_G = 63.9 fF there against 58.8 fF on the schematic.
+       keys landed; the nf bench gives C_G = 63.9 fF at tt on the extracted mixer (CI) against
+       58.8 fF on the schematic.
    * - R15
      - The joins between the leaves were in no GDS and the 1 ohm wires of iq_core could not be
        compared.
@@ -208,8 +212,8 @@ Review after the first landing
    * - R16
      - NF of 6.80 dB at ss, 85 C, 1.08 V with bcs passives.
      - moderate
-     - Balun loads of 150 ohm instead of 100 ohm raise the RF gain ahead of the mixer; 5.18 dB
-       there and 3.45 dB at tt on the schematic, 3.51 dB at tt on the extracted leaves.
+     - Balun loads of 150 ohm instead of 100 ohm raise the RF gain ahead of the mixer: 5.34 dB
+       at that crossing and 3.52 dB at tt on the extracted leaves, 4.84 dB at slow_hot (CI).
      - nf bench in runs/crossings.csv; row noise_figure (CI).
    * - R17
      - The stability bench rewrote tia_amp by device name.
@@ -221,7 +225,8 @@ Review after the first landing
      - track_code0 of -0.449 dB at ss, 85 C, 1.08 V with bcs passives.
      - serious
      - R_u = 16 kohm and C_u = 1 pF, unit switches of 12 um. The rf script's one-period fits
-       lost their slope term, which had added up to 0.1 dB of error. track_code0 is -0.118 dB at
-       tt and -0.155 dB at that crossing on the schematic.
+       lost their slope term, which had added up to 0.1 dB of error. On the extracted leaves
+       track_code0 is -0.13 dB at tt, -0.19 dB at slow_hot (CI) and -0.17 dB at that crossing.
      - Rows tracking_margin_code0 and tracking_margin_code7 of the project's own hold every
-       tracking figure within 0.35 dB (CI); rf bench in runs/crossings.csv.
+       tracking figure within 0.35 dB (CI); rf bench in runs/crossings.csv (worst -0.175 dB, fast
+       and hot at 1.08 V).

@@ -31,61 +31,110 @@ the TIA amplifier and the feedback array](doc/iq_core.png)
 
 ## Results
 
-Figures from the schematic, with the kit's pre-layout junction estimates and estimated wire loads,
-from the `signoff run signoff/frontend.toml` of `.ci/run` on a clean clone of the project. The tt
-column is the typical corner (1.2 V, 27 C); the worst column is the worst over tt, slow_cold,
-slow_hot and fast_hot, with its corner. Nothing here is from an extracted layout yet.
+Figures from the `signoff run signoff/frontend.toml` of `.ci/run` on a clean clone of the project.
+The three drawn leaves (gilbert, tia_amp, tia_feedback) are simulated from their extracted layouts
+with merged fingers; the LNA, the balun and the bias block from their schematics with the kit's
+junction estimates and estimated wire loads, and the joins between the leaves with the estimates
+in `frontend_analog`. The tt column is the typical corner (1.2 V, 27 C); the worst column is the
+worst over tt, slow_cold, slow_hot and fast_hot, with its corner.
 
 | Row | tt | Worst | Limit | Bench |
 | --- | --- | --- | --- | --- |
-| Gain of I + jQ at +4 MHz, code 15 (function) | 45.0 dB | 42.4 dB, slow_hot | at least 30 dB | rf |
-| Conversion gain at code 15, lower of I and Q | 45.0 dB | 42.4 dB, slow_hot | at least 30 dB | rf |
-| Test-mode gain range, code 0 to 15 | 13.44 dB | 13.41 dB, slow_hot | at least 11 dB | testmode |
-| Smallest test-mode step | 0.471 dB | 0.471 dB | at least 0.01 dB | testmode |
-| Range and smallest step, 10 mismatch samples at tt | 13.41 dB, 0.467 dB | | at least 11 dB, 0.01 dB | testmode |
-| Test-mode step less RF step, code 0 | -0.28 dB | -0.36 dB, slow_hot | within 0.5 dB | rf |
-| Test-mode step less RF step, code 7 | -0.14 dB | -0.25 dB, slow_hot | within 0.5 dB | rf |
-| Noise figure, DSB estimate from .noise, code 15 | 4.31 dB | 6.04 dB, slow_hot | at most 7 dB | nf |
+| Gain of I + jQ at +4 MHz, code 15 (function) | 42.1 dB | 39.6 dB, slow_hot | at least 30 dB | rf |
+| Conversion gain at code 15, lower of I and Q | 42.1 dB | 39.6 dB, slow_hot | at least 30 dB | rf |
+| Test-mode gain range, code 0 to 15 | 13.56 dB | 13.56 dB, fast_hot | at least 11 dB | testmode |
+| Smallest test-mode step | 0.475 dB | 0.475 dB, slow_cold | at least 0.01 dB | testmode |
+| Range and smallest step, 10 mismatch samples at tt | 13.55 dB, 0.474 dB | | at least 11 dB, 0.01 dB | testmode |
+| Test-mode step less RF step, code 0 | -0.13 dB | -0.19 dB, slow_hot | within 0.5 dB (own row: 0.35 dB) | rf |
+| Test-mode step less RF step, code 7 | -0.11 dB | -0.15 dB, slow_hot | within 0.5 dB (own row: 0.35 dB) | rf |
+| Noise figure, DSB estimate from .noise, code 15 | 3.52 dB | 4.84 dB, slow_hot | at most 7 dB | nf |
 | Wake-up to 1 % of every block current and IF common mode | 0.41 us | 0.51 us, slow_cold | at most 2 us | wakeup |
 | Active supply current | 10.2 mA | | at most 12 mA | rf |
-| Power-down supply current | 0.02 uA | 0.95 uA, fast_hot | at most 10 uA | powerdown |
-| Lowest phase margin of every TIA loop | 58.1 deg | 55.5 deg, slow_cold | at least 45 deg | stability |
+| Power-down supply current | 0.02 uA | 1.01 uA, fast_hot | at most 10 uA | powerdown |
+| Lowest phase margin of every TIA loop | 63.0 deg | 56.9 deg, slow_cold | at least 45 deg | stability |
 | State after a supply ramp against an enable wake-up | 0.0 % | 0.0002 %, slow_cold | at most 1 % | startup |
 | Sequencer bench failures and unknown outputs | 0, 0 | | 0 | sequencer |
 | Sequencer setup and hold slack, slow and fast, 5 % derate | 5.04 ns, 0.137 ns | | at least 0 | flow |
 | Sequencer routing and DRC violations | 0 | | 0 | flow |
-| S11 at 1575.42 MHz (stretch) | -48.3 dB | -16.5 dB, fast_hot | at most -10 dB | sparam |
-| IIP3 at code 0, tones at -45 dBm (stretch) | -15.6 dBm | tt only | at least -35 dBm | iip3 |
-| Image of I + jQ below the wanted sideband (own row) | 42.6 dB | 42.6 dB, tt | at least 20 dB | rf |
+| S11 at 1575.42 MHz (stretch) | -48.4 dB | -16.5 dB, fast_hot | at most -10 dB | sparam |
+| IIP3 at code 0, tones at -40 dBm (stretch) | -15.1 dBm | tt only | at least -35 dBm | iip3 |
+| Image of I + jQ below the wanted sideband (own row) | 69.3 dB | 57.3 dB, slow_hot | at least 20 dB | rf |
 | LNA input VDS - Vdsat (own row) | 0.35 V | 0.18 V, slow_cold | at least 0.05 V | lna_op |
 | Mixer switch VGS - Vth, LO static outside test mode (own row) | 0.126 V | 0.121 V, slow_cold | at least 0.1 V | wakeup |
 | Feedback Rf above R_u/(19 - code) (own row) | 1.27 % | 2.13 %, slow_hot | at most 3 % | tia_rf |
 
-The model agreement row has no bench yet and stands in `signoff/pending`, with the drawn core, the
-model, the routed sequencer in the test-mode benches, the remaining planted faults, the corner
-crossings and the datasheet. The flow's violation count leaves out KLayout's global density and
-coverage rules, which a block of 140 um cannot meet on its own and which the chip's fill meets.
+The drawn core is judged by `signoff run signoff/core.toml` in the same `.ci/run`, which ends
+SIGNOFF PASS: DRC, LVS and extraction pass for gilbert, tia_amp, tia_feedback and iq_core, and
+each has one row of the project's own on its extracted netlist.
+
+| Row of the core | tt | Worst | Limit | Bench |
+| --- | --- | --- | --- | --- |
+| gm-node capacitance, devices and wiring, from the admittance at 1571.42 MHz | 62.9 fF | 64.0 fF, slow_hot | at most 80 fF | gm_node |
+| Amplifier phase margin in a fixed code-0 feedback | 78.0 deg | 76.2 deg, fast_hot | at least 45 deg | amp_pm |
+| Feedback Rf above R_u/(19 - code) | 1.27 % | 2.13 %, slow_hot | at most 3 % | tia_rf |
+| Test-mode transimpedance at code 15, I and Q | 4.04 kohm | 3.79 to 4.29 kohm | 3.6 to 4.4 kohm | core_zt |
+
+The model agreement row has no bench yet and stands in `signoff/pending`, with the model, the
+routed sequencer in the test-mode benches, the planted circuit fault that must move a figure of the
+model, and the datasheet. Three planted faults run in CI: swapped code bits at the core level
+(caught by gain_monotonic), the first release flop on the falling edge (caught by the sequencer
+bench) and a swapped gate in the drawn switch quad (caught by LVS of gilbert). The flow's violation
+count leaves out KLayout's global density and coverage rules, which a block of 140 um cannot meet
+on its own and which the chip's fill meets.
 
 The noise figure is an estimate: ngspice has no periodic noise analysis. The nf bench freezes the
 LO with one switch of each pair on, folds all circuit noise at the switch input from every odd LO
-harmonic (times pi^2/8), adds the commutation resistor 1/(4 f_LO C_G) per side in a 4 MHz run, and
-compares with the double-sideband source noise. The figure is per channel.
+harmonic (times pi^2/8), adds the commutation resistor 1/(4 f_LO C_G) per side in a 4 MHz run,
+with C_G taken from the admittance at the gm node, and compares with the double-sideband source
+noise. The figure is per channel.
+
+### Crossings, mismatch and linearity
+
+`make crossings` ran every short bench and the rf bench once at the four crossings that CI does
+not run (`runs/crossings.csv`, extracted leaves): fast and cold (ff, -40 C, 1.32 V, bcs), slow and
+hot with bcs passives (ss, 85 C, 1.08 V), slow and cold with bcs passives (ss, -40 C, 1.08 V), and
+fast and hot at low supply (ff, 85 C, 1.08 V, wcs). Every row holds there. The tightest figures are
+the noise figure, 5.34 dB at slow and hot with bcs passives, the lowest phase margin, 54.8 deg at
+slow and cold with bcs passives, the tracking, -0.175 dB at fast and hot at low supply, the
+feedback switch excess, 2.61 % at slow and hot with bcs passives, and the conversion gain, 36.8 dB
+at slow and hot with bcs passives.
+
+`make mismatch` ran the core's image bench (iq_core extracted, LO running, code 15) over 10 fixed
+mismatch seeds at tt (`runs/mismatch.csv`): the image of I + jQ lies 23.1 to 61.8 dB below the
+wanted sideband, against 68.5 dB without mismatch. A receiver that needs more image rejection than
+the lowest sample gives must calibrate the I/Q gain in its baseband. The testmode bench prints the
+differential output offset and the lowest IF pin voltage at code 15. Without mismatch the offset
+stays under 3 mV at every corner and crossing; over the 10 samples that CI runs at tt it spans
+-83 to +60 mV, from the current mismatch of the gm, bleed and injector devices, which the TIA sees
+as a DC input. Test mode reads differences of settled levels, so the offset does not enter its
+figures. The lowest pin voltage is 0.278 V over those samples and 0.244 V at slow and cold with
+bcs passives, at least 0.09 V above the output NMOS's saturation voltage, which a hand estimate
+puts at 0.10 to 0.15 V, so no sample comes within 50 mV of clipping and no row holds it.
 
 `make iip3` ran the iip3 bench at every corner with tones at -50, -45 and -40 dBm
-(`runs/iip3.csv`, schematic): every figure lies between -21.0 dBm (slow_cold, -50 dBm tones) and
--12.4 dBm (fast_hot, -40 dBm tones), against the stretch limit of -35 dBm. The spread over tone
-levels is wider than a clean third-order product would give, because at -50 dBm the products are
-near the accuracy of the reltol 1e-3 transient, so the lowest figure is the one to quote.
+(`runs/iip3.csv`, extracted leaves): every figure lies between -16.2 dBm (slow_cold, -50 dBm
+tones) and -12.6 dBm (slow_hot, -40 dBm tones), against the stretch limit of -35 dBm. The tones
+sit at IF 2 and 6 MHz; the bench reads the product at 10 MHz in I + jQ and refers it to the 6 MHz
+tone through the IF pole that the two tones measure. The spread over tone levels is wider than a
+clean third-order product would give, because at -50 dBm the products are near the accuracy of
+the reltol 1e-3 transient, so the lowest figure is the one to quote.
 
 ## Run time
 
-On this 8-core machine the whole `.ci/run` took 19 minutes, of which the spec check of `signoff run`
-took 18. The rf bench, the longest, took 14 to 18 minutes a corner with its four corners in
-parallel (tt 15.1, slow_cold 15.0, slow_hot 14.4, fast_hot 17.6 minutes), and the iip3 bench 14
-minutes at tt. An earlier run of the same benches, sharing the machine with other work, took 28
-minutes in all and 22 to 27 minutes for each rf corner.
-The LO edges set the rf bench's time step near 7 ps, so its RF part is kept to 1.2 us: the three
-codes are each settled for 100 ns and fitted over one IF period.
+The whole `.ci/run` on a clean clone took 112 CPU-minutes (user + sys of `time .ci/run`: 110.96
+and 1.21 minutes) and 28 minutes on this 8-core machine, while `make cpu` ran beside it; the run
+before it, on the same benches with the machine otherwise idle, took 99 CPU-minutes. The limit is
+200 CPU-minutes, so that a 2-core machine finishes CI in about an hour. `make cpu` measured each
+bench alone at the corners and samples of its rows (`runs/bench_cpu.csv`):
+
+BENCH_TABLE
+
+The rf bench runs the LO for 1.0 us: a 100 ns lead, then one IF period of fit per code with
+75 ns of settling after each change. A transient with the LO running costs about 1 CPU-second per
+ns of LO on this machine. On the extracted leaves, ngspice's default sparse solver was four times
+slower per iteration than on the schematic, because of the coupling capacitors; every transient
+deck selects KLU, which brings a 400 ns run of the core with 100 ns of LO from 157 s back to 44 s
+(36 s on the schematic).
 
 ## Set-up and use
 
