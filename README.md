@@ -121,13 +121,35 @@ the reltol 1e-3 transient, so the lowest figure is the one to quote.
 
 ## Run time
 
-The whole `.ci/run` on a clean clone took 112 CPU-minutes (user + sys of `time .ci/run`: 110.96
-and 1.21 minutes) and 28 minutes on this 8-core machine, while `make cpu` ran beside it; the run
-before it, on the same benches with the machine otherwise idle, took 99 CPU-minutes. The limit is
-200 CPU-minutes, so that a 2-core machine finishes CI in about an hour. `make cpu` measured each
-bench alone at the corners and samples of its rows (`runs/bench_cpu.csv`):
+The whole `.ci/run` on a clean clone of the final sources took 108 CPU-minutes (user + sys of
+`time .ci/run`: 106.37 and 1.20 minutes) and 27 minutes on this 8-core machine, while the rf part
+of `make cpu` ran beside it. An earlier clean-clone run with the machine otherwise idle, before the
+last changes to the nf bench and the code-bit fault, took 99 CPU-minutes. The limit is 200
+CPU-minutes, so that a 2-core machine finishes CI in about an hour. `make cpu` measured each bench
+on its own at the corners and samples of its rows (`runs/bench_cpu.csv`, with other work on the
+machine); the rest of `.ci/run` is the planted faults, DRC, LVS and the builds. The rf bench's
+record names model_agreement as not measured, since the model does not exist yet.
 
-BENCH_TABLE
+| Configuration | Bench | CPU-minutes | Runs |
+| --- | --- | --- | --- |
+| frontend | rf | 71.08 | 4 corners, 1.0 us of LO each |
+| frontend | testmode | 14.20 | 4 corners and 10 mismatch samples |
+| frontend | powerdown | 0.25 | 4 corners |
+| frontend | wakeup | 1.77 | 4 corners |
+| frontend | nf | 1.76 | 4 corners |
+| frontend | startup | 2.59 | 4 corners |
+| frontend | iip3 | 7.66 | tt, 0.4 us of LO |
+| frontend | sparam | 0.09 | 4 corners |
+| frontend | stability | 1.10 | 4 corners |
+| frontend | sequencer | 0.02 | Icarus |
+| frontend | flow | 1.40 | the sequencer through the kit's OpenROAD flow |
+| frontend | lna_op | 0.05 | 4 corners |
+| frontend | tia_zt | 0.30 | 4 corners, not run in CI since no row uses it |
+| frontend | tia_rf | 0.13 | 4 corners |
+| core | gm_node | 0.07 | 4 corners |
+| core | amp_pm | 0.17 | 4 corners |
+| core | tia_rf | 0.14 | 4 corners |
+| core | core_zt | 0.83 | 4 corners |
 
 The rf bench runs the LO for 1.0 us: a 100 ns lead, then one IF period of fit per code with
 75 ns of settling after each change. A transient with the LO running costs about 1 CPU-second per
