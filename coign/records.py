@@ -1,5 +1,6 @@
 """Figures printed by one bench run, for the sweep records."""
 
+import csv
 import re
 from pathlib import Path
 
@@ -17,3 +18,13 @@ def figures(folder):
                 if match:
                     found[match.group(1)] = float(match.group(2))
     return found
+
+
+def kept_rows(path, column, rerun):
+    """Rows of an existing record whose `column` names none of the benches run again."""
+    path = Path(path)
+    if not path.exists():
+        return []
+    with path.open() as handle:
+        rows = list(csv.reader(line for line in handle if not line.startswith("#")))
+    return [row for row in rows[1:] if row[column] not in rerun]

@@ -9,6 +9,9 @@ import sys
 import time
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from coign.records import kept_rows  # noqa: E402
+
 BENCHES = {
     "signoff/frontend.toml": ["rf", "testmode", "powerdown", "wakeup", "nf", "startup", "iip3", "sparam", "stability",
                               "sequencer", "flow", "lna_op", "tia_zt", "tia_rf"],
@@ -28,17 +31,8 @@ def unmet_rows(text):
     return [f"{match.group(1)} {match.group(2)}" for match in map(UNMET.match, text.splitlines()) if match]
 
 
-def kept_lines(chosen):
-    """Lines of the existing record for the benches that this run leaves alone."""
-    if not OUTPUT.exists():
-        return []
-    with OUTPUT.open() as handle:
-        rows = list(csv.reader(line for line in handle if not line.startswith("#")))
-    return [row for row in rows[1:] if row[1] not in chosen]
-
-
 def main(chosen):
-    lines = kept_lines(chosen) if chosen else []
+    lines = kept_rows(OUTPUT, 1, chosen) if chosen else []
     for config, benches in BENCHES.items():
         for bench in benches:
             if chosen and bench not in chosen:

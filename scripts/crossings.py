@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from coign.records import figures  # noqa: E402
+from coign.records import figures, kept_rows  # noqa: E402
 
 CONFIG = "signoff/support/crossings.toml"
 CROSSINGS = ("fast_cold", "slow_hot_bcs", "slow_cold_bcs", "fast_hot_low")
@@ -28,21 +28,12 @@ def failures(text):
     return found
 
 
-def kept_lines(benches):
-    """Lines of the existing record for the benches that this run leaves alone."""
-    if not OUTPUT.exists():
-        return []
-    with OUTPUT.open() as handle:
-        rows = list(csv.reader(line for line in handle if not line.startswith("#")))
-    return [row for row in rows[1:] if row[0] not in benches]
-
-
 def main(benches):
     benches = benches or list(BENCHES)
     unknown = set(benches) - set(BENCHES)
     if unknown:
         raise SystemExit(f"crossings: no such bench: {' '.join(sorted(unknown))}")
-    kept = kept_lines(benches) if len(benches) < len(BENCHES) else []
+    kept = kept_rows(OUTPUT, 0, benches) if len(benches) < len(BENCHES) else []
     command = ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(CROSSINGS), "--samples", "0", "--out", str(OUT)]
     print("crossings: running", " ".join(command), flush=True)
     result = subprocess.run(command, capture_output=True, text=True)

@@ -2,7 +2,7 @@
 
 import pytest
 
-from coign.records import figures
+from coign.records import figures, kept_rows
 
 
 def test_figures_from_both_logs(tmp_path):
@@ -18,3 +18,14 @@ def test_garbled_lines_are_not_figures(tmp_path):
 
 def test_missing_run_gives_nothing(tmp_path):
     assert figures(tmp_path / "absent") == {}
+
+
+def test_kept_rows_leave_out_the_benches_run_again(tmp_path):
+    record = tmp_path / "record.csv"
+    record.write_text("# generated\nbench,crossing,value\nnf,fast_cold,2.5\nrf,fast_cold,43\nnf,slow_hot_bcs,5.3\n")
+    assert kept_rows(record, 0, ["nf"]) == [["rf", "fast_cold", "43"]]
+    assert kept_rows(record, 0, ["rf"]) == [["nf", "fast_cold", "2.5"], ["nf", "slow_hot_bcs", "5.3"]]
+
+
+def test_kept_rows_without_a_record(tmp_path):
+    assert kept_rows(tmp_path / "absent.csv", 0, ["nf"]) == []
