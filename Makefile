@@ -3,9 +3,9 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all setup test signoff cosim layout extracted tables iip3 crossings mismatch cpu clean
+.PHONY: all setup test signoff cosim routed model layout extracted tables iip3 crossings mismatch cpu records clean
 
-all: cosim extracted
+all: cosim routed model extracted
 
 # Python packages that the measurement code imports
 setup:
@@ -21,6 +21,29 @@ cosim: build/cosim/sequencer.vvp
 build/cosim/sequencer.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv scripts/build_cosim.sh
 	scripts/build_cosim.sh
 
+# routed sequencer for the benches without LO, in its own flow folder
+ROUTED := build/routed/flow/results/ihp-sg13g2/sequencer/base
+STDCELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+routed: build/routed/sequencer.spice build/routed/sequencer.v
+
+$(ROUTED)/6_final.v $(ROUTED)/6_final.spef &: rtl/sequencer.sv $(wildcard flow/sequencer/*) \
+    flow/report_timing.tcl scripts/run_flow.sh
+	FLOW_WORK=build/routed/flow NUM_CORES=2 scripts/run_flow.sh
+
+build/routed/sequencer.v: $(ROUTED)/6_final.v
+	cp $< $@
+
+build/routed/sequencer.spice: $(ROUTED)/6_final.v $(ROUTED)/6_final.spef scripts/routed_netlist.py
+	$(PYTHON) scripts/routed_netlist.py $(ROUTED)/6_final.v $(ROUTED)/6_final.spef $(STDCELLS) $@
+
+# behavioural model, compiled for ngspice
+model: build/model/frontend_analog.osdi
+
+build/model/frontend_analog.osdi: model/frontend_analog.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
 # drawn core: GDS of the leaves and iq_core, then their extracted netlists with merged fingers
 DRAWN := gilbert tia_amp tia_feedback iq_core
 
@@ -34,7 +57,7 @@ extracted: layout
 	done
 
 # whole sign-off of the front end
-signoff: setup cosim extracted
+signoff: setup cosim routed model extracted
 	$(SIGNOFF) run signoff/frontend.toml
 
 # gm/ID sizing tables
@@ -42,16 +65,19 @@ tables:
 	$(PYTHON) scripts/gmid.py
 
 # longer sweeps, recorded in runs/
-iip3: setup cosim extracted
+iip3: setup cosim routed model extracted
 	$(PYTHON) scripts/iip3_sweep.py
 
-crossings: setup cosim extracted
+crossings: setup cosim routed model extracted
 	$(PYTHON) scripts/crossings.py
 
-mismatch: setup extracted
+mismatch: setup routed model extracted
 	$(PYTHON) scripts/mismatch.py
 
-cpu: setup cosim extracted
+records: setup routed model extracted
+	$(PYTHON) scripts/model_records.py
+
+cpu: setup cosim routed model extracted
 	$(PYTHON) scripts/bench_cpu.py
 
 clean:

@@ -74,6 +74,8 @@ Himp imp 0 Vamp 1
 Himn imn 0 Vamn 1
 
 * commutation resistor per side, switched in for the IF run
+* The test current is 0.5 A into one input and out of the other, so the transimpedance is per ampere of
+* difference current, the unit of the mixer output current imp - imn.
 Rcp gip cmr 1g
 Rcn gin cmr 1g
 Ccmr cmr 0 1u
@@ -131,7 +133,7 @@ echo "hrf_a_per_v = $&hrf"
 alter Rcp = $commutation
 alter Rcn = $commutation
 alter @vs[acmag] = 0
-alter @itz[acmag] = 1
+alter @itz[acmag] = 0.5
 ac lin 1 4e6 4e6
 let zt = mag(v(ifip) - v(ifin))
 echo "zt_4mhz_ohm = $&zt"

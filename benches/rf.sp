@@ -1,17 +1,13 @@
 coign-gnss whole chain, RF conversion gain and test-mode tracking
-.include $ROOT/circuit/lna.spice
-.include $ROOT/circuit/balun.spice
-.include $ROOT/circuit/gilbert.spice
-.include $ROOT/circuit/tia_amp.spice
-.include $ROOT/circuit/tia_feedback.spice
 .include $ROOT/circuit/tia.spice
-.include $ROOT/circuit/bias.spice
 .include $ROOT/circuit/iq_core.spice
 .include $ROOT/circuit/frontend_analog.spice
 .include $ROOT/circuit/frontend.spice
 .include $ROOT/benches/lib/saw.spice
 .include $ROOT/benches/lib/sequencer_cosim.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+* model card of this corner, written by the bench from its block runs
+.include model_card.spice
 
 .param frf=1575.42e6 flo=1571.42e6 tlo={1/flo} tedge=30p
 .param arf=632.5u
@@ -79,11 +75,30 @@ Cifqn ifqn 0 1p
 Rifi ifip ifin 20k
 Rifq ifqp ifqn 20k
 
+* Verilog-A model beside the transistors, in active mode throughout. It has its own RF source, SAW, bias
+* current, supply and IF load, and shares the LO, enable and gain pins, which it does not load.
+Brfm rfsm 0 v={arf}*sin(6.283185307179586*{frf}*(time-{ton}))*(time>{ton})*(time<{toff})
+Rrfm rfsm rfam 50
+XSAWM rfam rfinm saw
+Iibiasm 0 ibiasm 10u
+Vmsup vmsup 0 {vdd}
+Vmlnaon mlnaon 0 {vdd}
+Vmteston mteston 0 0
+NMODEL rfinm loip loin loqp loqn ibiasm en mlnaon mteston mitest g0 g1 g2 g3
++ mifip mifin mifqp mifqn vmsup vmsup vmsup vmsup vmsup 0 frontend_model
+Cmifip mifip 0 1p
+Cmifin mifin 0 1p
+Cmifqp mifqp 0 1p
+Cmifqn mifqn 0 1p
+Rmifi mifip mifin 20k
+Rmifq mifqp mifqn 20k
+
 .control
 set num_threads=1
 * KLU, because the coupling capacitors of the extracted leaves make the default solver four times slower
 option reltol=1e-3 klu
 save v(rfin) v(ifip) v(ifin) v(ifqp) v(ifqn) i(vlna) i(vbal) i(vmix) i(vtia) i(vbias) i(vdig)
+save v(rfinm) v(mifip) v(mifin) v(mifqp) v(mifqn)
 
 * codes 15, 7 and 0 with RF, then test mode through every code
 tran 5n 18.8u
@@ -91,6 +106,9 @@ let vif_i = v(ifip) - v(ifin)
 let vif_q = v(ifqp) - v(ifqn)
 let idd = -(i(vlna) + i(vbal) + i(vmix) + i(vtia) + i(vbias) + i(vdig))
 wrdata rf_run.txt v(rfin) vif_i vif_q idd
+let model_i = v(mifip) - v(mifin)
+let model_q = v(mifqp) - v(mifqn)
+wrdata rf_model.txt v(rfinm) model_i model_q
 meas tran idd_avg avg idd from=0.6u to=0.85u
 let idd_ma = idd_avg * 1e3
 echo "idd_ma = $&idd_ma"

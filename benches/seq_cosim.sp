@@ -27,7 +27,7 @@ rg1 g1_src g1 1k
 rg2 g2_src g2 1k
 rg3 g3_src g3 1k
 
-xseq en test tclk g0 g1 g2 g3 c0 c1 c2 c3 lnaon teston vddd 0 sequencer_cosim
+xseq en test tclk g0 g1 g2 g3 c0 c1 c2 c3 lnaon teston vddd 0 sequencer
 
 * Output loads
 cl_c0 c0 0 20f

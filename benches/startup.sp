@@ -9,7 +9,7 @@ coign-gnss start-up from a supply ramp against an enable wake-up
 .include $ROOT/circuit/iq_core.spice
 .include $ROOT/circuit/frontend_analog.spice
 .include $ROOT/circuit/frontend.spice
-.include $ROOT/benches/lib/sequencer_cosim.spice
+.include $ROOT/build/routed/sequencer.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 

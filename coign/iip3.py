@@ -51,6 +51,10 @@ def main(folder):
     for frequency, amplitude in zip(frequencies, (low, high, image_side, product)):
         print(f"if_{frequency / 1e6:+.0f}mhz_mv = {amplitude * 1e3:.5g}")
 
+    # print the 6 MHz tone and the product in dB for the sweep's slopes
+    print(f"if_6mhz_dbv = {fit.db(high):.3f}")
+    print(f"if_10mhz_dbv = {fit.db(product):.3f}")
+
     # refer the 10 MHz product to the 6 MHz tone through the measured IF pole
     corner = pole(low, high)
     attenuation = 10 * np.log10((1 + (PRODUCT / corner) ** 2) / (1 + (TONES[1] / corner) ** 2))

@@ -8,9 +8,9 @@ FIGURE = re.compile(r"^(\w+) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$")
 
 
 def figures(folder):
-    """Every 'name = number' line that a run's deck and post script printed, in order."""
+    """Every 'name = number' line that a run's deck, post script or command printed, in order."""
     found = {}
-    for log in ("run.log", "post.log"):
+    for log in ("run.log", "post.log", "command.log"):
         path = Path(folder) / log
         if path.exists():
             for line in path.read_text(errors="replace").splitlines():

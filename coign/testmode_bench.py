@@ -18,6 +18,8 @@ def main(folder):
         impedances = testmode.transimpedance(waves["time"], waves[f"if_{channel}"], TEST_PERIOD, FIRST_PERIOD,
                                              16, TEST_STEP)
         print(channel, "transimpedance per code (kohm):", " ".join(f"{z / 1e3:.3f}" for z in impedances))
+        for code, impedance in enumerate(impedances):
+            print(f"zt_{channel}{code}_kohm = {impedance / 1e3:.4f}")
         ranges.append(testmode.range_db(impedances))
         smallest.append(float(min(testmode.steps_db(impedances))))
         high, low = testmode.levels(waves["time"], waves[f"if_{channel}"], TEST_PERIOD, FIRST_PERIOD, 16)[15]

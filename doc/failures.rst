@@ -183,3 +183,44 @@ Noise contributions counted twice
    ngspice lists each device's total noise and also its parts under the same name with a
    suffix. The noise script keeps only the totals and checks that they add up to the output
    noise.
+
+TIA noise referred with twice the transimpedance
+   The nf bench's IF run drove 1 A into one TIA input and 1 A out of the other, which is 2 A of
+   difference current, and divided the TIA-side output noise by that transimpedance. The mixer
+   output current H_rf is counted as difference current, so the TIA share of the noise factor
+   came out four times too small: NF read 3.51 dB at tt and 4.84 dB at slow_hot. The test
+   current is now 0.5 A each way, and the same runs give 3.79 and 5.41 dB (nf bench, extracted
+   leaves).
+
+Model
+-----
+
+Mixer transconductance with the TIA at RF
+   The model's front-end transconductance was first read as the mixer output current into the
+   TIA inputs, with the LO frozen. At 1575 MHz the TIA inputs are no ground, and part of the
+   gm-node current stayed in C_G, so the model's gain at code 15 came out 0.64 dB under the
+   transistors' at tt. The current is now read with the switch outputs at AC ground, as the
+   commutating switches leave them, and the loss to C_G at the IF enters through the
+   commutation resistor.
+
+Feedback capacitance seen by the loop
+   The feedback network measured alone, at the TIA's operating point, gave 4.45 pF at code 15,
+   and with the one-pole amplifier it put the model's transimpedance at 4 MHz 0.14 dB under
+   the TIA's. The model's capacitance per code is now the one that gives the TIA's measured
+   transimpedance at 4 MHz with the network's resistance and the amplifier's gain and pole
+   (4.02 pF at code 15, tt).
+
+Amplifier gain that follows the code
+   One amplifier gain for every code put the model's low-frequency transimpedance 0.12 dB high
+   at code 0, because the feedback resistor loads the output stage (a gain of 41 at code 0 and
+   77 at code 15, tt). The model takes the gain and pole per code.
+
+Two-point AC sweep
+   ngspice gives one frequency for `ac lin 2`, so the block runs first printed empty figures
+   for the feedback network. They sweep three points and use the outer two.
+
+Power-down current in the block runs
+   A power-down transient appended to the model's block runs, after the LO returns had been
+   forced for the frozen-LO runs, took over five CPU-minutes without finishing. The model now
+   takes its power-down currents from the powerdown bench's own deck, run through the same
+   header and cells.

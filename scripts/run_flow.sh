@@ -3,7 +3,15 @@
 set -euo pipefail
 
 root="$(cd "$(dirname "$0")/.." && pwd)"
-work="$root/build/flow"
+
+# Work in build/flow unless FLOW_WORK names another folder
+work="${FLOW_WORK:-build/flow}"
+case "$work" in
+  /*) ;;
+  *) work="$root/$work" ;;
+esac
+shown="${work#"$root"/}"
+
 cores="${NUM_CORES:-2}"
 flow_home="${FLOW_HOME:-/opt/orfs/flow}"
 platform_dir="$flow_home/platforms/ihp-sg13g2"
@@ -29,7 +37,7 @@ for step in synth floorplan place cts route finish drc; do
   if ! (cd "$work" && TMPDIR=/tmp make -f "$flow_home/Makefile" DESIGN_CONFIG="$config" \
       WORK_HOME="$work" NUM_CORES="$cores" "$step") >> "$work/flow.log" 2>&1; then
     tail -n 30 "$work/flow.log" >&2
-    fail "flow step $step failed, log in build/flow/flow.log"
+    fail "flow step $step failed, log in $shown/flow.log"
   fi
   echo "flow: $step done at $((SECONDS - start)) s"
 done
@@ -48,15 +56,15 @@ for corner in slow fast; do
   TIMING_CORNER="$corner" TIMING_LIBERTY="${liberty[$corner]}" TIMING_ODB="$results/6_final.odb" \
     TIMING_SPEF="$results/6_final.spef" TIMING_SDC="$root/flow/sequencer/constraint.sdc" \
     openroad -exit -no_init -no_splash -threads "$cores" "$root/flow/report_timing.tcl" > "$log" 2>&1 \
-    || fail "timing at $corner failed, log in build/flow/timing_$corner.log"
+    || fail "timing at $corner failed, log in $shown/timing_$corner.log"
   if sed -n "/^== $corner: check_setup/,/^== /p" "$log" | grep -q -i 'warning'; then
-    fail "constraints left open at $corner, see build/flow/timing_$corner.log"
+    fail "constraints left open at $corner, see $shown/timing_$corner.log"
   fi
   corner_setup="$(sed -n 's/^worst_setup_slack_ns = \(-\?[0-9.]*\)$/\1/p' "$log")"
   corner_hold="$(sed -n 's/^worst_hold_slack_ns = \(-\?[0-9.]*\)$/\1/p' "$log")"
   corner_electrical="$(sed -n 's/^electrical_violations = \([0-9]*\)$/\1/p' "$log")"
   if [ -z "$corner_setup" ] || [ -z "$corner_hold" ] || [ -z "$corner_electrical" ]; then
-    fail "no slack in build/flow/timing_$corner.log"
+    fail "no slack in $shown/timing_$corner.log"
   fi
   echo "timing: $corner setup $corner_setup ns, hold $corner_hold ns, electrical $corner_electrical"
   setup="$(echo $setup $corner_setup | awk '{m = $1; for (i = 2; i <= NF; i++) if ($i < m) m = $i; print m}')"

@@ -1,5 +1,5 @@
-* Sequencer through d_cosim
-.subckt sequencer_cosim EN TEST TCLK G0 G1 G2 G3 C0 C1 C2 C3 LNAON TESTON VDDD VSS
+* Sequencer RTL through d_cosim
+.subckt sequencer EN TEST TCLK G0 G1 G2 G3 C0 C1 C2 C3 LNAON TESTON VDDD VSS
 
 * Sample the pins at half supply
 aadc [%vd(G3 VSS) %vd(G2 VSS) %vd(G1 VSS) %vd(G0 VSS) %vd(TCLK VSS) %vd(TEST VSS) %vd(EN VSS)]
@@ -25,4 +25,4 @@ xbuf_c1 C1 c1_a VDDD VSS sg13g2_buf_2 ; kit buffer, 20 fF code-line load
 xbuf_c0 C0 c0_a VDDD VSS sg13g2_buf_2 ; kit buffer, 20 fF code-line load
 xbuf_lnaon LNAON lnaon_a VDDD VSS sg13g2_buf_2 ; kit buffer, enable-line load
 xbuf_teston TESTON teston_a VDDD VSS sg13g2_buf_2 ; kit buffer, enable-line load
-.ends
+.ends sequencer
