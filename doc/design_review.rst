@@ -182,16 +182,22 @@ Review after the first landing
      - ``make extracted`` takes Magic's netlists from ``signoff extract`` and
        ``scripts/merge_fingers.py`` merges parallel fingers into one device with ng, keeping
        every capacitor. Both configurations sign off on these netlists (``extracted``).
-     - pex and lvs of the leaves in signoff/core.toml. The extracted rate, measured on a 400 ns
+     - pex and lvs of the leaves in signoff/core.toml. The testmode, wakeup, powerdown and
+       startup benches run the routed sequencer netlist with the kit's standard cells; rf and iip3,
+       whose transients run the LO, keep the RTL through d_cosim. The extracted rate, measured on a 400 ns
        transient of the core with 100 ns of LO at tt: 36 s on the schematic, 157 s extracted with
        ngspice's default solver and 44 s with KLU, which every transient deck now selects
-       (README).
+       (README, Run time).
    * - R13
      - A model fault cannot move the model's agreement figure.
      - serious
-     - Not built yet: the model, its short bench and its planted fault are listed in
-       signoff/pending.
-     - None yet.
+     - The model bench runs the block simulations and the Verilog-A model only, with no chain
+       transient, and prints the model's own gain per code, range, IF pole, NF and IIP3; row
+       model_noise_figure of the project's own holds its NF at code 15 to 6 dB. The planted fault
+       lna_bias_decimal gives the LNA's bias copy a tenth of its width: the model's NF at code 15
+       moves from 3.80 to 8.02 dB at tt and from 5.35 to 10.93 dB at slow_hot (model bench). The rf
+       bench keeps the agreement figure.
+     - Fault lna_bias_decimal, caught by row model_noise_figure (CI).
    * - R14
      - Device-parameter probes fail on extracted netlists.
      - serious
@@ -212,8 +218,12 @@ Review after the first landing
    * - R16
      - NF of 6.80 dB at ss, 85 C, 1.08 V with bcs passives.
      - moderate
-     - Balun loads of 150 ohm instead of 100 ohm raise the RF gain ahead of the mixer: 5.34 dB
-       at that crossing and 3.52 dB at tt on the extracted leaves, 4.84 dB at slow_hot (CI).
+     - Balun loads of 150 ohm instead of 100 ohm raise the RF gain ahead of the mixer. The nf
+       bench then referred the TIA noise with twice the transimpedance of the difference current,
+       which put the TIA share four times too low (Design failures, TIA noise referred with
+       twice the transimpedance). Corrected, the estimate is
+       3.79 dB at tt and 5.41 dB at slow_hot, and 6.15 dB at that crossing: 0.15 dB over the aim
+       and 0.85 dB under the specification's limit. The aim at that crossing stays open.
      - nf bench in runs/crossings.csv; row noise_figure (CI).
    * - R17
      - The stability bench rewrote tia_amp by device name.

@@ -154,3 +154,37 @@ def test_compression_point_between_levels():
     assert model_records.compression_point(levels, gains) == pytest.approx(-25.0)
     assert model_records.compression_point(list(reversed(levels)), list(reversed(gains))) == pytest.approx(-25.0)
     assert model_records.compression_point(levels, [30.0, 30.0, 30.0, 29.5]) is None
+
+
+def _chain_file(path, gains, columns):
+    """A wrdata file of the rf chain: a 1 mV tone at the pin and IF tones of `gains` per code, in the fit windows."""
+    from coign import rf
+    rows = []
+    for code, start in rf.window_starts().items():
+        time = np.arange(start - 5e-9, start + rf.WINDOW + 5e-9, 5e-12)
+        pin = 1e-3 * np.sin(2 * np.pi * rf.RF_FREQUENCY * time)
+        in_phase = 1e-3 * gains[code] * np.cos(2 * np.pi * rf.IF_FREQUENCY * time)
+        quadrature = 1e-3 * gains[code] * np.sin(2 * np.pi * rf.IF_FREQUENCY * time)
+        rows.append(np.column_stack([time, pin, time, in_phase, time, quadrature] + [time, 0 * time] * (columns - 3)))
+    np.savetxt(path, np.vstack(rows))
+
+
+def test_model_errors_known_answer(tmp_path):
+    from coign import rf_bench
+    transistors = {15: 100.0, 7: 40.0, 0: 20.0}
+    behaviour = {15: 100.0, 7: 40.0 * 10 ** (0.5 / 20), 0: 20.0 * 10 ** (-0.3 / 20)}
+    _chain_file(tmp_path / "rf_run.txt", transistors, 4)
+    _chain_file(tmp_path / "rf_model.txt", behaviour, 3)
+    errors = rf_bench.model_errors(tmp_path)
+    assert errors[7]["i"] == pytest.approx(0.5, abs=0.01)
+    assert errors[7]["q"] == pytest.approx(0.5, abs=0.01)
+    assert errors[0]["i"] == pytest.approx(-0.3, abs=0.01)
+    assert errors[15]["i"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_model_errors_need_the_model_file(tmp_path):
+    from coign import rf_bench
+    from coign.waveform import WaveformError
+    _chain_file(tmp_path / "rf_run.txt", {15: 100.0, 7: 40.0, 0: 20.0}, 4)
+    with pytest.raises(WaveformError):
+        rf_bench.model_errors(tmp_path)

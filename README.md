@@ -31,12 +31,15 @@ the TIA amplifier and the feedback array](doc/iq_core.png)
 
 ## Results
 
-Figures from the `signoff run signoff/frontend.toml` of `.ci/run` on a clean clone of the project.
-The three drawn leaves (gilbert, tia_amp, tia_feedback) are simulated from their extracted layouts
-with merged fingers; the LNA, the balun and the bias block from their schematics with the kit's
-junction estimates and estimated wire loads, and the joins between the leaves with the estimates
-in `frontend_analog`. The tt column is the typical corner (1.2 V, 27 C); the worst column is the
-worst over tt, slow_cold, slow_hot and fast_hot, with its corner.
+Figures from a local `signoff run signoff/frontend.toml` of the sources of this release, which
+ended SIGNOFF PASS; every figure of that run is recorded per bench and corner in
+`runs/signoff_frontend.csv` (`scripts/signoff_record.py`). The three drawn leaves (gilbert,
+tia_amp, tia_feedback) are simulated from their extracted layouts with merged fingers; the LNA,
+the balun and the bias block from their schematics with the kit's junction estimates and
+estimated wire loads, and the joins between the leaves with the estimates in `frontend_analog`.
+The model rows come from the Verilog-A model with its parameters from block runs at the same
+corner. The tt column is the typical corner (1.2 V, 27 C); the worst column is the worst over tt,
+slow_cold, slow_hot and fast_hot, with its corner.
 
 | Row | tt | Worst | Limit | Bench |
 | --- | --- | --- | --- | --- |
@@ -45,23 +48,25 @@ worst over tt, slow_cold, slow_hot and fast_hot, with its corner.
 | Test-mode gain range, code 0 to 15 | 13.56 dB | 13.56 dB, fast_hot | at least 11 dB | testmode |
 | Smallest test-mode step | 0.475 dB | 0.475 dB, slow_cold | at least 0.01 dB | testmode |
 | Range and smallest step, 10 mismatch samples at tt | 13.55 dB, 0.474 dB | | at least 11 dB, 0.01 dB | testmode |
-| Test-mode step less RF step, code 0 | -0.13 dB | -0.19 dB, slow_hot | within 0.5 dB (own row: 0.35 dB) | rf |
+| Test-mode step less RF step, code 0 | -0.13 dB | -0.18 dB, slow_hot | within 0.5 dB (own row: 0.35 dB) | rf |
 | Test-mode step less RF step, code 7 | -0.11 dB | -0.15 dB, slow_hot | within 0.5 dB (own row: 0.35 dB) | rf |
-| Noise figure, DSB estimate from .noise, code 15 | 3.52 dB | 4.84 dB, slow_hot | at most 7 dB | nf |
-| Wake-up to 1 % of every block current and IF common mode | 0.41 us | 0.51 us, slow_cold | at most 2 us | wakeup |
+| Noise figure, DSB estimate from .noise, code 15 | 3.79 dB | 5.41 dB, slow_hot | at most 7 dB | nf |
+| Wake-up to 1 % of every block current and IF common mode | 0.42 us | 0.51 us, slow_hot | at most 2 us | wakeup |
 | Active supply current | 10.2 mA | | at most 12 mA | rf |
-| Power-down supply current | 0.02 uA | 1.01 uA, fast_hot | at most 10 uA | powerdown |
+| Power-down supply current | 0.02 uA | 1.30 uA, fast_hot | at most 10 uA | powerdown |
 | Lowest phase margin of every TIA loop | 63.0 deg | 56.9 deg, slow_cold | at least 45 deg | stability |
 | State after a supply ramp against an enable wake-up | 0.0 % | 0.0002 %, slow_cold | at most 1 % | startup |
-| Sequencer bench failures and unknown outputs | 0, 0 | | 0 | sequencer |
+| Model less transistors, conversion gain at code 7 | -0.08 dB | -0.25 dB, slow_cold | within 1 dB | rf |
+| Sequencer bench failures and unknown outputs after reset, RTL and routed netlist | 0, 0 | | 0 | sequencer |
 | Sequencer setup and hold slack, slow and fast, 5 % derate | 5.04 ns, 0.137 ns | | at least 0 | flow |
 | Sequencer routing and DRC violations | 0 | | 0 | flow |
 | S11 at 1575.42 MHz (stretch) | -48.4 dB | -16.5 dB, fast_hot | at most -10 dB | sparam |
 | IIP3 at code 0, tones at -40 dBm (stretch) | -15.1 dBm | tt only | at least -35 dBm | iip3 |
-| Image of I + jQ below the wanted sideband (own row) | 69.3 dB | 57.3 dB, slow_hot | at least 20 dB | rf |
+| Image of I + jQ below the wanted sideband (own row) | 71.1 dB | 56.0 dB, slow_hot | at least 20 dB | rf |
 | LNA input VDS - Vdsat (own row) | 0.35 V | 0.18 V, slow_cold | at least 0.05 V | lna_op |
 | Mixer switch VGS - Vth, LO static outside test mode (own row) | 0.126 V | 0.121 V, slow_cold | at least 0.1 V | wakeup |
 | Feedback Rf above R_u/(19 - code) (own row) | 1.27 % | 2.13 %, slow_hot | at most 3 % | tia_rf |
+| Noise figure of the model at code 15 (own row) | 3.80 dB | 5.35 dB, slow_hot | at most 6 dB | model |
 
 The drawn core is judged by `signoff run signoff/core.toml` in the same `.ci/run`, which ends
 SIGNOFF PASS: DRC, LVS and extraction pass for gilbert, tia_amp, tia_feedback and iq_core, and
@@ -74,13 +79,17 @@ each has one row of the project's own on its extracted netlist.
 | Feedback Rf above R_u/(19 - code) | 1.27 % | 2.13 %, slow_hot | at most 3 % | tia_rf |
 | Test-mode transimpedance at code 15, I and Q | 4.04 kohm | 3.79 to 4.29 kohm | 3.6 to 4.4 kohm | core_zt |
 
-The model agreement row has no bench yet and stands in `signoff/pending`, with the model, the
-routed sequencer in the test-mode benches, the planted circuit fault that must move a figure of the
-model, and the datasheet. Three planted faults run in CI: swapped code bits at the core level
-(caught by gain_monotonic), the first release flop on the falling edge (caught by the sequencer
-bench) and a swapped gate in the drawn switch quad (caught by LVS of gilbert). The flow's violation
-count leaves out KLayout's global density and coverage rules, which a block of 140 um cannot meet
-on its own and which the chip's fill meets.
+Four planted faults run in CI, each a patch that the sign-off applies to a copy: swapped code
+bits at the core level (caught by gain_monotonic), a tenth of the width in the LNA's bias copy
+(caught by the model's noise-figure row, whose model NF at code 15 moves from 3.80 to 8.02 dB at
+tt), the first release flop on the falling edge (caught by the sequencer bench on the routed
+netlist) and a swapped gate in the drawn switch quad (caught by LVS of gilbert). The flow's
+violation count leaves out KLayout's global density and coverage rules, which a block of 140 um
+cannot meet on its own and which the chip's fill meets.
+
+The datasheet, `doc/datasheet.rst`, gives the characteristics at every corner with the source of
+each figure, the pins and modes, the test-mode procedure and the main curves, which
+`scripts/datasheet.py` draws from the records in `runs/`.
 
 The noise figure is an estimate: ngspice has no periodic noise analysis. The nf bench freezes the
 LO with one switch of each pair on, folds all circuit noise at the switch input from every odd LO
@@ -94,10 +103,13 @@ noise. The figure is per channel.
 not run (`runs/crossings.csv`, extracted leaves): fast and cold (ff, -40 C, 1.32 V, bcs), slow and
 hot with bcs passives (ss, 85 C, 1.08 V), slow and cold with bcs passives (ss, -40 C, 1.08 V), and
 fast and hot at low supply (ff, 85 C, 1.08 V, wcs). Every row holds there. The tightest figures are
-the noise figure, 5.34 dB at slow and hot with bcs passives, the lowest phase margin, 54.8 deg at
-slow and cold with bcs passives, the tracking, -0.175 dB at fast and hot at low supply, the
+the noise figure, 6.15 dB at slow and hot with bcs passives (nf rerun after the correction of the
+TIA's noise referral), the lowest phase margin, 54.8 deg at slow and cold with bcs passives, the
+tracking, -0.175 dB at fast and hot at low supply, the
 feedback switch excess, 2.61 % at slow and hot with bcs passives, and the conversion gain, 36.8 dB
-at slow and hot with bcs passives.
+at slow and hot with bcs passives. The design review's aim of 6.0 dB for the noise figure at every
+corner and crossing is missed at slow and hot with bcs passives by 0.15 dB; it stays in
+`signoff/pending` with that figure.
 
 `make mismatch` ran the core's image bench (iq_core extracted, LO running, code 15) over 10 fixed
 mismatch seeds at tt (`runs/mismatch.csv`): the image of I + jQ lies 23.1 to 61.8 dB below the
@@ -105,19 +117,23 @@ wanted sideband, against 68.5 dB without mismatch. A receiver that needs more im
 the lowest sample gives must calibrate the I/Q gain in its baseband. The testmode bench prints the
 differential output offset and the lowest IF pin voltage at code 15. Without mismatch the offset
 stays under 3 mV at every corner and crossing; over the 10 samples that CI runs at tt it spans
--83 to +60 mV, from the current mismatch of the gm, bleed and injector devices, which the TIA sees
+-55 to +87 mV, from the current mismatch of the gm, bleed and injector devices, which the TIA sees
 as a DC input. Test mode reads differences of settled levels, so the offset does not enter its
-figures. The lowest pin voltage is 0.278 V over those samples and 0.244 V at slow and cold with
+figures. The lowest pin voltage is 0.261 V over those samples and 0.244 V at slow and cold with
 bcs passives, at least 0.09 V above the output NMOS's saturation voltage, which a hand estimate
 puts at 0.10 to 0.15 V, so no sample comes within 50 mV of clipping and no row holds it.
 
-`make iip3` ran the iip3 bench at every corner with tones at -50, -45 and -40 dBm
-(`runs/iip3.csv`, extracted leaves): every figure lies between -16.2 dBm (slow_cold, -50 dBm
-tones) and -12.6 dBm (slow_hot, -40 dBm tones), against the stretch limit of -35 dBm. The tones
-sit at IF 2 and 6 MHz; the bench reads the product at 10 MHz in I + jQ and refers it to the 6 MHz
-tone through the IF pole that the two tones measure. The spread over tone levels is wider than a
-clean third-order product would give, because at -50 dBm the products are near the accuracy of
-the reltol 1e-3 transient, so the lowest figure is the one to quote.
+`make iip3` ran the iip3 bench at every corner with tones from -55 to -30 dBm in 5 dB steps
+(`runs/iip3.csv`, extracted leaves). The tones sit at IF 2 and 6 MHz; the bench reads the product
+at 10 MHz in I + jQ and refers it to the 6 MHz tone through the IF pole that the two tones measure.
+The sweep records the slope of the product against the tone level from each level to the next one
+up and flags every level whose slope is not 3 within 0.3 dB/dB, whose tone slope is not 1 within
+0.3, or whose tones are compressed by 1 dB. The quoted IIP3 of a corner is the mean over the
+levels that pass (`runs/iip3_summary.csv`): -15.1 dBm at tt, -16.0 dBm at slow_cold, -14.0 dBm at
+slow_hot and -14.3 dBm at fast_hot, against the stretch limit of -35 dBm. Below -45 dBm the
+products come within the accuracy of the reltol 1e-3 transient, and above -35 dBm the tones start
+to compress, so few levels pass: the slow_cold figure rests on the -35 dBm level alone, and the
+slow_hot one on -50 and -35 dBm, whose neighbours fail.
 
 ## Run time
 
@@ -176,7 +192,10 @@ installs what it needs.
 | `make layout` | draws gilbert, tia_amp, tia_feedback and iq_core into `build/gds/` |
 | `make extracted` | takes Magic's netlists of the drawn cells from `signoff extract` and merges the fingers of each transistor into one device in `build/extracted/merged/` |
 | `make tables` | rebuilds the gm/ID tables in `tables/` |
-| `make iip3` | sweeps the two-tone level and corners, records `runs/iip3.csv` |
+| `make routed` | runs the sequencer through the kit's OpenROAD flow in `build/routed/flow` and writes its routed netlist as SPICE with the kit's standard cells and the routed net capacitances (`build/routed/sequencer.spice`) and as Verilog |
+| `make model` | compiles the Verilog-A model with OpenVAF into `build/model/frontend_analog.osdi` |
+| `make records` | runs the model at every corner, records gain, NF, IIP3 and 1 dB compression against code in `runs/model_codes.csv` and the IF response in `runs/model_if_response.csv` |
+| `make iip3` | sweeps the two-tone level and corners on the transistors, records `runs/iip3.csv` with the third-order slope of each level, and the quoted IIP3 per corner in `runs/iip3_summary.csv` |
 | `make crossings` | runs the short benches and the rf bench at the four crossings, records `runs/crossings.csv` |
 | `make mismatch` | runs the core's image bench over 10 fixed mismatch seeds at tt, records `runs/mismatch.csv` |
 | `make cpu` | runs each bench alone at its corners and records its CPU time in `runs/bench_cpu.csv` |
@@ -196,16 +215,19 @@ configurations that the sweeps use; CI does not run them.
 | `rtl/`, `tb/` | the sequencer in SystemVerilog, its co-simulation wrapper and its Icarus bench |
 | `flow/` | the sequencer's configuration and constraints for the kit's OpenROAD flow |
 | `benches/` | ngspice decks, one per bench of the sign-off, and their bench library |
-| `coign/` | measurement code that the benches' post scripts run |
+| `coign/` | measurement code that the benches' post scripts and commands run, and the model's parameter extraction |
+| `model/` | the Verilog-A model of the analog front end |
 | `layout/` | the gdstk layout script of the core: kit PCells, one module a drawn cell, the picture script |
 | `tests/` | pytest tests; `tests/cases/` holds inputs written for them, `tests/faults/` the planted faults |
 | `scripts/` | table generator, co-simulation build, sequencer bench runner, finger merging, sweeps |
 | `tables/` | gm/ID tables generated by `scripts/gmid.py` |
 | `signoff/` | the sign-off configurations, the locked limits, the pending list, and the sweeps' configurations in `support/` |
-| `doc/` | design review, design failures, the picture of the core |
+| `doc/` | datasheet with its curves, design review, design failures, the picture of the core |
 | `runs/` | recorded results of the longer sweeps |
 
 ## Design documents
 
+- `doc/datasheet.rst`: the datasheet, with pins, modes, electrical characteristics over the corners,
+  the test-mode procedure and the model.
 - `doc/design_review.rst`: the findings of the plan's reviews and the bench that covers each.
 - `doc/failures.rst`: design failures met on the way, with cause and fix.
