@@ -137,14 +137,14 @@ slow_hot one on -50 and -35 dBm, whose neighbours fail.
 
 ## Run time
 
-The whole `.ci/run` on a clean clone of the final sources took 108 CPU-minutes (user + sys of
-`time .ci/run`: 106.37 and 1.20 minutes) and 27 minutes on this 8-core machine, while the rf part
-of `make cpu` ran beside it. An earlier clean-clone run with the machine otherwise idle, before the
-last changes to the nf bench and the code-bit fault, took 99 CPU-minutes. The limit is 200
-CPU-minutes, so that a 2-core machine finishes CI in about an hour. `make cpu` measured each bench
-on its own at the corners and samples of its rows (`runs/bench_cpu.csv`, with other work on the
-machine); the rest of `.ci/run` is the planted faults, DRC, LVS and the builds. The rf bench's
-record names model_agreement as not measured, since the model does not exist yet.
+The whole `.ci/run` on a clean clone of commit 3baaeb2 took 142 CPU-minutes (user + sys of
+`time .ci/run`: 139.98 and 2.04 minutes) and 28 minutes on this 8-core machine, with the machine
+otherwise idle. Both configurations ended SIGNOFF PASS. The limit is 200 CPU-minutes, so that a
+2-core machine with both cores busy finishes CI in about 71 minutes. `make cpu` measured each bench on its own at the
+corners and samples of its rows (`runs/bench_cpu.csv`, with other work on the machine) before the
+model existed: its rf figure holds no block runs and no model, its testmode figure has the RTL
+sequencer in place of the routed netlist, and the model bench is not in it. That record was not
+run again; the rest of `.ci/run` is the planted faults, DRC, LVS and the builds.
 
 | Configuration | Bench | CPU-minutes | Runs |
 | --- | --- | --- | --- |
