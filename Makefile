@@ -56,17 +56,23 @@ extracted: layout
 	  $(PYTHON) scripts/merge_fingers.py build/extracted/magic/$$cell.spice build/extracted/merged/$$cell.spice || exit 1; \
 	done
 
-# whole sign-off of the front end
+# whole sign-off of every configuration, as CI runs it
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: setup cosim routed model extracted
-	$(SIGNOFF) run signoff/frontend.toml
+	status=0; for config in $(CONFIGS); do \
+	  echo "-- signoff run $$config"; \
+	  $(SIGNOFF) run $$config || status=$$?; \
+	done; exit $$status
 
 # gm/ID sizing tables
 tables:
 	$(PYTHON) scripts/gmid.py
 
 # longer sweeps, recorded in runs/
+# IIP3_ARGS picks the mode and corners, for example --mode high-iip3 --corners tt
 iip3: setup cosim routed model extracted
-	$(PYTHON) scripts/iip3_sweep.py
+	$(PYTHON) scripts/iip3_sweep.py $(IIP3_ARGS)
 
 crossings: setup cosim routed model extracted
 	$(PYTHON) scripts/crossings.py

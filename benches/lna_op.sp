@@ -6,6 +6,7 @@
 
 * supplies and bias currents
 VLNA vddlna 0 {vdd}
+VSTEER vddsteer 0 {vdd}
 VBAL vddbal 0 {vdd}
 IBL 0 ibl 20u
 IBB 0 ibb 20u
@@ -13,12 +14,14 @@ IBB 0 ibb 20u
 * enables from logic with a driver resistance
 VON on_drive 0 {vdd}
 RON on_drive on 1k
+VLIN lin_drive 0 0
+RLIN lin_drive lin 1k
 
 * antenna side, 50 ohm
 RS rfin 0 50
 
 * chip
-XLNA rfin out on ibl vddlna 0 lna
+XLNA rfin out on lin ibl vddlna vddsteer 0 lna
 XBAL out outp outn ibb on vddbal 0 balun
 
 * mixer gm gates, I and Q, on each output
@@ -38,24 +41,60 @@ RGN2 gn2 0 100k noisy=0
 .control
 set num_threads=1
 op
+let supply = v(vddlna)
+set supply = "$&supply"
 
-* supply currents
-let lna_idd = -i(VLNA)*1e3
-let bal_idd = -i(VBAL)*1e3
-echo "lna_idd_ma = $&lna_idd"
-echo "balun_idd_ma = $&bal_idd"
+* low-noise mode, then the high-IIP3 mode
+set tag = ln
+foreach mode 0 1
+  if $mode = 1
+    alter VLIN dc = $supply
+    set tag = lin
+  end
+  op
 
-* input device and cascode of the LNA
-let m1_margin = @n.xlna.xm1.nsg13_lv_nmos[vds] - @n.xlna.xm1.nsg13_lv_nmos[vdss]
-let m2_margin = @n.xlna.xm2.nsg13_lv_nmos[vds] - @n.xlna.xm2.nsg13_lv_nmos[vdss]
-let m1_gm = @n.xlna.xm1.nsg13_lv_nmos[gm]*1e3
-let m1_id = @n.xlna.xm1.nsg13_lv_nmos[ids]*1e3
-let m1_gmid = @n.xlna.xm1.nsg13_lv_nmos[gm]/@n.xlna.xm1.nsg13_lv_nmos[ids]
-echo "lna_in_vds_margin = $&m1_margin"
-echo "lna_cas_vds_margin = $&m2_margin"
-echo "lna_in_gm_ms = $&m1_gm"
-echo "lna_in_id_ma = $&m1_id"
-echo "lna_in_gm_id = $&m1_gmid"
+  * supply currents
+  let lna_idd = -i(VLNA)*1e3
+  let steer_idd = -i(VSTEER)*1e3
+  let bal_idd = -i(VBAL)*1e3
+  echo "lna_idd_{$tag}_ma = $&lna_idd"
+  echo "steer_idd_{$tag}_ma = $&steer_idd"
+  set steer_{$tag} = "$&steer_idd"
+  echo "balun_idd_{$tag}_ma = $&bal_idd"
+
+  * input device and both cascodes
+  let m1_margin = @n.xlna.xm1.nsg13_lv_nmos[vds] - @n.xlna.xm1.nsg13_lv_nmos[vdss]
+  let m2a_margin = @n.xlna.xm2a.nsg13_lv_nmos[vds] - @n.xlna.xm2a.nsg13_lv_nmos[vdss]
+  let m2b_margin = @n.xlna.xm2b.nsg13_lv_nmos[vds] - @n.xlna.xm2b.nsg13_lv_nmos[vdss]
+  let m1_gm = @n.xlna.xm1.nsg13_lv_nmos[gm]*1e3
+  let m1_id = @n.xlna.xm1.nsg13_lv_nmos[ids]*1e3
+  let m1_gmid = @n.xlna.xm1.nsg13_lv_nmos[gm]/@n.xlna.xm1.nsg13_lv_nmos[ids]
+  echo "lna_in_vds_margin_{$tag} = $&m1_margin"
+  set margin_{$tag} = "$&m1_margin"
+  echo "lna_cas_vds_margin_{$tag} = $&m2a_margin"
+  echo "lna_steer_vds_margin_{$tag} = $&m2b_margin"
+  echo "lna_in_gm_{$tag}_ms = $&m1_gm"
+  echo "lna_in_id_{$tag}_ma = $&m1_id"
+  echo "lna_in_gm_id_{$tag} = $&m1_gmid"
+
+  * node voltages
+  let v_drain = v(xlna.drain)
+  let v_cas = v(xlna.cas)
+  let v_casb = v(xlna.casb)
+  echo "lna_drain_{$tag}_v = $&v_drain"
+  echo "lna_cas_{$tag}_v = $&v_cas"
+  echo "lna_steer_gate_{$tag}_v = $&v_casb"
+end
+
+* worse mode
+let margin = min($margin_ln, $margin_lin)
+echo "lna_in_vds_margin = $&margin"
+
+* steered current with LINEAR high and low, the tester's view of the mode
+let steer_on = $steer_lin
+let steer_off = $steer_ln*1e3
+echo "steer_on_ma = $&steer_on"
+echo "steer_off_ua = $&steer_off"
 
 * balun devices
 let cg_margin = @n.xbal.xmg.nsg13_lv_nmos[vds] - @n.xbal.xmg.nsg13_lv_nmos[vdss]
@@ -66,17 +105,11 @@ echo "balun_cg_vds_margin = $&cg_margin"
 echo "balun_cs_vds_margin = $&cs_margin"
 echo "balun_cg_gm_ms = $&cg_gm"
 echo "balun_cs_gm_ms = $&cs_gm"
-
-* node voltages
 let v_gate = v(xlna.gate)
-let v_drain = v(xlna.drain)
-let v_cas = v(xlna.cas)
 let v_out = v(out)
 let v_outp = v(outp)
 let v_outn = v(outn)
 echo "lna_gate_v = $&v_gate"
-echo "lna_drain_v = $&v_drain"
-echo "lna_cas_v = $&v_cas"
 echo "lna_out_v = $&v_out"
 echo "balun_outp_v = $&v_outp"
 echo "balun_outn_v = $&v_outn"

@@ -6,6 +6,7 @@
 
 * supplies
 VLNA vddlna 0 {vdd}
+VSTEER vddsteer 0 {vdd}
 VBAL vddbal 0 {vdd}
 
 * enable falls at 20 ns, from logic with a driver resistance
@@ -23,7 +24,7 @@ XMPB ibb off 0 0 sg13_lv_nmos w=1u l=0.13u
 RS rfin 0 50
 
 * chip
-XLNA rfin out on ibl vddlna 0 lna
+XLNA rfin out on lin ibl vddlna vddsteer 0 lna
 XBAL out outp outn ibb on vddbal 0 balun
 
 * mixer gm gates, I and Q, on each output

@@ -1,25 +1,28 @@
 coign-gnss block runs for the model's parameters
 .include $ROOT/circuit/tia.spice
 
-.param flo=1571.42e6 frf=1575.42e6
-* pin amplitudes of the compression run: small, then large
-.param asmall=1m alarge=25m tstep=10n
+.param flo=1571.42e6 frf=1575.42e6 tstep=10n
 
 * supplies, one pin per block
 Vlna vddlna 0 {vdd}
+Vsteer vddsteer 0 {vdd}
 Vbal vddbal 0 {vdd}
 Vmix vddmix 0 {vdd}
 Vtia vddtia 0 {vdd}
 Vbias vddbias 0 {vdd}
 
-* 50 ohm source at the pin, AC for the small-signal runs and a stepped tone for the compression run
-Brf rsrc rtone v=(time < {tstep} ? {asmall} : {alarge}) * sin(6.283185307179586*{frf}*time)
+* 50 ohm source at the pin, AC for the small-signal runs and a stepped tone for the compression run, whose
+* small and large amplitudes are the levels of two bench nodes, so that each mode can have its own
+Vsmall asmall 0 1m
+Vlarge alarge 0 25m
+Brf rsrc rtone v=(time < {tstep} ? v(asmall) : v(alarge)) * sin(6.283185307179586*{frf}*time)
 Vs rtone 0 dc 0 ac 1
 Rs rsrc rfin 50
 
 * mode and code pins through 1 kohm, active at code 15
 Ven ens 0 {vdd}
 Vlnaon lnaons 0 {vdd}
+Vlnalin lnalins 0 0
 Vteston testons 0 0
 Vc0 c0s 0 {vdd}
 Vc1 c1s 0 {vdd}
@@ -27,6 +30,7 @@ Vc2 c2s 0 {vdd}
 Vc3 c3s 0 {vdd}
 Ren ens en 1k
 Rlnaon lnaons lnaon 1k
+Rlnalin lnalins lnalin 1k
 Rteston testons teston 1k
 Rc0 c0s c0 1k
 Rc1 c1s c1 1k
@@ -43,7 +47,7 @@ Rloqp locm loqp 100
 Rloqn locm loqn 100
 
 * front end wired as frontend_analog, except the LO gate returns and the I channel's probes
-XLNA rfin lnaout lnaon ib_lna vddlna 0 lna
+XLNA rfin lnaout lnaon lnalin ib_lna vddlna vddsteer 0 lna
 XBAL lnaout rfp rfn ib_bal lnaon vddbal 0 balun
 Cw_rfp rfp 0 30f
 Cw_rfn rfn 0 30f
@@ -107,7 +111,7 @@ op
 * active operating point: supply current per pin and the levels that the pins settle to
 let supply = v(vddlna)
 set supply = "$&supply"
-foreach pin lna bal mix tia bias
+foreach pin lna steer bal mix tia bias
   let current = -i(v{$pin})
   echo "idd_{$pin}_on = $&current"
 end
@@ -230,6 +234,33 @@ write model_if_noise.raw all
 setplot const
 alter Rcp = 1g
 alter Rcn = 1g
+
+* high-IIP3 mode at code 15: supply currents, RF transfer with the switch outputs at AC ground, RF noise
+alter @vlnalin[dc] = $supply
+op
+foreach pin lna steer
+  let current = -i(v{$pin})
+  echo "idd_{$pin}_lin = $&current"
+end
+alter Racp = 1
+alter Racn = 1
+ac lin 1 1575.42e6 1575.42e6
+let imix = (v(mip) - v(acgp) + v(imp)) - (v(min) - v(acgn) + v(imn))
+let gm_rf = mag(imix)/mag(v(rfin))
+let hrf = mag(imix)
+let a_lb = mag(v(rfp) - v(rfn))/mag(v(rfin))
+let zin = v(rfin)/((1 - v(rfin))/50)
+let rin = real(zin)
+echo "gm_rf_lin = $&gm_rf"
+echo "hrf_lin = $&hrf"
+echo "a_lb_lin = $&a_lb"
+echo "rin_lin = $&rin"
+alter Racp = 1g
+alter Racn = 1g
+noise v(imp, imn) Vs lin 1 1575.42e6 1575.42e6 1
+write model_rf_noise_lin.raw all
+setplot const
+alter @vlnalin[dc] = 0
 alter @vs[acmag] = 0
 
 * output swing at code 15, static LO; KLU from here on, because it breaks .noise
@@ -247,6 +278,16 @@ tran 10p 20n
 let imix = v(imp) - v(imn)
 wrdata model_compression.txt v(rfin) imix
 
+* The high-IIP3 mode compresses at a pin level about 10 dB higher, so both tones are 10 dB stronger, to keep
+* the large one about as deep in compression as in the low-noise mode.
+alter @vlnalin[dc] = $supply
+alter @vsmall[dc] = 3.2m
+alter @vlarge[dc] = 80m
+tran 10p 20n
+let imix = v(imp) - v(imn)
+wrdata model_compression_lin.txt v(rfin) imix
+alter @vlnalin[dc] = 0
+
 * test mode: tester current at 15 and 5 uA, LNA off
 alter @vteston[dc] = $supply
 alter @vlnaon[dc] = 0
@@ -259,7 +300,7 @@ let vitest = v(itest)
 echo "vo_test_high = $&vo_high"
 echo "x_test_high = $&x_high"
 echo "vitest_high = $&vitest"
-foreach pin lna bal mix tia bias
+foreach pin lna steer bal mix tia bias
   let current = -i(v{$pin})
   echo "idd_{$pin}_test = $&current"
 end

@@ -37,14 +37,15 @@ Iibias 0 ibias 10u
 Iitest 0 itest 0
 Ven en 0 {vdd}
 Vlnaon lnaon 0 {vdd}
+Vlnalin lnalin 0 0
 Vteston teston 0 0
 Vc0 c0 0 0
 Vc1 c1 0 0
 Vc2 c2 0 0
 Vc3 c3 0 0
 
-NFE rfin loip loin loqp loqn ibias en lnaon teston itest c0 c1 c2 c3
-+ ifip ifin ifqp ifqn vsup vsup vsup vsup vsup 0 frontend_model
+NFE rfin loip loin loqp loqn ibias en lnaon lnalin teston itest c0 c1 c2 c3
++ ifip ifin ifqp ifqn vsup vsup vsup vsup vsup vsup 0 frontend_model
 
 * IF load: 1 pF per pin, 20 kohm differential
 Cifip ifip 0 1p

@@ -29,14 +29,15 @@ Iibias 0 ibias 10u
 Iitest 0 itest dc 0 ac 0
 Ven en 0 {vdd}
 Vlnaon lnaon 0 {vdd}
+Vlnalin lnalin 0 0
 Vteston teston 0 0
 Vc0 c0 0 {vdd}
 Vc1 c1 0 {vdd}
 Vc2 c2 0 {vdd}
 Vc3 c3 0 {vdd}
 
-NFE rfin loip loin loqp loqn ibias en lnaon teston itest c0 c1 c2 c3
-+ ifip ifin ifqp ifqn vsup vsup vsup vsup vsup 0 frontend_model
+NFE rfin loip loin loqp loqn ibias en lnaon lnalin teston itest c0 c1 c2 c3
++ ifip ifin ifqp ifqn vsup vsup vsup vsup vsup vsup 0 frontend_model
 
 * IF load: 1 pF per pin, 20 kohm differential, noiseless
 Cifip ifip 0 1p
@@ -87,8 +88,34 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   setplot const
 end
 
+* high-IIP3 mode: gain per code as above, then noise at code 15
+alter @vlnalin[dc] = $supply
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let level0 = ($code - 2*floor($code/2))*$supply
+  let level1 = (floor($code/2) - 2*floor($code/4))*$supply
+  let level2 = (floor($code/4) - 2*floor($code/8))*$supply
+  let level3 = floor($code/8)*$supply
+  alter @vc0[dc] = $&level0
+  alter @vc1[dc] = $&level1
+  alter @vc2[dc] = $&level2
+  alter @vc3[dc] = $&level3
+  tran 0.1n 350n 100n
+  let vi = v(ifip) - v(ifin)
+  let vq = v(ifqp) - v(ifqn)
+  linearize vi vq
+  wrdata model_gain_lin{$code}.txt vi vq
+  echo "gain_lin_run{$code} = 1"
+end
+noise v(ifip, ifin) Vrf1 lin 1 4e6 4e6 1
+let density = onoise_spectrum
+echo "output_noise_lin15 = $&density"
+setplot const
+alter @vlnalin[dc] = 0
+
 * two tones at code 0, -40 dBm each available from 50 ohm
-let atone = sqrt(8*50*1e-3*10^(-40/10))
+let tone_dbm = -40
+let atone = sqrt(8*50*1e-3*10^(tone_dbm/10))
+echo "iip3_tone_dbm = $&tone_dbm"
 alter @vc0[dc] = 0
 alter @vc1[dc] = 0
 alter @vc2[dc] = 0
@@ -102,6 +129,22 @@ let vq = v(ifqp) - v(ifqn)
 linearize vi vq
 wrdata model_iip3.txt vi vq
 echo "iip3_run = 1"
+
+* The high-IIP3 mode's tones are 15 dB stronger: at -40 dBm its products would fall 20 dB lower against the
+* tones, near the transient's floor, and at -25 dBm the tones still stay out of compression.
+alter @vlnalin[dc] = $supply
+let tone_dbm = -25
+let atone = sqrt(8*50*1e-3*10^(tone_dbm/10))
+echo "iip3_tone_lin_dbm = $&tone_dbm"
+alter @vrf2[sin] = [ 0 $&atone 1573.42e6 ]
+alter @vrf3[sin] = [ 0 $&atone 1577.42e6 ]
+tran 0.1n 0.9u 0.6u
+let vi = v(ifip) - v(ifin)
+let vq = v(ifqp) - v(ifqn)
+linearize vi vq
+wrdata model_iip3_lin.txt vi vq
+echo "iip3_lin_run = 1"
+alter @vlnalin[dc] = 0
 
 * test mode: transimpedance and IF response per code from the tester current
 alter @vrf2[sin] = [ 0 0 1573.42e6 ]

@@ -9,6 +9,7 @@ coign-gnss noise figure estimate, LO frozen
 
 * supplies, one pin per block
 Vlna vddlna 0 {vdd}
+Vsteer vddsteer 0 {vdd}
 Vbal vddbal 0 {vdd}
 Vmix vddmix 0 {vdd}
 Vtia vddtia 0 {vdd}
@@ -27,6 +28,10 @@ Rc1 highs c1 1k
 Rc2 highs c2 1k
 Rc3 highs c3 1k
 Rteston teston 0 1k
+
+* LNALIN low for the low-noise mode, raised for the second pair of runs
+Vlin lins 0 0
+Rlnalin lins lnalin 1k
 Iibias 0 ibias 10u
 Ribias ibias 0 100meg
 Ritest itest 0 100meg
@@ -39,7 +44,7 @@ Rloqp locm loqp 100
 Rloqn locm loqn 100
 
 * front end wired as frontend_analog, except the LO gate returns
-XLNA rfin lnaout lnaon ib_lna vddlna 0 lna
+XLNA rfin lnaout lnaon lnalin ib_lna vddlna vddsteer 0 lna
 XBAL lnaout rfp rfn ib_bal lnaon vddbal 0 balun
 Cw_rfp rfp 0 30f
 Cw_rfn rfn 0 30f
@@ -93,6 +98,8 @@ Rifq ifqp ifqn 20k
 set num_threads=1
 set filetype=ascii
 op
+let supply = v(vddlna)
+set supply = "$&supply"
 
 * frozen state
 let vgs_on = v(xmixi.lop_g) - v(mip)
@@ -141,5 +148,17 @@ alter @vs[acmag] = 1
 alter @itz[acmag] = 0
 noise v(ifip, ifin) Vs lin 1 4e6 4e6 1
 write nf_if.raw all
+setplot const
+
+* high-IIP3 mode: the RF runs again; the TIA side and C_G do not depend on the mode
+alter Rcp = 1g
+alter Rcn = 1g
+alter Vlin dc = $supply
+noise v(imp, imn) Vs lin 1 1575.42e6 1575.42e6 1
+write nf_rf_linear.raw all
+setplot const
+ac lin 1 1575.42e6 1575.42e6
+let hrf = mag(v(imp) - v(imn))
+echo "hrf_linear_a_per_v = $&hrf"
 .endc
 .end

@@ -15,6 +15,7 @@ coign-gnss power-down supply current
 
 * supplies, one pin per block
 Vlna vddlna 0 {vdd}
+Vsteer vddsteer 0 {vdd}
 Vbal vddbal 0 {vdd}
 Vmix vddmix 0 {vdd}
 Vtia vddtia 0 {vdd}
@@ -33,8 +34,10 @@ Rloqn locm loqn 100
 Iibias 0 ibias 10u
 Ribias ibias 0 100meg
 
-* digital pins low through 1 kohm
+* digital pins low through 1 kohm, except LINEAR, which power-down must override
 Vlow lows 0 0
+Vlinear linears 0 {vdd}
+Rlinear linears linear 1k
 Ren lows en 1k
 Rg3 lows g3 1k
 Rg2 lows g2 1k
@@ -44,8 +47,8 @@ Rtest lows test 1k
 Rtclk lows tclk 1k
 Ritest itest 0 100meg
 
-XDUT rfin loip loin loqp loqn ibias en g0 g1 g2 g3 test tclk itest
-+ ifip ifin ifqp ifqn vddlna vddbal vddmix vddtia vddbias vddd 0 frontend
+XDUT rfin loip loin loqp loqn ibias en linear g0 g1 g2 g3 test tclk itest
++ ifip ifin ifqp ifqn vddlna vddsteer vddbal vddmix vddtia vddbias vddd 0 frontend
 
 * IF load: 1 pF per pin, 20 kohm differential
 Cifip ifip 0 1p
@@ -58,22 +61,25 @@ Rifq ifqp ifqn 20k
 .control
 set num_threads=1
 option method=gear reltol=1e-4 klu
-save i(vlna) i(vbal) i(vmix) i(vtia) i(vbias) i(vdig)
+save i(vlna) i(vsteer) i(vbal) i(vmix) i(vtia) i(vbias) i(vdig)
 tran 1n 3u 0 20n
 meas tran lna_mean avg i(vlna) from=2u to=3u
+meas tran steer_mean avg i(vsteer) from=2u to=3u
 meas tran bal_mean avg i(vbal) from=2u to=3u
 meas tran mix_mean avg i(vmix) from=2u to=3u
 meas tran tia_mean avg i(vtia) from=2u to=3u
 meas tran bias_mean avg i(vbias) from=2u to=3u
 meas tran dig_mean avg i(vdig) from=2u to=3u
 let lna_ua = -lna_mean * 1e6
+let steer_ua = -steer_mean * 1e6
 let balun_ua = -bal_mean * 1e6
 let mixer_ua = -mix_mean * 1e6
 let tia_ua = -tia_mean * 1e6
 let bias_ua = -bias_mean * 1e6
 let logic_ua = -dig_mean * 1e6
-let total = lna_ua + balun_ua + mixer_ua + tia_ua + bias_ua + logic_ua
+let total = lna_ua + steer_ua + balun_ua + mixer_ua + tia_ua + bias_ua + logic_ua
 echo "vddlna_ua = $&lna_ua"
+echo "vddsteer_ua = $&steer_ua"
 echo "vddbal_ua = $&balun_ua"
 echo "vddmix_ua = $&mixer_ua"
 echo "vddtia_ua = $&tia_ua"

@@ -11,14 +11,16 @@ coign-gnss whole chain, RF conversion gain and test-mode tracking
 
 .param frf=1575.42e6 flo=1571.42e6 tlo={1/flo} tedge=30p
 .param arf=632.5u
-* one LO lead, then a fit window per code and a settling time after each change
+* one LO lead, then a fit window per code and a settling time after each change;
+* the high-IIP3 window follows code 15 at the same code
 .param ton=500n tlead=100n tsettle=75n twin=250n
-.param t7={ton+tlead+twin} t0={t7+tsettle+twin} tend={t0+tsettle+twin}
+.param tlin={ton+tlead+twin} t7={tlin+tsettle+twin} t0={t7+tsettle+twin} tend={t0+tsettle+twin}
 .param nlo={floor((tend-ton)/tlo)+2} toff={ton+nlo*tlo}
-.param ttest=1.55u tclk0=2.8u
+.param ttest=1.95u tclk0=3.2u
 
 * supplies, one pin per block
 Vlna vddlna 0 {vdd}
+Vsteer vddsteer 0 {vdd}
 Vbal vddbal 0 {vdd}
 Vmix vddmix 0 {vdd}
 Vtia vddtia 0 {vdd}
@@ -44,13 +46,14 @@ Rloqn loqns loqn 100
 Iibias 0 ibias 10u
 Ribias ibias 0 100meg
 
-* digital pins through 1 kohm: codes 15, 7 and 0 with RF, then test mode from ttest
+* digital pins through 1 kohm: codes 15, 15 in the high-IIP3 mode, 7 and 0 with RF, then test mode from ttest
 Ven ens 0 {vdd}
 Vg3 g3s 0 pwl(0 {vdd} {t7} {vdd} {t7+100p} 0)
 Vg2 g2s 0 pwl(0 {vdd} {t0} {vdd} {t0+100p} 0)
 Vg1 g1s 0 pwl(0 {vdd} {t0} {vdd} {t0+100p} 0)
 Vg0 g0s 0 pwl(0 {vdd} {t0} {vdd} {t0+100p} 0)
 Vtest tests 0 pwl(0 0 {ttest} 0 {ttest+100p} {vdd})
+Vlinear linears 0 pwl(0 0 {tlin} 0 {tlin+100p} {vdd} {t7} {vdd} {t7+100p} 0)
 Vtclk tclks 0 pulse(0 {vdd} {tclk0} 100p 100p {0.5u-100p} 1u)
 Ren ens en 1k
 Rg3 g3s g3 1k
@@ -58,14 +61,15 @@ Rg2 g2s g2 1k
 Rg1 g1s g1 1k
 Rg0 g0s g0 1k
 Rtest tests test 1k
+Rlinear linears linear 1k
 Rtclk tclks tclk 1k
 
 * tester current: 15 uA in the first half of each TCLK period, 5 uA in the second
 Iitest 0 itest pulse(5u 15u {tclk0} 1n 1n {0.5u-1n} 1u)
 Ritest itest 0 100meg
 
-XDUT rfin loip loin loqp loqn ibias en g0 g1 g2 g3 test tclk itest
-+ ifip ifin ifqp ifqn vddlna vddbal vddmix vddtia vddbias vddd 0 frontend
+XDUT rfin loip loin loqp loqn ibias en linear g0 g1 g2 g3 test tclk itest
++ ifip ifin ifqp ifqn vddlna vddsteer vddbal vddmix vddtia vddbias vddd 0 frontend
 
 * IF load: 1 pF per pin, 20 kohm differential
 Cifip ifip 0 1p
@@ -76,7 +80,7 @@ Rifi ifip ifin 20k
 Rifq ifqp ifqn 20k
 
 * Verilog-A model beside the transistors, in active mode throughout. It has its own RF source, SAW, bias
-* current, supply and IF load, and shares the LO, enable and gain pins, which it does not load.
+* current, supply and IF load, and shares the LO, enable, LINEAR and gain pins, which it does not load.
 Brfm rfsm 0 v={arf}*sin(6.283185307179586*{frf}*(time-{ton}))*(time>{ton})*(time<{toff})
 Rrfm rfsm rfam 50
 XSAWM rfam rfinm saw
@@ -84,8 +88,8 @@ Iibiasm 0 ibiasm 10u
 Vmsup vmsup 0 {vdd}
 Vmlnaon mlnaon 0 {vdd}
 Vmteston mteston 0 0
-NMODEL rfinm loip loin loqp loqn ibiasm en mlnaon mteston mitest g0 g1 g2 g3
-+ mifip mifin mifqp mifqn vmsup vmsup vmsup vmsup vmsup 0 frontend_model
+NMODEL rfinm loip loin loqp loqn ibiasm en mlnaon linear mteston mitest g0 g1 g2 g3
++ mifip mifin mifqp mifqn vmsup vmsup vmsup vmsup vmsup vmsup 0 frontend_model
 Cmifip mifip 0 1p
 Cmifin mifin 0 1p
 Cmifqp mifqp 0 1p
@@ -97,14 +101,14 @@ Rmifq mifqp mifqn 20k
 set num_threads=1
 * KLU, because the coupling capacitors of the extracted leaves make the default solver four times slower
 option reltol=1e-3 klu
-save v(rfin) v(ifip) v(ifin) v(ifqp) v(ifqn) i(vlna) i(vbal) i(vmix) i(vtia) i(vbias) i(vdig)
+save v(rfin) v(ifip) v(ifin) v(ifqp) v(ifqn) i(vlna) i(vsteer) i(vbal) i(vmix) i(vtia) i(vbias) i(vdig)
 save v(rfinm) v(mifip) v(mifin) v(mifqp) v(mifqn)
 
-* codes 15, 7 and 0 with RF, then test mode through every code
-tran 5n 18.8u
+* codes 15, 15 in the high-IIP3 mode, 7 and 0 with RF, then test mode through every code
+tran 5n 19.2u
 let vif_i = v(ifip) - v(ifin)
 let vif_q = v(ifqp) - v(ifqn)
-let idd = -(i(vlna) + i(vbal) + i(vmix) + i(vtia) + i(vbias) + i(vdig))
+let idd = -(i(vlna) + i(vsteer) + i(vbal) + i(vmix) + i(vtia) + i(vbias) + i(vdig))
 wrdata rf_run.txt v(rfin) vif_i vif_q idd
 let model_i = v(mifip) - v(mifin)
 let model_q = v(mifqp) - v(mifqn)
@@ -112,5 +116,8 @@ wrdata rf_model.txt v(rfinm) model_i model_q
 meas tran idd_avg avg idd from=0.6u to=0.85u
 let idd_ma = idd_avg * 1e3
 echo "idd_ma = $&idd_ma"
+meas tran idd_linear_avg avg idd from=0.925u to=1.175u
+let idd_linear_ma = idd_linear_avg * 1e3
+echo "idd_linear_ma = $&idd_linear_ma"
 .endc
 .end

@@ -16,6 +16,7 @@ coign-gnss start-up from a supply ramp against an enable wake-up
 * supplies, one pin per block
 * every supply ramps from 0 to vdd in 1 us
 Vlna vddlna 0 pwl(0 0 1u {vdd})
+Vsteer vddsteer 0 pwl(0 0 1u {vdd})
 Vbal vddbal 0 pwl(0 0 1u {vdd})
 Vmix vddmix 0 pwl(0 0 1u {vdd})
 Vtia vddtia 0 pwl(0 0 1u {vdd})
@@ -43,11 +44,12 @@ Rg2 lows g2 1k
 Rg1 lows g1 1k
 Rg0 lows g0 1k
 Rtest lows test 1k
+Rlinear lows linear 1k
 Rtclk lows tclk 1k
 Ritest itest 0 100meg
 
-XDUT rfin loip loin loqp loqn ibias en g0 g1 g2 g3 test tclk itest
-+ ifip ifin ifqp ifqn vddlna vddbal vddmix vddtia vddbias vddd 0 frontend
+XDUT rfin loip loin loqp loqn ibias en linear g0 g1 g2 g3 test tclk itest
++ ifip ifin ifqp ifqn vddlna vddsteer vddbal vddmix vddtia vddbias vddd 0 frontend
 
 * IF load: 1 pF per pin, 20 kohm differential
 Cifip ifip 0 1p

@@ -20,6 +20,7 @@ coign-gnss test mode, all codes
 
 * supplies, one pin per block
 Vlna vddlna 0 {vdd}
+Vsteer vddsteer 0 {vdd}
 Vbal vddbal 0 {vdd}
 Vmix vddmix 0 {vdd}
 Vtia vddtia 0 {vdd}
@@ -59,14 +60,18 @@ Rg2 g2s g2 1k
 Rg1 g1s g1 1k
 Rg0 g0s g0 1k
 Rtest tests test 1k
+
+* LINEAR high, which test mode must ignore
+Vlinear linears 0 {vdd}
+Rlinear linears linear 1k
 Rtclk tclks tclk 1k
 
 * tester current: 15 uA in the first half of each TCLK period, 5 uA in the second
 Iitest 0 itest pulse({5u*test_on} {15u*test_on} 1u 1n 1n {0.5u-1n} 1u)
 Ritest itest 0 100meg
 
-XDUT rfin loip loin loqp loqn ibias en g0 g1 g2 g3 test tclk itest
-+ ifip ifin ifqp ifqn vddlna vddbal vddmix vddtia vddbias vddd 0 frontend
+XDUT rfin loip loin loqp loqn ibias en linear g0 g1 g2 g3 test tclk itest
++ ifip ifin ifqp ifqn vddlna vddsteer vddbal vddmix vddtia vddbias vddd 0 frontend
 
 * replicas of the I mixer's switches XMS1 (on) and XMS2 (off)
 XREPON xdut.xana.xcore.xmixi.gmp xdut.xana.xcore.xmixi.lop_g xdut.xana.itpi switch_replica

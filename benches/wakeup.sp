@@ -16,6 +16,7 @@ coign-gnss wake-up from enable
 
 * supplies, one pin per block
 Vlna vddlna 0 {vdd}
+Vsteer vddsteer 0 {vdd}
 Vbal vddbal 0 {vdd}
 Vmix vddmix 0 {vdd}
 Vtia vddtia 0 {vdd}
@@ -43,11 +44,15 @@ Rg2 lows g2 1k
 Rg1 lows g1 1k
 Rg0 lows g0 1k
 Rtest lows test 1k
+
+* LINEAR low for the first run, high for the second
+Vlinear linears 0 0
+Rlinear linears linear 1k
 Rtclk lows tclk 1k
 Ritest itest 0 100meg
 
-XDUT rfin loip loin loqp loqn ibias en g0 g1 g2 g3 test tclk itest
-+ ifip ifin ifqp ifqn vddlna vddbal vddmix vddtia vddbias vddd 0 frontend
+XDUT rfin loip loin loqp loqn ibias en linear g0 g1 g2 g3 test tclk itest
++ ifip ifin ifqp ifqn vddlna vddsteer vddbal vddmix vddtia vddbias vddd 0 frontend
 
 * replicas of the I mixer's four switches
 XREP1 xdut.xana.xcore.xmixi.gmp xdut.xana.xcore.xmixi.lop_g xdut.xana.itpi switch_replica
@@ -65,8 +70,11 @@ Rifq ifqp ifqn 20k
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4 klu
-save i(vlna) i(vbal) i(vmix) i(vtia) i(vbias) v(ifip) v(ifin) v(ifqp) v(ifqn)
+* More operating-point iterations: at slow_cold the power-down state with LINEAR low needs over 100.
+option method=gear reltol=1e-4 klu itl1=500
+save i(vlna) i(vsteer) i(vbal) i(vmix) i(vtia) i(vbias) v(ifip) v(ifin) v(ifqp) v(ifqn) v(vddlna)
+
+* low-noise mode
 tran 1n 11u 0 10n
 let lna = -i(vlna)
 let balun = -i(vbal)
@@ -88,5 +96,20 @@ echo "switch2_overdrive_v = $&ov2"
 echo "switch3_overdrive_v = $&ov3"
 echo "switch4_overdrive_v = $&ov4"
 echo "switch_overdrive_v = $&overdrive"
+
+* high-IIP3 mode, with the steered current
+let supply = v(vddlna)[0]
+set supply = "$&supply"
+alter Vlinear dc = $supply
+tran 1n 11u 0 10n
+let lna = -i(vlna)
+let steer = -i(vsteer)
+let balun = -i(vbal)
+let mixer = -i(vmix)
+let tia = -i(vtia)
+let bias = -i(vbias)
+let cm_i = (v(ifip) + v(ifin))/2
+let cm_q = (v(ifqp) + v(ifqn))/2
+wrdata wakeup_linear_run.txt lna steer balun mixer tia bias cm_i cm_q
 .endc
 .end

@@ -1,9 +1,9 @@
 * Analog front end
-.subckt frontend_analog RFIN LOIP LOIN LOQP LOQN IBIAS EN LNAON TESTON ITEST C0 C1 C2 C3
-+ IFIP IFIN IFQP IFQN VDDLNA VDDBAL VDDMIX VDDTIA VDDBIAS VSS
+.subckt frontend_analog RFIN LOIP LOIN LOQP LOQN IBIAS EN LNAON LNALIN TESTON ITEST C0 C1 C2 C3
++ IFIP IFIN IFQP IFQN VDDLNA VDDSTEER VDDBAL VDDMIX VDDTIA VDDBIAS VSS
 
 * RF input
-XLNA RFIN LNAOUT LNAON IB_LNA VDDLNA VSS lna
+XLNA RFIN LNAOUT LNAON LNALIN IB_LNA VDDLNA VDDSTEER VSS lna
 XBAL LNAOUT RFP RFN IB_BAL LNAON VDDBAL VSS balun
 
 * mixers and TIAs

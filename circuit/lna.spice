@@ -1,5 +1,5 @@
 * GPS L1 low-noise amplifier
-.subckt lna RFIN OUT LNAON IB VDDLNA VSS
+.subckt lna RFIN OUT LNAON LNALIN IB VDDLNA VDDSTEER VSS
 
 * pad and ESD
 XPAD RFIN bondpad ; kit pad cell, its model holds no capacitance
@@ -15,7 +15,8 @@ XLS SOURCE VSS ind_q10 l=0.8n ; gm Ls / C plus the coil losses give 50 ohm
 
 * cascode core
 XM1 DRAIN GATE SOURCE VSS sg13_lv_nmos w=100u l=0.13u ng=20 ; gm/ID 8.7, 3.5 mA, gm 30 mS, L min for fT
-XM2 OUT CAS DRAIN VSS sg13_lv_nmos w=160u l=0.13u ng=32 ; 1.6 times M1 for a low VGS, keeps M1 saturated at slow_cold; short L
+XM2A OUT CAS DRAIN VSS sg13_lv_nmos w=110u l=0.13u ng=22 ; VGS at 3.5 mA within 40 mV of a 160 um cascode, keeps M1 saturated at slow_cold
+XM2B VDDSTEER CASB DRAIN VSS sg13_lv_nmos w=190u l=0.13u ng=38 ; k = 1.73 times M2A, a 9.3 dB step; k = 2 put the mode's NF at 14.1 dB at ss, 85 C, bcs
 XLD VDDLNA OUT ind_q10 l=5n ; drain tank, loss resistance near 500 ohm
 XCT OUT VSS cap_cmim w=31u l=31u ; 1.45 pF, tunes OUT to 1575.42 MHz with the balun load
 
@@ -31,5 +32,13 @@ XINV2P CAS OFF VDDLNA VDDLNA sg13_lv_pmos w=2u l=0.13u ; holds the cascode gate 
 XINV2N CAS OFF VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; pulls the cascode gate to VSS when off
 XCCAS CAS VSS cap_cmim w=26u l=26u ; 1 pF, RF ground of the cascode gate
 XMPD GATE OFF VSS VSS sg13_lv_nmos w=1u l=0.13u ; input gate to VSS when off
+
+* steering gate
+XINV3P LINOFF LNALIN VDDLNA VDDLNA sg13_lv_pmos w=1u l=0.13u ; minimum logic
+XINV3N LINOFF LNALIN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; minimum logic
+XINV4P CASB LINOFF VDDLNA VDDLNA sg13_lv_pmos w=2u l=0.13u ; holds the steering gate at VDDLNA
+XINV4N CASB LINOFF VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; holds the steering gate at VSS in the low-noise mode
+XCCASB CASB VSS cap_cmim w=26u l=26u ; 1 pF, RF ground of the steering gate
+XCSTEER VDDSTEER VSS cap_cmim w=58u l=58u ; 5 pF, returns the steered RF current on chip, 20 ohm at 1575.42 MHz
 
 .ends lna

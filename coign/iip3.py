@@ -12,7 +12,10 @@ from coign.waveform import WaveformError, load, uniform, window
 TONES = (2e6, 6e6)
 PRODUCT = 10e6
 IMAGE_SIDE = -2e6
+LO_FREQUENCY = 1571.42e6
 FIT_WINDOW = (0.65e-6, 0.9e-6)
+LINEAR_WINDOW = (0.975e-6, 1.225e-6)
+MODES = (("low-noise", "", FIT_WINDOW), ("high-IIP3", "linear_", LINEAR_WINDOW))
 
 
 def lines(time, in_phase, quadrature, frequencies, step):
@@ -43,24 +46,53 @@ def intercept(tone_dbm, tone, product, attenuation_db=0.0):
     return tone_dbm + (fit.db(tone) - fit.db(product) + attenuation_db) / 2
 
 
-def main(folder):
-    tone_dbm = figure_from_log(os.path.join(folder, "run.log"), "tone_dbm")
-    waves = window(load(os.path.join(folder, "iip3_run.txt"), ["if_i", "if_q"]), *FIT_WINDOW)
+def rf_lines(time, values, frequencies, step):
+    """Amplitudes of a real RF waveform at the given frequencies, fitted together with the LO's harmonics."""
+    grid, values = uniform(time, values, step)
+    harmonics = [k * LO_FREQUENCY for k in (1, 2, 3)]
+    everything = list(frequencies) + harmonics
+    if len(grid) < 2 * len(everything) + 2:
+        raise WaveformError("too few samples for a fit")
+    basis = np.column_stack([function(2 * np.pi * f * grid) for f in everything for function in (np.cos, np.sin)]
+                            + [np.ones_like(grid)])
+    coefficients, *_ = np.linalg.lstsq(basis, values, rcond=None)
+    return [float(np.hypot(coefficients[2 * index], coefficients[2 * index + 1])) for index in range(len(frequencies))]
+
+
+def balun_intercept(tone_dbm, part):
+    """Pin-referred IIP3 of the LNA and balun from the balun output: the upper tone and the product above it."""
+    frequencies = [LO_FREQUENCY + offset for offset in (*TONES, IMAGE_SIDE, PRODUCT)]
+    _, tone, _, product = rf_lines(part["time"], part["rf"], frequencies, step=20e-12)
+    return intercept(tone_dbm, tone, product)
+
+
+def mode_figures(tone_dbm, part, prefix):
+    """Print one window's lines and intercepts."""
     frequencies = [*TONES, IMAGE_SIDE, PRODUCT]
-    low, high, image_side, product = lines(waves["time"], waves["if_i"], waves["if_q"], frequencies, step=0.2e-9)
+    low, high, image_side, product = lines(part["time"], part["if_i"], part["if_q"], frequencies, step=0.2e-9)
     for frequency, amplitude in zip(frequencies, (low, high, image_side, product)):
-        print(f"if_{frequency / 1e6:+.0f}mhz_mv = {amplitude * 1e3:.5g}")
+        print(f"{prefix}if_{frequency / 1e6:+.0f}mhz_mv = {amplitude * 1e3:.5g}")
 
     # print the 6 MHz tone and the product in dB for the sweep's slopes
-    print(f"if_6mhz_dbv = {fit.db(high):.3f}")
-    print(f"if_10mhz_dbv = {fit.db(product):.3f}")
+    print(f"{prefix}if_6mhz_dbv = {fit.db(high):.3f}")
+    print(f"{prefix}if_10mhz_dbv = {fit.db(product):.3f}")
 
     # refer the 10 MHz product to the 6 MHz tone through the measured IF pole
     corner = pole(low, high)
     attenuation = 10 * np.log10((1 + (PRODUCT / corner) ** 2) / (1 + (TONES[1] / corner) ** 2))
-    print(f"if_pole_mhz = {corner / 1e6:.3f}")
+    print(f"{prefix}if_pole_mhz = {corner / 1e6:.3f}")
+    print(f"{prefix}balun_iip3_dbm = {balun_intercept(tone_dbm, part):.2f}")
+    print(f"{prefix}iip3_dbm = {intercept(tone_dbm, high, product, attenuation):.2f}")
+
+
+def main(folder):
+    log = os.path.join(folder, "run.log")
+    waves = load(os.path.join(folder, "iip3_run.txt"), ["if_i", "if_q", "rf"])
     print("# the -2 MHz line holds the image of the 2 MHz tone as well as a product, so it is printed, not used")
-    print(f"iip3_dbm = {intercept(tone_dbm, high, product, attenuation):.2f}")
+    print("# balun_iip3_dbm is referred to the pin from the balun output, at the upper tone's product")
+    for mode, prefix, span in MODES:
+        print(f"{mode} mode, {span[0] * 1e9:.0f} to {span[1] * 1e9:.0f} ns")
+        mode_figures(figure_from_log(log, prefix + "tone_dbm"), window(waves, *span), prefix)
     return 0
 
 

@@ -17,8 +17,9 @@ RF_FREQUENCY = 1575.42e6
 IF_FREQUENCY = 4e6
 TEST_STEP = 10e-6
 TEST_HIGH = 15e-6
+UNCOMPRESSED_SCALE = 10.0
 COMPRESSION_WINDOWS = ((6e-9, 10e-9), (16e-9, 20e-9))
-PINS = ("lna", "bal", "mix", "tia", "bias")
+PINS = ("lna", "steer", "bal", "mix", "tia", "bias")
 MODES = ("on", "test", "off")
 BLOCK_DECK = spice.ROOT / "benches" / "model_blocks.sp"
 POWERDOWN_DECK = spice.ROOT / "benches" / "powerdown.sp"
@@ -28,8 +29,10 @@ BLOCK_FIGURES = (
     ["ribias", "vcm_out", "rcom", "gm_rf", "hrf", "rin", "zt_active15", "vo_top", "vo_bottom",
      "vo_test_high", "vo_test_low", "x_test_high", "x_test_low", "vitest_high"]
     + [f"{name}{code}" for code in CODES for name in ("rf", "cf", "zt_static", "zt_static_if", "a_lo", "a_if", "g_shunt")]
-    + [f"idd_{pin}_{mode}" for pin in PINS for mode in ("on", "test")])
-POWERDOWN_FIGURES = {"lna": "vddlna_ua", "bal": "vddbal_ua", "mix": "vddmix_ua", "tia": "vddtia_ua", "bias": "vddbias_ua"}
+    + [f"idd_{pin}_{mode}" for pin in PINS for mode in ("on", "test")]
+    + ["gm_rf_lin", "hrf_lin", "idd_lna_lin", "idd_steer_lin"])
+POWERDOWN_FIGURES = {"lna": "vddlna_ua", "steer": "vddsteer_ua", "bal": "vddbal_ua", "mix": "vddmix_ua",
+                     "tia": "vddtia_ua", "bias": "vddbias_ua"}
 
 
 def amplifier_pole(gain_low, gain_if, frequency=IF_FREQUENCY):
@@ -72,6 +75,20 @@ def compression_scale(pin_small, current_small, pin_large, current_large):
     return pin_large / (2 * math.sqrt(1 - ratio))
 
 
+def fitted_scale(name, pin_small, current_small, pin_large, current_large):
+    """The compression scale, or a bound where the large tone shows no compression.
+
+    A starved or expanding front end keeps its gain up to the large tone. The model then takes the scale
+    at which that tone would have lost 0.25 %, ten times its pin amplitude, and says so.
+    """
+    scale = compression_scale(pin_small, current_small, pin_large, current_large)
+    if math.isinf(scale):
+        scale = UNCOMPRESSED_SCALE * pin_large
+        print(f"{name}: no compression up to the large tone; taken as {scale:.4g} V, "
+              f"{UNCOMPRESSED_SCALE:g} times its pin amplitude")
+    return scale
+
+
 def injector_gain(figures):
     """Difference current per tester current, from the test-mode levels at 15 and 5 uA (code 15).
 
@@ -90,9 +107,9 @@ def amplifier_noise(powers_if, transimpedance, rf15, rcom, kelvin):
     return math.sqrt(max(tia - resistors, 0.0))
 
 
-def compression(folder):
+def compression(folder, name="model_compression.txt"):
     """Pin amplitude and mixer difference current of the small and the large tone."""
-    waves = load(Path(folder) / "model_compression.txt", ["rfin", "imix"])
+    waves = load(Path(folder) / name, ["rfin", "imix"])
     amplitudes = []
     for start, stop in COMPRESSION_WINDOWS:
         part = window(waves, start, stop)
@@ -128,16 +145,26 @@ def parameters(figures, folder, kelvin):
         for mode in ("on", "test"):
             values[f"idd_{pin}_{mode}"] = figures[f"idd_{pin}_{mode}"]
         values[f"idd_{pin}_off"] = figures[POWERDOWN_FIGURES[pin]] * 1e-6
+    values["idd_lna_lin"] = figures["idd_lna_lin"]
+    values["idd_steer_lin"] = figures["idd_steer_lin"]
 
     # compression referred to the pin
     (pin_small, current_small), (pin_large, current_large) = compression(folder)
-    values["vx_rf"] = compression_scale(pin_small, current_small, pin_large, current_large)
+    values["vx_rf"] = fitted_scale("vx_rf", pin_small, current_small, pin_large, current_large)
 
     # noise: RF factor up to the mixer output, then the amplifier's share of the TIA side
     total_rf, powers_rf = nf.contributions(load_ascii(Path(folder) / "model_rf_noise.raw"))
     values["f_rf"], _ = nf.rf_factor(total_rf, powers_rf, kelvin)
     _, powers_if = nf.contributions(load_ascii(Path(folder) / "model_if_noise.raw"))
     values["in_amp"] = amplifier_noise(powers_if, figures["zt_active15"], figures["rf15"], figures["rcom"], kelvin)
+
+    # RF path in the high-IIP3 mode
+    values["gm_rf_lin"] = figures["gm_rf_lin"]
+    values["hrf_lin"] = figures["hrf_lin"]
+    (pin_small, current_small), (pin_large, current_large) = compression(folder, "model_compression_lin.txt")
+    values["vx_rf_lin"] = fitted_scale("vx_rf_lin", pin_small, current_small, pin_large, current_large)
+    total_rf, powers_rf = nf.contributions(load_ascii(Path(folder) / "model_rf_noise_lin.raw"))
+    values["f_rf_lin"], _ = nf.rf_factor(total_rf, powers_rf, kelvin)
     if not all(np.isfinite(value) for value in values.values()):
         raise ValueError("a model parameter is not finite: " + ", ".join(k for k, v in values.items() if not np.isfinite(v)))
     return values

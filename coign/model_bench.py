@@ -1,4 +1,4 @@
-"""Figures of the model bench: the model's own gain per code, range, IF pole, NF and IIP3 at the corner."""
+"""Figures of the model bench: the model's own gain per code, range, IF pole, NF and IIP3 in both LNA modes."""
 
 import math
 import sys
@@ -10,7 +10,6 @@ from coign.waveform import load
 MODEL_DECK = spice.ROOT / "benches" / "model_run.sp"
 SOURCE_OHMS = 50.0
 RF_AMPLITUDE = 632.5e-6
-TONE_DBM = -40.0
 T0 = 290.0
 
 
@@ -19,12 +18,12 @@ def pin_amplitude(values, source=RF_AMPLITUDE):
     return source * values["rin"] / (values["rin"] + SOURCE_OHMS)
 
 
-def gains(folder, values):
+def gains(folder, values, prefix="model_gain"):
     """Pin-referred conversion gain of I and Q at each code, from one IF period of the model's output."""
     pin = pin_amplitude(values)
     result = {}
     for code in model.CODES:
-        waves = load(Path(folder) / f"model_gain{code}.txt", ["i", "q"])
+        waves = load(Path(folder) / f"{prefix}{code}.txt", ["i", "q"])
         in_phase = abs(fit.tone(waves["time"], waves["i"], model.IF_FREQUENCY, step=0.1e-9, slope=False))
         quadrature = abs(fit.tone(waves["time"], waves["q"], model.IF_FREQUENCY, step=0.1e-9, slope=False))
         wanted, image = fit.sidebands(waves["time"], waves["i"], waves["q"], model.IF_FREQUENCY, step=0.1e-9,
@@ -33,26 +32,27 @@ def gains(folder, values):
     return result
 
 
-def noise_figure(output_density, gain, values):
+def noise_figure(output_density, gain, values, mode=""):
     """DSB noise figure from the model's own output noise and its conversion gain.
 
     The source noise reaches the output through both sidebands: 2 4 k T0 Rs (G hrf / gm_rf)^2, where G is the
-    pin-referred gain and hrf / gm_rf the pin voltage per source EMF.
+    pin-referred gain and hrf / gm_rf the pin voltage per source EMF. `mode` is "_lin" for the high-IIP3 mode.
     """
-    source = 2 * 4 * model.BOLTZMANN * T0 * SOURCE_OHMS * (gain * values["hrf"] / values["gm_rf"]) ** 2
+    transfer = values[f"hrf{mode}"] / values[f"gm_rf{mode}"]
+    source = 2 * 4 * model.BOLTZMANN * T0 * SOURCE_OHMS * (gain * transfer) ** 2
     if source <= 0:
         raise ValueError("no conversion gain")
     return 10 * math.log10(1 + output_density ** 2 / source)
 
 
-def intercept(folder):
-    """Input IP3 of the model at code 0, as the iip3 bench refers it."""
-    waves = load(Path(folder) / "model_iip3.txt", ["i", "q"])
+def intercept(path, tone_dbm):
+    """Input IP3 of the model at code 0 from a two-tone run, as the iip3 bench refers it."""
+    waves = load(path, ["i", "q"])
     low, high, _, product = iip3.lines(waves["time"], waves["i"], waves["q"], [*iip3.TONES, iip3.IMAGE_SIDE,
                                                                               iip3.PRODUCT], step=0.2e-9)
     corner = iip3.pole(low, high)
     attenuation = 10 * math.log10((1 + (iip3.PRODUCT / corner) ** 2) / (1 + (iip3.TONES[1] / corner) ** 2))
-    return iip3.intercept(TONE_DBM, high, product, attenuation)
+    return iip3.intercept(tone_dbm, high, product, attenuation)
 
 
 def spread_pct(poles):
@@ -66,8 +66,10 @@ def run_model(folder, header, values):
     """Run the model's deck with this corner's card and return its figures."""
     Path(folder, "model_card.spice").write_text(model.card(values))
     output = spice.run(spice.compose(MODEL_DECK, header), folder, "model_run")
-    names = [f"{name}{code}" for code in model.CODES for name in ("gain_run", "output_noise", "zt_test", "pole")]
-    return spice.figures(output, names + ["iip3_run"])
+    names = [f"{name}{code}" for code in model.CODES
+             for name in ("gain_run", "gain_lin_run", "output_noise", "zt_test", "pole")]
+    return spice.figures(output, names + ["output_noise_lin15", "iip3_run", "iip3_lin_run", "iip3_tone_dbm",
+                                          "iip3_tone_lin_dbm"])
 
 
 def main():
@@ -102,7 +104,19 @@ def main():
         gain_i = gain[code]["i"]
         print(f"model_nf{code}_db = {noise_figure(outputs[f'output_noise{code}'], gain_i, values):.3f}")
     print(f"model_nf_db = {noise_figure(outputs['output_noise15'], gain[15]['i'], values):.3f}")
-    print(f"model_iip3_dbm = {intercept(folder):.2f}")
+    print(f"model_iip3_dbm = {intercept(Path(folder) / 'model_iip3.txt', outputs['iip3_tone_dbm']):.2f}")
+
+    # high-IIP3 mode
+    gain_lin = gains(folder, values, "model_gain_lin")
+    decibels_lin = {code: fit.db(min(gain_lin[code]["i"], gain_lin[code]["q"])) for code in model.CODES}
+    for code in model.CODES:
+        print(f"model_gain{code}_lin_db = {decibels_lin[code]:.3f}")
+    print(f"model_range_lin_db = {decibels_lin[15] - decibels_lin[0]:.3f}")
+    print(f"model_step15_lin_db = {decibels[15] - decibels_lin[15]:.3f}")
+    nf_lin = noise_figure(outputs["output_noise_lin15"], gain_lin[15]["i"], values, "_lin")
+    print(f"model_nf_lin_db = {nf_lin:.3f}")
+    intercept_lin = intercept(Path(folder) / "model_iip3_lin.txt", outputs["iip3_tone_lin_dbm"])
+    print(f"model_iip3_lin_dbm = {intercept_lin:.2f}")
     return 0
 
 

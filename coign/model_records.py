@@ -1,4 +1,4 @@
-"""Long records from the model at one corner: gain, NF, IIP3 and 1 dB compression per code, and the IF response."""
+"""Long records from the model at one corner in the low-noise mode: gain, NF, IIP3 and P1dB per code, IF response."""
 
 import csv
 import math

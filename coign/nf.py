@@ -78,29 +78,39 @@ def figure_from_log(path, name):
     raise ValueError(f"{path}: no line '{name} = value'")
 
 
-def main(folder):
-    kelvin = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
-    log = os.path.join(folder, "run.log")
-    rf_transfer = figure_from_log(log, "hrf_a_per_v")
-    transimpedance = figure_from_log(log, "zt_4mhz_ohm")
-
-    total_rf, powers_rf = contributions(load_ascii(os.path.join(folder, "nf_rf.raw")))
-    factor_rf, source_t0 = rf_factor(total_rf, powers_rf, kelvin)
-    _, powers_if = contributions(load_ascii(os.path.join(folder, "nf_if.raw")))
-    tia_density = tia_current_density(powers_if, transimpedance)
+def report(folder, suffix, factor_rf, powers_rf, source_t0, tia_density, rf_transfer):
+    """Print one mode's contributions, its factors and its noise figure."""
     factor = noise_factor(factor_rf, tia_density, rf_transfer)
-
-    print("Estimate from .noise: LO frozen with one switch of each pair on; circuit noise at the switch input")
-    print("folded from every odd LO harmonic (x pi^2/8); TIA-side noise from a 4 MHz run with the commutation")
-    print("resistor 1/(4 f_LO C_G) per side; DSB source noise; per channel (I).")
     print("largest RF contributions, share of the noise factor:")
     ranked = sorted(powers_rf.items(), key=lambda item: -item[1])
     for name, power in ranked[:12]:
         print(f"  {name:50s} {power / source_t0:.4f}")
-    print(f"rf_noise_factor = {factor_rf:.4f}")
-    print(f"rf_folded_factor = {folded(factor_rf):.4f}")
-    print(f"tia_share = {tia_density / dsb_source_current_density(rf_transfer):.4f}")
-    print(f"nf_db = {10 * np.log10(factor):.3f}")
+    print(f"rf_noise_factor{suffix} = {factor_rf:.4f}")
+    print(f"rf_folded_factor{suffix} = {folded(factor_rf):.4f}")
+    print(f"tia_share{suffix} = {tia_density / dsb_source_current_density(rf_transfer):.4f}")
+    return 10 * np.log10(factor)
+
+
+def main(folder):
+    kelvin = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
+    log = os.path.join(folder, "run.log")
+    transimpedance = figure_from_log(log, "zt_4mhz_ohm")
+    _, powers_if = contributions(load_ascii(os.path.join(folder, "nf_if.raw")))
+    tia_density = tia_current_density(powers_if, transimpedance)
+
+    print("Estimate from .noise: LO frozen with one switch of each pair on; circuit noise at the switch input")
+    print("folded from every odd LO harmonic (x pi^2/8); TIA-side noise from a 4 MHz run with the commutation")
+    print("resistor 1/(4 f_LO C_G) per side; DSB source noise; per channel (I). The high-IIP3 mode repeats")
+    print("the RF runs with LNALIN high and shares the TIA-side run.")
+
+    # each LNA mode
+    for mode, suffix, name in (("low-noise", "", "nf_db"), ("high-IIP3", "_linear", "linear_nf_db")):
+        print(f"{mode} mode")
+        rf_transfer = figure_from_log(log, f"hrf{suffix}_a_per_v")
+        total_rf, powers_rf = contributions(load_ascii(os.path.join(folder, f"nf_rf{suffix}.raw")))
+        factor_rf, source_t0 = rf_factor(total_rf, powers_rf, kelvin)
+        figure = report(folder, suffix, factor_rf, powers_rf, source_t0, tia_density, rf_transfer)
+        print(f"{name} = {figure:.3f}")
     return 0
 
 

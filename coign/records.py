@@ -28,3 +28,9 @@ def kept_rows(path, column, rerun):
     with path.open() as handle:
         rows = list(csv.reader(line for line in handle if not line.startswith("#")))
     return [row for row in rows[1:] if row[column] not in rerun]
+
+
+def without_rerun_failures(rows, rerun, reason_column=4):
+    """Rows less the failure lines whose reason points at a run folder of a bench run again."""
+    return [row for row in rows
+            if not (row[0] == "row" and any(f"/spec/{bench}/" in row[reason_column] for bench in rerun))]

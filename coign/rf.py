@@ -11,23 +11,28 @@ from coign.waveform import load, window
 RF_FREQUENCY = 1575.42e6
 IF_FREQUENCY = 4e6
 CODES = (15, 7, 0)
+LINEAR = "linear"
+WINDOWS = (15, LINEAR, 7, 0)
 LO_START = 500e-9
 LEAD = 100e-9
 SETTLE = 75e-9
 WINDOW = 1 / IF_FREQUENCY
 TEST_PERIOD = 1e-6
-TEST_FIRST = 2.8e-6
+TEST_FIRST = 3.2e-6
 TEST_STEP = 10e-6
 IMAGE_MARGIN_DB = 20.0
 
 
 def window_starts():
-    """Start of each code's fit window: one lead after the LO starts, then a settling time after each change."""
-    return {code: LO_START + LEAD + index * (WINDOW + SETTLE) for index, code in enumerate(CODES)}
+    """Start of each fit window: one lead after the LO starts, then a settling time after each change.
+
+    The high-IIP3 window follows the code-15 one at the same code, so the two give the mode's step.
+    """
+    return {name: LO_START + LEAD + index * (WINDOW + SETTLE) for index, name in enumerate(WINDOWS)}
 
 
 def rf_gains(waves):
-    """Pin-referred conversion gain of I, Q and I + jQ, and the image, per code."""
+    """Pin-referred conversion gain of I, Q and I + jQ, and the image, per window."""
     gains = {}
     for code, start in window_starts().items():
         part = window(waves, start, start + WINDOW)
@@ -72,6 +77,13 @@ def main(folder):
         print(f"rf_code{code}_q_db = {fit.db(gains[code]['q']):.3f}")
 
     print(f"gain_code15_db = {fit.db(min(gains[15]['i'], gains[15]['q'])):.3f}")
+
+    # high-IIP3 mode at code 15
+    linear = fit.db(min(gains[LINEAR]["i"], gains[LINEAR]["q"]))
+    print(f"rf_linear15_i_db = {fit.db(gains[LINEAR]['i']):.3f}")
+    print(f"rf_linear15_q_db = {fit.db(gains[LINEAR]['q']):.3f}")
+    print(f"linear_gain_code15_db = {linear:.3f}")
+    print(f"linear_gain_step_db = {fit.db(min(gains[15]['i'], gains[15]['q'])) - linear:.3f}")
     for code in (0, 7):
         print(f"track_code{code}_db = {testmode.worst(tracking(gains, impedances, code).values()):.3f}")
 

@@ -49,13 +49,14 @@ def at_frequency(frequency, values, target=CENTRE_HZ, tolerance=1e3):
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    path = os.path.join(folder, "sparam_zin.dat")
-    print(f"reading {path}")
-    frequency, impedance = load_impedance(path)
-    zin = at_frequency(frequency, impedance)
-    print(f"zin_re_ohm = {zin.real:.4g}")
-    print(f"zin_im_ohm = {zin.imag:.4g}")
-    print(f"s11_db = {s11_db(zin)[0]:.4g}")
+    for mode, prefix in (("low-noise", ""), ("high-IIP3", "linear_")):
+        path = os.path.join(folder, f"sparam_zin{'_linear' if prefix else ''}.dat")
+        print(f"reading {path}, {mode} mode")
+        frequency, impedance = load_impedance(path)
+        zin = at_frequency(frequency, impedance)
+        print(f"{prefix}zin_re_ohm = {zin.real:.4g}")
+        print(f"{prefix}zin_im_ohm = {zin.imag:.4g}")
+        print(f"{prefix}s11_db = {s11_db(zin)[0]:.4g}")
     return 0
 
 

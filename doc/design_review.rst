@@ -240,3 +240,77 @@ Review after the first landing
      - Rows tracking_margin_code0 and tracking_margin_code7 of the project's own hold every
        tracking figure within 0.35 dB (CI); rf bench in runs/crossings.csv (worst -0.175 dB, fast
        and hot at 1.08 V).
+
+Review of the high-IIP3 mode
+----------------------------
+
+The second LNA mode was reviewed as a change to the architecture before it was built. The figures
+below come from the extracted leaves with the LNA, balun and bias block from their schematics,
+at tt unless a corner is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R19
+     - With both cascodes on, their channel noise no longer cancels at M1's drain, and every
+       stage after M1 is referred to the pin through a smaller gain. With the steering device
+       three times M2A's width the mode's NF reaches about 14.7 dB at slow_hot, over its 14 dB
+       row.
+     - serious
+     - The nf bench ran with LNALIN high before k was frozen. At k = 2 (M2A 95 um) it gave
+       9.96 dB at tt and 12.65 dB at slow_hot, but 14.12 dB at ss, 85 C, 1.08 V with bcs
+       passives. The largest shares there are the mixers' gm pairs and bleeds, then M2A and the
+       balun loads. M2A is now 110 um and the steering device 190 um (k = 1.73, a step of
+       9.29 dB in the rf bench): 9.44 dB at tt, 12.05 dB at slow_hot and 13.48 dB at that
+       crossing (Design failures, High-IIP3 noise figure at the slow-transistor, fast-passive
+       crossing).
+     - Row linear_noise_figure (CI); nf bench at the crossings in runs/crossings.csv.
+   * - R20
+     - A cascode split within today's 160 um raises M2A's VGS, which takes M1's headroom at
+       slow_cold and costs the low-noise mode gain and NF.
+     - serious
+     - M2A is sized for its VGS rather than cut from the old device: at 110 um M1's drain sits
+       34 mV under its level with the 160 um cascode at tt, and lna_in_vds_margin is 0.153 V at
+       slow_cold in the low-noise mode (0.181 V before). The off steering device adds its
+       overlap and junction capacitance at M1's drain. The low-noise mode's gain at code 15 is
+       42.00 dB (42.1 dB before) and its NF 3.85 dB (3.79 dB before).
+     - lna_op prints the headroom in both modes and row lna_headroom takes the worse (CI); rows
+       gain_code15 and noise_figure (CI).
+   * - R21
+     - A second two-tone transient for the new mode would double the iip3 bench's CPU time.
+     - moderate
+     - One transient runs both modes at code 0: 250 ns in the low-noise mode at -40 dBm, then
+       LINEAR rises and the tones step to -30 dBm, and 250 ns more after 75 ns of settling. At
+       -30 dBm the product's slope to the next level up is 3.14 dB/dB (runs/iip3_linear.csv),
+       and the mode's IIP3 there is -5.68 dBm. The transient takes 10.6 CPU-minutes against
+       7.7 before.
+     - Row linear_iip3_code0 (CI, tt); make iip3 with the high-IIP3 mode at tt; CPU time of the
+       whole .ci/run in the README.
+   * - R22
+     - Test mode turns the LNA off and ignores LINEAR, so an open LINEAR path or a dead steering
+       driver would pass every test without RF.
+     - moderate
+     - The steering device's drain has its own supply pin, VDDSTEER, decoupled on chip by 5 pF.
+       In active mode without RF it draws 2.26 mA with LINEAR high and 0.2 nA with it low at tt
+       (2.14 mA and 17 pA at slow_cold, 2.41 mA and 1.9 nA at fast_hot), a DC step that a
+       tester reads.
+     - Rows linear_steer_on and linear_steer_off on the lna_op bench (CI); planted fault
+       steer_gate_on_lnaon, which drives the steering inverter from LNAON and is caught by
+       linear_steer_off.
+
+Before k was frozen, the iip3 bench measured where the low-noise mode's intercept comes from. It
+fits the two tones and the product at 1573.42 plus 10 MHz at the balun's differential output as
+well as at the IF. At tt with tones of -40 dBm, the LNA and balun together reach -11.72 dBm
+referred to the pin, against -15.01 dBm for the whole chain at the IF. With the third-order terms
+added in phase, the mixers and TIAs alone would sit near -12.3 dBm, so the two halves of the chain
+share the intercept about equally. Both halves lie after the split, so both gain the mode's step,
+and the balun-output figure rises to -2.87 dBm in the high-IIP3 mode at -30 dBm. M1 itself sets
+neither figure. The balun-output fit is less reliable at low levels, where the LO's feedthrough
+at the balun output is much larger than the products (-8.98 dBm at -40 dBm in the high-IIP3 mode,
+from the same sweep).

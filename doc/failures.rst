@@ -102,6 +102,17 @@ Differential margin at the slow-cold, fast-passive crossing
    1 um by 2 um), which puts their zero under the output pole: 56.3 degrees there on the
    schematic, with the crossover unchanged near 360 MHz.
 
+High-IIP3 noise figure at the slow-transistor, fast-passive crossing
+   The first cut of the split cascode had M2A at 95 um and the steering device at twice that
+   (k = 2). With LNALIN high the nf bench gave 9.96 dB at tt and 12.65 dB at slow_hot, within
+   the mode's 14 dB row, but 14.12 dB at ss, 85 C, 1.08 V with bcs passives. In that mode the
+   mixers' gm pairs and bleeds and the balun's loads set most of the noise, referred to the pin
+   through a gain some 10 dB lower. M2A is now 110 um and the steering device 190 um
+   (k = 1.73), a step near 9.3 dB instead of 9.9 dB, which gives 9.44 dB at tt, 12.05 dB at
+   slow_hot and 13.48 dB at that crossing (nf bench, extracted leaves). The wider M2A also
+   gives back part of the low-noise mode's loss to the off device, 0.04 dB of gain at tt
+   (balun_gain bench, schematic).
+
 Benches and logic
 -----------------
 
@@ -191,6 +202,22 @@ TIA noise referred with twice the transimpedance
    came out four times too small: NF read 3.51 dB at tt and 4.84 dB at slow_hot. The test
    current is now 0.5 A each way, and the same runs give 3.79 and 5.41 dB (nf bench, extracted
    leaves).
+
+Tone frequency written as an expression inside a B source
+   The iip3 bench's first cut with both LNA modes drew its tones from B sources whose amplitude
+   steps when LINEAR rises, with the frequency written as {flo+2e6} inside the expression.
+   ngspice did not evaluate that as the parameter sum, so the sources gave a waveform that
+   barely moved at 1573.42 MHz and the IF held no tones (iip3 bench at tt, -141 dBV at 6 MHz).
+   The tone frequencies are now parameters of their own (ftone1, ftone2) that the B sources
+   name, and a plain test deck showed them equal to an independent sine source.
+
+Operating point of the wakeup bench at slow_cold
+   With the steering device in the LNA, the wakeup bench's first operating point, taken in
+   power-down with LINEAR low, failed at slow_cold and at ss, -40 C, 1.08 V with bcs passives:
+   gmin and source stepping both gave up. The same deck converged with LINEAR high or without
+   the steering device, and a node set on M1's drain did not help. The deck now allows 500
+   Newton iterations for the operating point (itl1) in place of 100, and converges at every
+   corner and crossing.
 
 Model
 -----

@@ -7,12 +7,12 @@
 `define LEVEL(v, threshold) (0.5 * (1.0 + tanh(((v) - (threshold)) / vlogic)))
 `define HAT(code, k) max(0.0, 1.0 - abs((code) - (k)))
 
-module frontend_analog(RFIN, LOIP, LOIN, LOQP, LOQN, IBIAS, EN, LNAON, TESTON, ITEST, C0, C1, C2, C3,
-                       IFIP, IFIN, IFQP, IFQN, VDDLNA, VDDBAL, VDDMIX, VDDTIA, VDDBIAS, VSS);
-    inout RFIN, LOIP, LOIN, LOQP, LOQN, IBIAS, EN, LNAON, TESTON, ITEST, C0, C1, C2, C3;
-    inout IFIP, IFIN, IFQP, IFQN, VDDLNA, VDDBAL, VDDMIX, VDDTIA, VDDBIAS, VSS;
-    electrical RFIN, LOIP, LOIN, LOQP, LOQN, IBIAS, EN, LNAON, TESTON, ITEST, C0, C1, C2, C3;
-    electrical IFIP, IFIN, IFQP, IFQN, VDDLNA, VDDBAL, VDDMIX, VDDTIA, VDDBIAS, VSS;
+module frontend_analog(RFIN, LOIP, LOIN, LOQP, LOQN, IBIAS, EN, LNAON, LNALIN, TESTON, ITEST, C0, C1, C2, C3,
+                       IFIP, IFIN, IFQP, IFQN, VDDLNA, VDDSTEER, VDDBAL, VDDMIX, VDDTIA, VDDBIAS, VSS);
+    inout RFIN, LOIP, LOIN, LOQP, LOQN, IBIAS, EN, LNAON, LNALIN, TESTON, ITEST, C0, C1, C2, C3;
+    inout IFIP, IFIN, IFQP, IFQN, VDDLNA, VDDSTEER, VDDBAL, VDDMIX, VDDTIA, VDDBIAS, VSS;
+    electrical RFIN, LOIP, LOIN, LOQP, LOQN, IBIAS, EN, LNAON, LNALIN, TESTON, ITEST, C0, C1, C2, C3;
+    electrical IFIP, IFIN, IFQP, IFQN, VDDLNA, VDDSTEER, VDDBAL, VDDMIX, VDDTIA, VDDBIAS, VSS;
 
     // differential virtual ground and amplifier output of each channel
     electrical xi, xq, oi, oq;
@@ -26,6 +26,10 @@ module frontend_analog(RFIN, LOIP, LOIN, LOQP, LOQN, IBIAS, EN, LNAON, TESTON, I
     // RF path: pin voltage to mixer difference current, tanh compression referred to the pin
     parameter real gm_rf = 0.05 from (0:inf);
     parameter real vx_rf = 0.03 from (0:inf);
+
+    // RF path with LNALIN high, two thirds of M1's current steered to VDDSTEER
+    parameter real gm_rf_lin = 0.016 from (0:inf);
+    parameter real vx_rf_lin = 0.1 from (0:inf);
 
     // switching: LO differential voltage over which a switch pair commutates
     parameter real vlo = 0.05 from (0:inf);
@@ -60,13 +64,18 @@ module frontend_analog(RFIN, LOIP, LOIN, LOQP, LOQN, IBIAS, EN, LNAON, TESTON, I
     // noise: RF noise factor up to the mixer output, source-referred RF transfer, amplifier current noise
     parameter real f_rf = 1.5 from [1:inf);
     parameter real hrf = 0.025 from [0:inf);
+    parameter real f_rf_lin = 4 from [1:inf);
+    parameter real hrf_lin = 0.008 from [0:inf);
     parameter real rsource = 50 from (0:inf);
     parameter real in_amp = 0 from [0:inf);
 
-    // supply current per pin: active, test, power-down
-    parameter real idd_lna_on = 0, idd_bal_on = 0, idd_mix_on = 0, idd_tia_on = 0, idd_bias_on = 0;
-    parameter real idd_lna_test = 0, idd_bal_test = 0, idd_mix_test = 0, idd_tia_test = 0, idd_bias_test = 0;
-    parameter real idd_lna_off = 0, idd_bal_off = 0, idd_mix_off = 0, idd_tia_off = 0, idd_bias_off = 0;
+    // supply current per pin: active, test, power-down, and the LNA's two pins with LNALIN high
+    parameter real idd_lna_on = 0, idd_lna_lin = 0, idd_lna_test = 0, idd_lna_off = 0;
+    parameter real idd_steer_on = 0, idd_steer_lin = 0, idd_steer_test = 0, idd_steer_off = 0;
+    parameter real idd_bal_on = 0, idd_bal_test = 0, idd_bal_off = 0;
+    parameter real idd_mix_on = 0, idd_mix_test = 0, idd_mix_off = 0;
+    parameter real idd_tia_on = 0, idd_tia_test = 0, idd_tia_off = 0;
+    parameter real idd_bias_on = 0, idd_bias_test = 0, idd_bias_off = 0;
 
     // value of a 16-entry table at a code, linear between codes
     analog function real table16;
@@ -80,14 +89,15 @@ module frontend_analog(RFIN, LOIP, LOIN, LOQP, LOQN, IBIAS, EN, LNAON, TESTON, I
         end
     endfunction
 
-    real threshold, enable, active, testing, code, gf, cf, gain, pole, lo_i, lo_q, rf_pin, i_mix_i, i_mix_q, i_test;
-    real g_total, vo_i, vo_q, folded, fold_noise, resistor_noise, vcm;
+    real threshold, enable, active, linear, testing, code, gf, cf, gain, pole, lo_i, lo_q, rf_pin, i_mix_i, i_mix_q;
+    real gm_mode, vx_mode, f_mode, hrf_mode, i_test, g_total, vo_i, vo_q, folded, fold_noise, resistor_noise, vcm;
 
     analog begin
         // mode and code from the logic pins
         threshold = V(VDDBIAS, VSS) / 2;
         enable = `LEVEL(V(EN, VSS), threshold);
         active = enable * `LEVEL(V(LNAON, VSS), threshold);
+        linear = `LEVEL(V(LNALIN, VSS), threshold);
         testing = enable * `LEVEL(V(TESTON, VSS), threshold);
         code = `LEVEL(V(C0, VSS), threshold) + 2 * `LEVEL(V(C1, VSS), threshold)
              + 4 * `LEVEL(V(C2, VSS), threshold) + 8 * `LEVEL(V(C3, VSS), threshold);
@@ -102,12 +112,18 @@ module frontend_analog(RFIN, LOIP, LOIN, LOQP, LOQN, IBIAS, EN, LNAON, TESTON, I
         I(IBIAS, VSS) <+ V(IBIAS, VSS) / ribias;
         I(ITEST, VSS) <+ V(ITEST, VSS) / ritest;
 
+        // RF parameters of the LNA mode
+        gm_mode = gm_rf + linear * (gm_rf_lin - gm_rf);
+        vx_mode = vx_rf + linear * (vx_rf_lin - vx_rf);
+        f_mode = f_rf + linear * (f_rf_lin - f_rf);
+        hrf_mode = hrf + linear * (hrf_lin - hrf);
+
         // front-end transconductance with compression, commutated by the LO
-        rf_pin = vx_rf * tanh(V(RFIN, VSS) / vx_rf);
+        rf_pin = vx_mode * tanh(V(RFIN, VSS) / vx_mode);
         lo_i = tanh(V(LOIP, LOIN) / vlo);
         lo_q = tanh(V(LOQP, LOQN) / vlo);
-        i_mix_i = active * gm_rf * rf_pin * lo_i;
-        i_mix_q = active * gm_rf * rf_pin * lo_q;
+        i_mix_i = active * gm_mode * rf_pin * lo_i;
+        i_mix_q = active * gm_mode * rf_pin * lo_q;
 
         // tester current into both channels
         i_test = testing * k_inj * (V(ITEST, VSS) / ritest - itest_mid);
@@ -125,8 +141,8 @@ module frontend_analog(RFIN, LOIP, LOIN, LOQP, LOQN, IBIAS, EN, LNAON, TESTON, I
 
         // noise at the virtual ground, as difference current: RF excess folded from the odd LO harmonics
         // (pi^2/8) and carried to both sidebands, the commutation and feedback resistors, the amplifier
-        folded = 1 + `M_PI * `M_PI / 8 * (f_rf - 1);
-        fold_noise = active * (folded - 1) * 2 * pow(2 / `M_PI, 2) * 4 * `P_K * 290 * rsource * hrf * hrf;
+        folded = 1 + `M_PI * `M_PI / 8 * (f_mode - 1);
+        fold_noise = active * (folded - 1) * 2 * pow(2 / `M_PI, 2) * 4 * `P_K * 290 * rsource * hrf_mode * hrf_mode;
         resistor_noise = 2 * 4 * `P_K * $temperature * (gf + active / rcom);
         I(xi) <+ white_noise(fold_noise + resistor_noise + enable * in_amp * in_amp, "frontend");
         I(xq) <+ white_noise(fold_noise + resistor_noise + enable * in_amp * in_amp, "frontend");
@@ -138,8 +154,11 @@ module frontend_analog(RFIN, LOIP, LOIN, LOQP, LOQN, IBIAS, EN, LNAON, TESTON, I
         I(IFQP, VSS) <+ (V(IFQP, VSS) - vcm + vo_q / 2) / rout;
         I(IFQN, VSS) <+ (V(IFQN, VSS) - vcm - vo_q / 2) / rout;
 
-        // supply current per pin and mode
-        I(VDDLNA, VSS) <+ active * idd_lna_on + testing * idd_lna_test + (1 - enable) * idd_lna_off;
+        // supply current per pin and mode; the LNA's current divides between its pins by the LNALIN level
+        I(VDDLNA, VSS) <+ active * (idd_lna_on + linear * (idd_lna_lin - idd_lna_on)) + testing * idd_lna_test
+                        + (1 - enable) * idd_lna_off;
+        I(VDDSTEER, VSS) <+ active * (idd_steer_on + linear * (idd_steer_lin - idd_steer_on))
+                          + testing * idd_steer_test + (1 - enable) * idd_steer_off;
         I(VDDBAL, VSS) <+ active * idd_bal_on + testing * idd_bal_test + (1 - enable) * idd_bal_off;
         I(VDDMIX, VSS) <+ active * idd_mix_on + testing * idd_mix_test + (1 - enable) * idd_mix_off;
         I(VDDTIA, VSS) <+ active * idd_tia_on + testing * idd_tia_test + (1 - enable) * idd_tia_off;

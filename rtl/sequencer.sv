@@ -6,9 +6,11 @@ module sequencer (
     input  logic       EN,
     input  logic       TEST,
     input  logic       TCLK,
+    input  logic       LINEAR,
     input  logic [3:0] GAIN,
     output logic [3:0] CODE,
     output logic       LNAON,
+    output logic       LNALIN,
     output logic       TESTON
 );
 
@@ -36,8 +38,9 @@ module sequencer (
     if (!release_fall) count <= 4'd0;
     else count <= count + 4'd1;
 
-  // Decode the mode
+  // Decode the mode; the LNA's high-IIP3 mode, asked for by LINEAR, belongs to normal mode alone
   assign LNAON  = EN & ~TEST;
+  assign LNALIN = EN & ~TEST & LINEAR;
   assign TESTON = EN & TEST;
   assign CODE   = TESTON ? count : (LNAON ? GAIN : 4'd0);
 

@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from coign.records import figures, kept_rows  # noqa: E402
+from coign.records import figures, kept_rows, without_rerun_failures  # noqa: E402
 
 CONFIG = "signoff/support/crossings.toml"
 CROSSINGS = ("fast_cold", "slow_hot_bcs", "slow_cold_bcs", "fast_hot_low")
@@ -33,7 +33,7 @@ def main(benches):
     unknown = set(benches) - set(BENCHES)
     if unknown:
         raise SystemExit(f"crossings: no such bench: {' '.join(sorted(unknown))}")
-    kept = kept_rows(OUTPUT, 0, benches) if len(benches) < len(BENCHES) else []
+    kept = without_rerun_failures(kept_rows(OUTPUT, 0, benches), benches) if len(benches) < len(BENCHES) else []
     command = ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(CROSSINGS), "--samples", "0", "--out", str(OUT)]
     print("crossings: running", " ".join(command), flush=True)
     result = subprocess.run(command, capture_output=True, text=True)

@@ -160,3 +160,23 @@ def test_clean_sweep_passes_and_a_failed_call_does_not():
 
 def test_garbled_output_gives_nothing():
     assert iip3_sweep.parse("iip3 tt ptone=abc: iip3_dbm=1\nnonsense") == {}
+
+
+def test_high_iip3_figures_are_taken_without_their_prefix():
+    print("one run with both windows: the high-IIP3 sweep keeps only the linear_ figures")
+    text = ("iip3 tt ptone_linear=-25: tone_dbm=-40, if_6mhz_dbv=-22.2, if_10mhz_dbv=-70.6, iip3_dbm=-14.93, "
+            "linear_tone_dbm=-25, linear_if_6mhz_dbv=-17.1, linear_if_10mhz_dbv=-54.6, linear_iip3_dbm=-5.34\n"
+            "iip3 tt ptone=-40: tone_dbm=-40, iip3_dbm=-14.93\n")
+    results = iip3_sweep.parse(text, "ptone_linear", "linear_")
+    assert list(results) == [("tt", -25.0)]
+    figures, failure = results[("tt", -25.0)]
+    assert failure == ""
+    assert figures == {"tone_dbm": -25.0, "if_6mhz_dbv": -17.1, "if_10mhz_dbv": -54.6, "iip3_dbm": -5.34}
+
+
+def test_high_iip3_run_without_its_figures_fails():
+    print("a high-IIP3 sweep line with only the low-noise window's figures")
+    text = "iip3 tt ptone_linear=-25: tone_dbm=-40, if_6mhz_dbv=-22.2, if_10mhz_dbv=-70.6, iip3_dbm=-14.93\n"
+    figures, failure = iip3_sweep.parse(text, "ptone_linear", "linear_")[("tt", -25.0)]
+    assert figures == {}
+    assert "iip3_dbm" in failure

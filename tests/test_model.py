@@ -157,7 +157,7 @@ def test_compression_point_between_levels():
 
 
 def _chain_file(path, gains, columns):
-    """A wrdata file of the rf chain: a 1 mV tone at the pin and IF tones of `gains` per code, in the fit windows."""
+    """A wrdata file of the rf chain: a 1 mV tone at the pin and IF tones of `gains` in each fit window."""
     from coign import rf
     rows = []
     for code, start in rf.window_starts().items():
@@ -170,9 +170,10 @@ def _chain_file(path, gains, columns):
 
 
 def test_model_errors_known_answer(tmp_path):
-    from coign import rf_bench
-    transistors = {15: 100.0, 7: 40.0, 0: 20.0}
-    behaviour = {15: 100.0, 7: 40.0 * 10 ** (0.5 / 20), 0: 20.0 * 10 ** (-0.3 / 20)}
+    from coign import rf, rf_bench
+    transistors = {15: 100.0, rf.LINEAR: 32.0, 7: 40.0, 0: 20.0}
+    behaviour = {15: 100.0, rf.LINEAR: 32.0 * 10 ** (-0.4 / 20), 7: 40.0 * 10 ** (0.5 / 20),
+                 0: 20.0 * 10 ** (-0.3 / 20)}
     _chain_file(tmp_path / "rf_run.txt", transistors, 4)
     _chain_file(tmp_path / "rf_model.txt", behaviour, 3)
     errors = rf_bench.model_errors(tmp_path)
@@ -180,11 +181,169 @@ def test_model_errors_known_answer(tmp_path):
     assert errors[7]["q"] == pytest.approx(0.5, abs=0.01)
     assert errors[0]["i"] == pytest.approx(-0.3, abs=0.01)
     assert errors[15]["i"] == pytest.approx(0.0, abs=0.01)
+    assert errors[rf.LINEAR]["q"] == pytest.approx(-0.4, abs=0.01)
 
 
 def test_model_errors_need_the_model_file(tmp_path):
-    from coign import rf_bench
+    from coign import rf, rf_bench
     from coign.waveform import WaveformError
-    _chain_file(tmp_path / "rf_run.txt", {15: 100.0, 7: 40.0, 0: 20.0}, 4)
+    _chain_file(tmp_path / "rf_run.txt", {15: 100.0, rf.LINEAR: 32.0, 7: 40.0, 0: 20.0}, 4)
     with pytest.raises(WaveformError):
         rf_bench.model_errors(tmp_path)
+
+
+def _noise_raw(path, powers):
+    """An ASCII noise plot with one point: each contributor's power density and their total."""
+    names = ["onoise_spectrum"] + [f"onoise_{name}" for name in powers]
+    values = [math.sqrt(sum(powers.values()))] + [math.sqrt(power) for power in powers.values()]
+    lines = ["Title: noise plot written by the test", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names) + 1}", "No. Points: 1", "Variables:", "\t0\tfrequency\tfrequency"]
+    lines += [f"\t{index + 1}\t{name}\tvoltage" for index, name in enumerate(names)]
+    lines += ["Values:", " 0\t1.575420000000000e+09"] + [f"\t{value:.15e}" for value in values]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def _compression_file(path, scale, gm=0.05, small=1e-3, large=10e-3):
+    """A compression run of a vx tanh(v / vx) front end: the small tone, then the large one from 10 ns."""
+    time = np.linspace(0, 20e-9, 10001)
+    pin = np.where(time < 10e-9, small, large) * np.sin(2 * np.pi * model.RF_FREQUENCY * time)
+    current = gm * (pin if scale is None else scale * np.tanh(pin / scale))
+    np.savetxt(path, np.column_stack([time, pin, time, current]))
+
+
+def _block_folder(folder):
+    """Figures and files of block runs with known answers in both LNA modes."""
+    figures = {name: 1.0 for name in model.BLOCK_FIGURES}
+    for code in model.CODES:
+        figures |= {f"rf{code}": 1000.0 + 200 * code, f"a_lo{code}": 50.0, f"a_if{code}": 40.0,
+                    f"g_shunt{code}": 250e-6}
+        pole = model.amplifier_pole(50.0, 40.0)
+        figures[f"zt_static_if{code}"] = abs(model.transimpedance(model.IF_FREQUENCY, 50.0, pole, 250e-6,
+                                                                  figures[f"rf{code}"], 4e-12))
+    figures |= {"vo_top": 0.8, "vo_bottom": -0.8, "x_test_high": 0.0, "x_test_low": 0.0, "vo_test_high": 0.02,
+                "vo_test_low": -0.02, "zt_active15": 3000.0, "rcom": 2500.0, "gm_rf": 0.056, "hrf": 0.028,
+                "gm_rf_lin": 0.018, "hrf_lin": 0.009, "idd_lna_on": 3.4e-3, "idd_steer_on": 2e-10,
+                "idd_lna_lin": 1.18e-3, "idd_steer_lin": 2.37e-3, "idd_steer_test": 1e-10}
+    figures |= {name: 0.01 for name in model.POWERDOWN_FIGURES.values()}
+    figures["vddsteer_ua"] = 0.5
+
+    # low-noise F 1.5 and high-IIP3 F 3, each at 290 K
+    _noise_raw(folder / "model_rf_noise.raw", {"rs": 1e-16, "xlna.xm1": 0.5e-16})
+    _noise_raw(folder / "model_rf_noise_lin.raw", {"rs": 1e-16, "xlna.xm1": 1e-16, "xlna.xm2b": 1e-16})
+    _noise_raw(folder / "model_if_noise.raw", {"rs": 1e-16, "xtiai.xamp": 1e-12})
+    _compression_file(folder / "model_compression.txt", 0.02, small=0.5e-3, large=6e-3)
+    _compression_file(folder / "model_compression_lin.txt", 0.06, gm=0.018, small=1.5e-3, large=18e-3)
+    return figures
+
+
+def test_parameters_of_both_modes(tmp_path):
+    print("block runs with vx 20 and 60 mV, F 1.5 and 3, 0.5 uA of VDDSTEER in power-down")
+    values = model.parameters(_block_folder(tmp_path), tmp_path, 290.0)
+    assert values["gm_rf"] == pytest.approx(0.056)
+    assert values["gm_rf_lin"] == pytest.approx(0.018)
+    assert values["hrf_lin"] == pytest.approx(0.009)
+    assert values["vx_rf"] == pytest.approx(0.02, rel=0.03)
+    assert values["vx_rf_lin"] == pytest.approx(0.06, rel=0.03)
+    assert values["f_rf"] == pytest.approx(1.5, rel=1e-6)
+    assert values["f_rf_lin"] == pytest.approx(3.0, rel=1e-6)
+    assert values["idd_lna_lin"] == pytest.approx(1.18e-3)
+    assert values["idd_steer_lin"] == pytest.approx(2.37e-3)
+    assert values["idd_steer_on"] == pytest.approx(2e-10)
+    assert values["idd_steer_test"] == pytest.approx(1e-10)
+    assert values["idd_steer_off"] == pytest.approx(0.5e-6)
+
+
+def test_card_names_only_parameters_of_the_model(tmp_path):
+    print("every parameter of the card is declared in the Verilog-A, and every mode parameter is in the card")
+    source = (spice.ROOT / "model" / "frontend_analog.va").read_text()
+    declared = set()
+    for line in source.splitlines():
+        if line.strip().startswith("parameter real"):
+            declared |= {part.split("=")[0].strip() for part in line.strip()[len("parameter real"):].split(",")}
+    values = model.parameters(_block_folder(tmp_path), tmp_path, 290.0)
+    assert set(values) <= declared
+    assert {name for name in declared if name.endswith("_lin") or "steer" in name} <= set(values)
+    assert {"gm_rf_lin", "hrf_lin", "f_rf_lin", "vx_rf_lin", "idd_steer_off"} <= set(values)
+
+
+def test_uncompressed_high_iip3_mode_is_bounded(tmp_path, capsys):
+    print("a high-IIP3 compression run without compression gives vx of ten times the large tone at the pin")
+    figures = _block_folder(tmp_path)
+    _compression_file(tmp_path / "model_compression_lin.txt", None, gm=0.018, small=1.5e-3, large=18e-3)
+    values = model.parameters(figures, tmp_path, 290.0)
+    assert values["vx_rf_lin"] == pytest.approx(10 * 18e-3, rel=1e-3)
+    assert "vx_rf_lin: no compression" in capsys.readouterr().out
+
+
+def test_high_iip3_runs_must_be_there(tmp_path):
+    from coign.waveform import WaveformError
+    print("a missing high-IIP3 noise run and a garbled compression run must fail")
+    figures = _block_folder(tmp_path)
+    (tmp_path / "model_rf_noise_lin.raw").unlink()
+    with pytest.raises(WaveformError):
+        model.parameters(figures, tmp_path, 290.0)
+    figures = _block_folder(tmp_path)
+    (tmp_path / "model_compression_lin.txt").write_text("0 1e-3 0 x\n1e-12 2e-3 1e-12\n")
+    with pytest.raises(WaveformError):
+        model.parameters(figures, tmp_path, 290.0)
+    figures = _block_folder(tmp_path)
+    del figures["vddsteer_ua"]
+    with pytest.raises(KeyError):
+        model.parameters(figures, tmp_path, 290.0)
+
+
+def test_noise_figure_of_the_high_iip3_mode():
+    print("the high-IIP3 mode refers the source through hrf_lin / gm_rf_lin, here half the low-noise ratio")
+    values = {"hrf": 0.028, "gm_rf": 0.056, "hrf_lin": 0.0045, "gm_rf_lin": 0.018}
+    gain = 40.0
+    source = 2 * 4 * model.BOLTZMANN * 290 * 50 * (gain * 0.25) ** 2
+    assert model_bench.noise_figure(math.sqrt(3 * source), gain, values, "_lin") == pytest.approx(6.0206, abs=1e-4)
+    assert model_bench.noise_figure(math.sqrt(3 * source), gain, values) == pytest.approx(10 * math.log10(1.75),
+                                                                                         abs=1e-4)
+    with pytest.raises(KeyError):
+        model_bench.noise_figure(math.sqrt(source), gain, {"hrf": 0.028, "gm_rf": 0.056}, "_lin")
+
+
+def _gain_files(folder, prefix, gains):
+    """Model outputs of one IF period per code: I and Q tones of `gains` times the pin amplitude."""
+    pin = model_bench.pin_amplitude({"rin": 50.0})
+    time = np.arange(100e-9, 350e-9, 0.1e-9)
+    for code in model.CODES:
+        phase = 2 * np.pi * model.IF_FREQUENCY * time
+        np.savetxt(folder / f"{prefix}{code}.txt", np.column_stack(
+            [time, gains[code] * pin * np.cos(phase), time, gains[code] * pin * np.sin(phase)]))
+
+
+def test_gains_read_the_mode_files(tmp_path):
+    print("low-noise gains of 100 + 10 code and high-IIP3 gains a third of them, read by their prefix")
+    low_noise = {code: 100.0 + 10 * code for code in model.CODES}
+    high_iip3 = {code: value / 3 for code, value in low_noise.items()}
+    _gain_files(tmp_path, "model_gain", low_noise)
+    _gain_files(tmp_path, "model_gain_lin", high_iip3)
+    found = model_bench.gains(tmp_path, {"rin": 50.0}, "model_gain_lin")
+    assert found[15]["i"] == pytest.approx(250.0 / 3, rel=1e-3)
+    assert found[0]["q"] == pytest.approx(100.0 / 3, rel=1e-3)
+    assert model_bench.gains(tmp_path, {"rin": 50.0})[15]["i"] == pytest.approx(250.0, rel=1e-3)
+    (tmp_path / "model_gain_lin7.txt").unlink()
+    from coign.waveform import WaveformError
+    with pytest.raises(WaveformError):
+        model_bench.gains(tmp_path, {"rin": 50.0}, "model_gain_lin")
+
+
+def test_intercept_takes_the_run_and_its_tone_level(tmp_path):
+    from coign import iip3
+    from coign.waveform import WaveformError
+    print("tones at -25 dBm through a 10 MHz pole, a product 40 dB under the 6 MHz tone")
+    corner = 10e6
+    time = np.arange(0.6e-6, 0.9e-6, 0.1e-9)
+    high = 0.1 / math.sqrt(1 + (6 / 10) ** 2)
+    lines = {2e6: 0.1 / math.sqrt(1 + (2 / 10) ** 2), 6e6: high, 10e6: high / 100}
+    signal = sum(a * np.exp(2j * np.pi * f * time + 0.4j) for f, a in lines.items())
+    np.savetxt(tmp_path / "model_iip3_lin.txt", np.column_stack([time, signal.real, time, signal.imag]))
+    attenuation = 10 * math.log10((1 + (iip3.PRODUCT / corner) ** 2) / (1 + (6e6 / corner) ** 2))
+    expected = -25 + (40 + attenuation) / 2
+    assert model_bench.intercept(tmp_path / "model_iip3_lin.txt", -25.0) == pytest.approx(expected, abs=0.01)
+    assert model_bench.intercept(tmp_path / "model_iip3_lin.txt", -40.0) == pytest.approx(expected - 15, abs=0.01)
+    (tmp_path / "model_iip3.txt").write_text("0 0.1 0\n")
+    with pytest.raises(WaveformError):
+        model_bench.intercept(tmp_path / "model_iip3.txt", -40.0)

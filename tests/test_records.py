@@ -2,7 +2,7 @@
 
 import pytest
 
-from coign.records import figures, kept_rows
+from coign.records import figures, kept_rows, without_rerun_failures
 
 
 def test_figures_from_both_logs(tmp_path):
@@ -29,3 +29,13 @@ def test_kept_rows_leave_out_the_benches_run_again(tmp_path):
 
 def test_kept_rows_without_a_record(tmp_path):
     assert kept_rows(tmp_path / "absent.csv", 0, ["nf"]) == []
+
+
+def test_failures_of_benches_run_again_are_dropped():
+    print("a wakeup failure goes when wakeup runs again, an rf failure stays")
+    rows = [["nf", "fast_cold", "nf_db", "2.7", ""],
+            ["row", "", "wakeup", "", "1 of 4 runs gave no value; see build/signoff/crossings/spec/wakeup/slow_cold_bcs/run.log"],
+            ["row", "", "model_agreement", "", "4 of 4 runs gave no value; see build/signoff/crossings/spec/rf/fast_cold/run.log"]]
+    assert without_rerun_failures(rows, ["wakeup"]) == [rows[0], rows[2]]
+    assert without_rerun_failures(rows, ["rf"]) == [rows[0], rows[1]]
+    assert without_rerun_failures(rows, ["nf"]) == rows

@@ -8,20 +8,20 @@ from coign.waveform import WaveformError
 
 RF_TEST_FREQUENCY = 100e6
 PIN = 0.5e-3
-GAINS = {15: 180.0, 7: 60.0, 0: 40.0}
+GAINS = {15: 180.0, rf.LINEAR: 50.0, 7: 60.0, 0: 40.0}
 IMPEDANCES = [1700.0 * (1 + 0.1 * code) for code in range(16)]
 
 
 def code_spans():
-    """Time span of each code with RF: from the LO start or the code change to the next change."""
+    """Time span of each window with RF: from the LO start or the last change to the next change."""
     starts = rf.window_starts()
-    edges = [rf.LO_START] + [starts[code] + rf.WINDOW for code in rf.CODES]
-    return {code: (edges[index], edges[index + 1]) for index, code in enumerate(rf.CODES)}
+    edges = [rf.LO_START] + [starts[name] + rf.WINDOW for name in rf.WINDOWS]
+    return {name: (edges[index], edges[index + 1]) for index, name in enumerate(rf.WINDOWS)}
 
 
 def write_run(path, gains=GAINS, quadrature_sign=1.0, q_scale=1.0, impedances=IMPEDANCES, i_scale=1.0, pole=None):
     end_rf = code_spans()[0][1]
-    time = np.concatenate([np.arange(0, end_rf, 0.25e-9), np.arange(end_rf, 18.8e-6 + 1e-12, 2e-9)])
+    time = np.concatenate([np.arange(0, end_rf, 0.25e-9), np.arange(end_rf, 19.2e-6 + 1e-12, 2e-9)])
     rfin = PIN * np.cos(2 * np.pi * RF_TEST_FREQUENCY * time) * (time < end_rf)
     envelope = np.zeros(len(time), dtype=complex)
     for code, (begin, end) in code_spans().items():
@@ -88,6 +88,8 @@ def test_known_gains_and_tracking(tmp_path, capsys):
     assert found["track_code0_db"] == pytest.approx(expected0, abs=0.01)
     assert found["track_code7_db"] == pytest.approx(expected7, abs=0.01)
     assert found["image_rejection_db"] > 60
+    assert found["linear_gain_code15_db"] == pytest.approx(20 * np.log10(50), abs=0.01)
+    assert found["linear_gain_step_db"] == pytest.approx(20 * np.log10(180 / 50), abs=0.01)
 
 
 def test_settling_after_code_change(tmp_path, capsys):
@@ -100,6 +102,7 @@ def test_settling_after_code_change(tmp_path, capsys):
     assert found["gain_code15_db"] == pytest.approx(20 * np.log10(180) + loss, abs=0.05)
     assert found["rf_code7_i_db"] == pytest.approx(20 * np.log10(60) + loss, abs=0.05)
     assert found["rf_code0_i_db"] == pytest.approx(20 * np.log10(40) + loss, abs=0.05)
+    assert found["rf_linear15_i_db"] == pytest.approx(20 * np.log10(50) + loss, abs=0.05)
 
 
 @pytest.mark.parametrize("scales", [(1.0, 0.5), (0.5, 1.0)])
@@ -109,6 +112,8 @@ def test_lower_channel_is_reported(tmp_path, capsys, scales):
     rf.main(str(tmp_path))
     found = figures(capsys.readouterr().out)
     assert found["gain_code15_db"] == pytest.approx(20 * np.log10(90), abs=0.01)
+    assert found["linear_gain_code15_db"] == pytest.approx(20 * np.log10(25), abs=0.01)
+    assert found["linear_gain_step_db"] == pytest.approx(20 * np.log10(180 / 50), abs=0.01)
 
 
 def test_lost_quadrature_withholds_gain(tmp_path, capsys):

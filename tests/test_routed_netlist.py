@@ -14,6 +14,13 @@ SPEF = (CASES / "routed_small.spef").read_text()
 CELLS = (CASES / "routed_cells.spice").read_text()
 OPTIONS = {"subckt": "tiny", "pins": "A CLK Y B0 B1", "buses": "BUS=B", "power": "VDDD", "ground": "VSS"}
 
+# The sequencer's ports with one cell each, converted with the script's defaults
+PORTS_VERILOG = (CASES / "routed_ports.v").read_text()
+PORTS_SPEF = (CASES / "routed_ports.spef").read_text()
+SEQUENCER_PINS = ["EN", "TEST", "TCLK", "LINEAR", "G0", "G1", "G2", "G3", "C0", "C1", "C2", "C3",
+                  "LNAON", "LNALIN", "TESTON", "VDDD", "VSS"]
+COSIM_LIBRARY = Path(__file__).resolve().parents[1] / "benches" / "lib" / "sequencer_cosim.spice"
+
 
 def convert(verilog=VERILOG, spef=SPEF, cells=CELLS, **changes):
     return routed_netlist.convert(verilog, spef, cells, command="make routed", **{**OPTIONS, **changes})
@@ -105,6 +112,42 @@ def test_garbled_input_fails(name, changes, message):
     print(f"garbled case: {name}")
     with pytest.raises(routed_netlist.NetlistError, match=message):
         convert(**changes)
+
+
+def test_sequencer_pins_by_default():
+    print("the sequencer's ports in the default pin order, LINEAR and LNALIN among them")
+    text = routed_netlist.convert(PORTS_VERILOG, PORTS_SPEF, CELLS, command="make routed")
+    subckt, instances, caps = parse(text)
+    assert subckt == ["sequencer"] + SEQUENCER_PINS
+    assert instances["xu_lnalin"] == ("buf_1", ["LNALIN", "LINEAR", "VDDD", "VSS"])
+    assert instances["xu_lnaon"] == ("inv_1", ["LNAON", "TEST", "VDDD", "VSS"])
+    assert instances["xu_code2"] == ("buf_1", ["C2", "G2", "VDDD", "VSS"])
+    assert instances["xq__DFF_P_"] == ("dff_1", ["VSS", "VDDD", "EN", "TCLK", "q"])
+    assert caps == pytest.approx({"EN": 2.1, "TEST": 1.1, "TCLK": 2.5, "LINEAR": 1.3, "G0": 1.0, "G1": 1.2,
+                                  "G2": 1.4, "G3": 1.6, "C0": 2.0, "C1": 2.2, "C2": 2.4, "C3": 2.6,
+                                  "LNAON": 0.9, "LNALIN": 1.7, "TESTON": 1.9})
+
+
+def test_cosim_wrapper_has_the_same_pins():
+    print("the RTL wrapper for d_cosim and the routed netlist stand in for each other")
+    lines = [line.split() for line in COSIM_LIBRARY.read_text().splitlines() if line.startswith(".subckt")]
+    assert lines == [[".subckt", "sequencer"] + SEQUENCER_PINS]
+
+
+@pytest.mark.parametrize(
+    "name, changes",
+    [
+        ("LNALIN left out of the netlist", {"verilog": PORTS_VERILOG.replace("    LNALIN,\n", "")
+                                            .replace(" output LNALIN;\n", "").replace(".X(LNALIN)", ".X()")}),
+        ("LINEAR renamed in the netlist", {"verilog": PORTS_VERILOG.replace("LINEAR", "LINEAR_N")}),
+        ("pins without LINEAR and LNALIN", {"pins": "EN TEST TCLK G0 G1 G2 G3 C0 C1 C2 C3 LNAON TESTON"}),
+    ],
+)
+def test_sequencer_pins_must_match(name, changes):
+    print(f"garbled sequencer case: {name}")
+    arguments = {"verilog": PORTS_VERILOG, "spef": PORTS_SPEF, "cells": CELLS, **changes}
+    with pytest.raises(routed_netlist.NetlistError, match="do not match"):
+        routed_netlist.convert(**arguments, command="make routed")
 
 
 def test_missing_input_fails(tmp_path, capsys):

@@ -67,3 +67,23 @@ def test_wrong_header_raises(tmp_path):
     path.write_text(" frequency a b\n 1.57542e9 50 0\n")
     with pytest.raises(WaveformError):
         sparam.load_impedance(path)
+
+
+def test_both_modes_from_their_files(tmp_path, monkeypatch, capsys):
+    print("50 ohm in the low-noise mode, 100 ohm in the high-IIP3 mode")
+    (tmp_path / "sparam_zin.dat").write_text((CASES / "sparam_zin_50ohm.dat").read_text())
+    (tmp_path / "sparam_zin_linear.dat").write_text((CASES / "sparam_zin_100ohm.dat").read_text())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert sparam.main() == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["s11_db"]) < -40
+    assert float(printed["linear_s11_db"]) == pytest.approx(-9.54, abs=0.01)
+    assert float(printed["linear_zin_re_ohm"]) == pytest.approx(100.0)
+
+
+def test_missing_high_iip3_sweep_fails(tmp_path, monkeypatch):
+    print("the low-noise sweep alone: the high-IIP3 file is missing")
+    (tmp_path / "sparam_zin.dat").write_text((CASES / "sparam_zin_50ohm.dat").read_text())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(WaveformError):
+        sparam.main()

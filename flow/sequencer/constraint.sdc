@@ -30,8 +30,13 @@ set_input_delay {*}$outside -min 0.1 [get_ports {TEST EN}]
 
 # GAIN is static in test mode and reaches CODE through the decode alone in normal mode, where TCLK may
 # stand still. Budget it and the outputs against TCLK all the same, so the decode from every input to
-# CODE, LNAON and TESTON stays bounded within a period with a fifth at each end.
+# CODE, LNAON, LNALIN and TESTON stays bounded within a period with a fifth at each end.
 set_input_delay {*}$outside -max 4.0 [get_ports {GAIN[*]}]
 set_input_delay {*}$outside -min 0.1 [get_ports {GAIN[*]}]
 set_output_delay {*}$outside -max 4.0 [all_outputs]
 set_output_delay {*}$outside -min 0.0 [all_outputs]
+
+# LINEAR selects the LNA's high-IIP3 mode and reaches LNALIN through the decode alone, as GAIN reaches CODE.
+# Give it GAIN's budget.
+set_input_delay {*}$outside -max 4.0 [get_ports LINEAR]
+set_input_delay {*}$outside -min 0.1 [get_ports LINEAR]

@@ -9,10 +9,10 @@ without an RF source, and a power-down pin lets a receiver sleep between positio
                   VDDLNA      VDDBAL            VDDMIX              VDDTIA
 RFIN --pad/ESD--[LNA]------[CG/CS balun]==RF==+==[Gilbert I]==>[TIA I]==> IFIP/IFIN
       Lg Ls Ld (Q = 10)                       |     ^ LOIP/LOIN   ^ code, VCM
-                                              +==[Gilbert Q]==>[TIA Q]==> IFQP/IFQN
-                                                    ^ LOQP/LOQN   ^ test injectors
+                 |                            +==[Gilbert Q]==>[TIA Q]==> IFQP/IFQN
+                 +--> VDDSTEER (LNALIN)             ^ LOQP/LOQN   ^ test injectors
 IBIAS --[bias: mirrors, VCM, VB_LO, power-down, test injectors]--> every block   VDDBIAS
-EN GAIN[3:0] TEST TCLK --[sequencer]--> CODE[3:0] LNAON TESTON                    VDDD
+EN LINEAR GAIN[3:0] TEST TCLK --[sequencer]--> CODE[3:0] LNAON LNALIN TESTON      VDDD
 ```
 
 A cascode LNA with inductive degeneration drives a common-gate/common-source balun. The
@@ -21,6 +21,12 @@ PMOS bleed, so that the switches carry no DC. Each mixer delivers its IF current
 ground of a two-stage differential TIA, whose switched rppd/MIM feedback sets the gain from
 0.84 kohm (code 0) to 4 kohm (code 15) and holds the IF pole near 10 MHz at every code.
 
+The LNA's cascode is split in two. The main device (95 um) feeds the tank, and a steering device
+twice as wide takes M1's drain to its own supply pin, VDDSTEER, when LNALIN is high. In that
+high-IIP3 mode, meant for an active antenna, about two thirds of the LNA's signal current goes
+to VDDSTEER, so every stage after the input device sees a signal about 10 dB smaller. M1's bias,
+the input match and the IF side do not change between the modes.
+
 Both mixers and both TIAs with their feedback networks form the drawn core, iq_core (441.6 um by
 288.0 um), which `layout/draw.py` draws from the kit's PCells with hand-set wiring. The LNA, the
 balun and the bias block stay schematics with estimated wire loads, and their inductors are
@@ -28,6 +34,29 @@ lumped models with a Q of 10.
 
 ![The drawn core: the I channel below, the Q channel above; each row holds the Gilbert mixer,
 the TIA amplifier and the feedback array](doc/iq_core.png)
+
+## Pins and modes
+
+| Pin | Direction | Function |
+| --- | --- | --- |
+| RFIN | in | Antenna input after the SAW, matched to 50 ohm through the on-chip DC block and Lg |
+| LOIP, LOIN, LOQP, LOQN | in | Quadrature LO at 1571.42 MHz, 0 to VDD square waves, AC-coupled in the mixers |
+| IBIAS | in | 10 uA reference current sourced into the pin |
+| EN | in | 1 for active, 0 for power-down |
+| LINEAR | in | 0 for the low-noise mode (passive antenna), 1 for the high-IIP3 mode (active antenna); ignored in test mode and power-down |
+| GAIN3 to GAIN0 | in | Gain code, 0 is the lowest gain |
+| TEST, TCLK | in | Test mode and the tester clock |
+| ITEST | in | Tester current in test mode, 10 uA +/- 5 uA |
+| IFIP, IFIN, IFQP, IFQN | out | Differential I and Q IF voltages at the common mode VCM |
+| VDDLNA, VDDSTEER, VDDBAL, VDDMIX, VDDTIA, VDDBIAS, VDDD | supply | 1.2 V (1.08 to 1.32 V), one pin per block; VDDSTEER takes the LNA's steered current in the high-IIP3 mode |
+| VSS | ground | |
+
+| Mode | EN | TEST | LINEAR | LNA | Mixers and TIAs | Code from |
+| --- | --- | --- | --- | --- | --- | --- |
+| Active, low-noise | 1 | 0 | 0 | on, all of M1's current into the tank | on | GAIN pins |
+| Active, high-IIP3 | 1 | 0 | 1 | on, about 2/3 of M1's current to VDDSTEER | on | GAIN pins |
+| Test | 1 | 1 | x | off | on, test injectors on | sequencer, one code per TCLK period |
+| Power-down | 0 | x | x | off | off | held at 0 |
 
 ## Results
 
@@ -79,11 +108,13 @@ each has one row of the project's own on its extracted netlist.
 | Feedback Rf above R_u/(19 - code) | 1.27 % | 2.13 %, slow_hot | at most 3 % | tia_rf |
 | Test-mode transimpedance at code 15, I and Q | 4.04 kohm | 3.79 to 4.29 kohm | 3.6 to 4.4 kohm | core_zt |
 
-Four planted faults run in CI, each a patch that the sign-off applies to a copy: swapped code
+Five planted faults run in CI, each a patch that the sign-off applies to a copy: swapped code
 bits at the core level (caught by gain_monotonic), a tenth of the width in the LNA's bias copy
-(caught by the model's noise-figure row, whose model NF at code 15 moves from 3.80 to 8.02 dB at
-tt), the first release flop on the falling edge (caught by the sequencer bench on the routed
-netlist) and a swapped gate in the drawn switch quad (caught by LVS of gilbert). The flow's
+(caught by the model's noise-figure row, whose model NF at code 15 moves from 3.85 to 8.30 dB at
+tt), the LNA's steering inverter driven from LNAON instead of LNALIN (caught by linear_steer_off,
+whose VDDSTEER current with LINEAR low moves from 0.2 nA to 2.26 mA at tt), the first release
+flop on the falling edge (caught by the sequencer bench on the routed netlist) and a swapped gate
+in the drawn switch quad (caught by LVS of gilbert). The flow's
 violation count leaves out KLayout's global density and coverage rules, which a block of 140 um
 cannot meet on its own and which the chip's fill meets.
 
@@ -176,9 +207,10 @@ deck selects KLU, which brings a 400 ns run of the core with 100 ns of LO from 1
 
 ## Set-up and use
 
-The project needs the tools of the `chip` machine: ngspice 45 with the IHP SG13G2 kit under
-`$PDK_ROOT`, Icarus Verilog, Magic, KLayout's Python module, Python 3 with the packages of
-`requirements.txt` (gdstk among them), and the sign-off command `signoff`. Only a run whose last
+The project needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Magic, netgen, KLayout
+with its Python module, Icarus Verilog, OpenVAF, the OpenROAD flow with its ihp-sg13g2 platform,
+Python 3 with the packages of `requirements.txt` (gdstk among them), and the sign-off command
+`signoff`. Only a run whose last
 line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`.
 
@@ -187,7 +219,7 @@ installs what it needs.
 
 | Command | What it does |
 | --- | --- |
-| `make signoff` | installs the Python packages, builds the co-simulated sequencer, draws and extracts the core, and runs `signoff run signoff/frontend.toml` |
+| `make signoff` | installs the Python packages, builds the co-simulated sequencer, draws and extracts the core, and runs `signoff run` on each configuration in `signoff/`, as CI does |
 | `make test` | installs the Python packages and runs the pytest suite of the measurement code |
 | `make layout` | draws gilbert, tia_amp, tia_feedback and iq_core into `build/gds/` |
 | `make extracted` | takes Magic's netlists of the drawn cells from `signoff extract` and merges the fingers of each transistor into one device in `build/extracted/merged/` |
