@@ -13,6 +13,10 @@ VBAL vddbal 0 {vdd}
 VON on_drive 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
 RON on_drive on 1k
 
+* high-IIP3 mode before power-down, LNALIN falling with the enable
+VLIN lin_drive 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
+RLIN lin_drive lin 1k
+
 * bias block: IB stops at 20 ns and its pull-down switch closes
 IBL 0 ibl pwl(0 20u 20n 20u 20.1n 0)
 IBB 0 ibb pwl(0 20u 20n 20u 20.1n 0)
@@ -44,20 +48,28 @@ RGN2 gn2 0 100k
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save i(VLNA) i(VBAL)
+save i(VLNA) i(VSTEER) i(VBAL)
 tran 0.2n 600n
 
 * mean supply current after the bias RCs have settled
 * A failed measure leaves the 1 A marker or a zero, and the figure is not printed.
 let lna_mean_a = 1
+let steer_mean_a = 1
 let bal_mean_a = 1
 meas tran lna_mean_a avg i(VLNA) from=500n to=600n
+meas tran steer_mean_a avg i(VSTEER) from=500n to=600n
 meas tran bal_mean_a avg i(VBAL) from=500n to=600n
 if lna_mean_a < 0
   let lna_ua = -lna_mean_a*1e6
   echo "lna_pd_ua = $&lna_ua"
 else
   echo "lna_pd_ua: measure failed"
+end
+if steer_mean_a < 0
+  let steer_ua = -steer_mean_a*1e6
+  echo "steer_pd_ua = $&steer_ua"
+else
+  echo "steer_pd_ua: measure failed"
 end
 if bal_mean_a < 0
   let bal_ua = -bal_mean_a*1e6

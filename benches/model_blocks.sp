@@ -105,6 +105,8 @@ Rifq ifqp ifqn 20k
 
 .control
 set num_threads=1
+* A 1 Tohm shunt at every node gives the operating points a path where the off LNA leaves nodes floating.
+option rshunt=1e12
 set filetype=ascii
 op
 

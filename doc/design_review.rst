@@ -1,12 +1,13 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by reading and hand calculation only, and once
-more after the first landing, when the core was to be drawn. Each finding below names the case
-that failed, how serious it was, what changed, and the bench or run that now shows it. Runs named
-"at tt" are ``signoff sim signoff/frontend.toml BENCH --corner tt``; "CI" means the bench runs at
-every corner in ``signoff run``. Figures from before the layout are from the schematic; the third
-table says which figures come from the extracted leaves.
+The plan was reviewed twice before design work, by reading and hand calculation only, once more
+after the first landing, when the core was to be drawn, and again when the high-IIP3 mode was
+added. Each finding below names the case that failed, how serious it was, what changed, and the
+bench or run that now shows it. Runs named "at tt" are ``signoff sim signoff/frontend.toml BENCH
+--corner tt``; "CI" means the bench runs at every corner in ``signoff run``. Figures from before
+the layout are from the schematic; the third and fourth tables say which figures come from the
+extracted leaves.
 
 First review
 ------------
@@ -277,9 +278,9 @@ at tt unless a corner is named.
      - serious
      - M2A is sized for its VGS rather than cut from the old device: at 110 um M1's drain sits
        34 mV under its level with the 160 um cascode at tt, and lna_in_vds_margin is 0.153 V at
-       slow_cold in the low-noise mode (0.181 V before). The off steering device adds its
+       slow_cold in the low-noise mode (0.184 V before). The off steering device adds its
        overlap and junction capacitance at M1's drain. The low-noise mode's gain at code 15 is
-       42.00 dB (42.1 dB before) and its NF 3.85 dB (3.79 dB before).
+       42.00 dB (42.13 dB before) and its NF 3.85 dB (3.79 dB before).
      - lna_op prints the headroom in both modes and row lna_headroom takes the worse (CI); rows
        gain_code15 and noise_figure (CI).
    * - R21

@@ -219,6 +219,15 @@ Operating point of the wakeup bench at slow_cold
    Newton iterations for the operating point (itl1) in place of 100, and converges at every
    corner and crossing.
 
+Operating points of the model's block runs under the bias fault
+   With the steering device in the LNA, the planted fault that starves the LNA's bias
+   (lna_bias_decimal) made the model bench's block runs fail at slow_cold: the operating point
+   of one code's AC run and of the compression transient did not converge, so the row had no
+   figure there and the fault check counted an error, not a catch (first clean-clone CI of the
+   mode). 500 operating-point iterations did not help. The block runs now put 1 Tohm from every
+   node to ground (rshunt), which converges at every corner with and without the fault and
+   leaves the healthy figures as they were (model_nf_db 3.848 dB at tt, 3.251 dB at slow_cold).
+
 Model
 -----
 

@@ -60,8 +60,8 @@ the TIA amplifier and the feedback array](doc/iq_core.png)
 
 ## Results
 
-Figures from a local `signoff run signoff/frontend.toml` of the sources of this release, which
-ended SIGNOFF PASS; every figure of that run is recorded per bench and corner in
+Figures from `signoff run signoff/frontend.toml` in the clean-clone `.ci/run` of commit 6b91303,
+which ended SIGNOFF PASS; every figure of that run is recorded per bench and corner in
 `runs/signoff_frontend.csv` (`scripts/signoff_record.py`). The three drawn leaves (gilbert,
 tia_amp, tia_feedback) are simulated from their extracted layouts with merged fingers; the LNA,
 the balun and the bias block from their schematics with the kit's junction estimates and
@@ -72,30 +72,49 @@ slow_cold, slow_hot and fast_hot, with its corner.
 
 | Row | tt | Worst | Limit | Bench |
 | --- | --- | --- | --- | --- |
-| Gain of I + jQ at +4 MHz, code 15 (function) | 42.1 dB | 39.6 dB, slow_hot | at least 30 dB | rf |
-| Conversion gain at code 15, lower of I and Q | 42.1 dB | 39.6 dB, slow_hot | at least 30 dB | rf |
+| Gain of I + jQ at +4 MHz, code 15 (function) | 42.0 dB | 39.5 dB, slow_hot | at least 30 dB | rf |
+| Conversion gain at code 15, lower of I and Q | 42.0 dB | 39.4 dB, slow_hot | at least 30 dB | rf |
 | Test-mode gain range, code 0 to 15 | 13.56 dB | 13.56 dB, fast_hot | at least 11 dB | testmode |
 | Smallest test-mode step | 0.475 dB | 0.475 dB, slow_cold | at least 0.01 dB | testmode |
 | Range and smallest step, 10 mismatch samples at tt | 13.55 dB, 0.474 dB | | at least 11 dB, 0.01 dB | testmode |
-| Test-mode step less RF step, code 0 | -0.13 dB | -0.18 dB, slow_hot | within 0.5 dB (own row: 0.35 dB) | rf |
-| Test-mode step less RF step, code 7 | -0.11 dB | -0.15 dB, slow_hot | within 0.5 dB (own row: 0.35 dB) | rf |
-| Noise figure, DSB estimate from .noise, code 15 | 3.79 dB | 5.41 dB, slow_hot | at most 7 dB | nf |
-| Wake-up to 1 % of every block current and IF common mode | 0.42 us | 0.51 us, slow_hot | at most 2 us | wakeup |
+| Test-mode step less RF step, code 0 | -0.13 dB | -0.19 dB, slow_hot | within 0.5 dB (own row: 0.35 dB) | rf |
+| Test-mode step less RF step, code 7 | -0.11 dB | -0.17 dB, slow_hot | within 0.5 dB (own row: 0.35 dB) | rf |
+| Noise figure, DSB estimate from .noise, code 15 | 3.85 dB | 5.50 dB, slow_hot | at most 7 dB | nf |
+| Wake-up to 1 % of every block current and IF common mode, both LNA modes | 0.42 us | 0.51 us, slow_cold | at most 2 us | wakeup |
 | Active supply current | 10.2 mA | | at most 12 mA | rf |
-| Power-down supply current | 0.02 uA | 1.30 uA, fast_hot | at most 10 uA | powerdown |
+| Power-down supply current, LINEAR high | 0.03 uA | 1.33 uA, fast_hot | at most 10 uA | powerdown |
 | Lowest phase margin of every TIA loop | 63.0 deg | 56.9 deg, slow_cold | at least 45 deg | stability |
 | State after a supply ramp against an enable wake-up | 0.0 % | 0.0002 %, slow_cold | at most 1 % | startup |
-| Model less transistors, conversion gain at code 7 | -0.08 dB | -0.25 dB, slow_cold | within 1 dB | rf |
+| Model less transistors, conversion gain at code 7 | -0.09 dB | -0.22 dB, slow_cold | within 1 dB | rf |
 | Sequencer bench failures and unknown outputs after reset, RTL and routed netlist | 0, 0 | | 0 | sequencer |
-| Sequencer setup and hold slack, slow and fast, 5 % derate | 5.04 ns, 0.137 ns | | at least 0 | flow |
+| Sequencer setup and hold slack, slow and fast, 5 % derate | 5.02 ns, 0.128 ns | | at least 0 | flow |
 | Sequencer routing and DRC violations | 0 | | 0 | flow |
-| S11 at 1575.42 MHz (stretch) | -48.4 dB | -16.5 dB, fast_hot | at most -10 dB | sparam |
-| IIP3 at code 0, tones at -40 dBm (stretch) | -15.1 dBm | tt only | at least -35 dBm | iip3 |
-| Image of I + jQ below the wanted sideband (own row) | 71.1 dB | 56.0 dB, slow_hot | at least 20 dB | rf |
-| LNA input VDS - Vdsat (own row) | 0.35 V | 0.18 V, slow_cold | at least 0.05 V | lna_op |
+| S11 at 1575.42 MHz (stretch) | -44.5 dB | -16.7 dB, fast_hot | at most -10 dB | sparam |
+| IIP3 at code 0, tones at -40 dBm (stretch) | -15.0 dBm | tt only | at least -35 dBm | iip3 |
+| Image of I + jQ below the wanted sideband (own row) | 69.2 dB | 56.4 dB, slow_cold | at least 20 dB | rf |
+| LNA input VDS - Vdsat, worse of both modes (own row) | 0.31 V | 0.15 V, slow_cold | at least 0.05 V | lna_op |
 | Mixer switch VGS - Vth, LO static outside test mode (own row) | 0.126 V | 0.121 V, slow_cold | at least 0.1 V | wakeup |
 | Feedback Rf above R_u/(19 - code) (own row) | 1.27 % | 2.13 %, slow_hot | at most 3 % | tia_rf |
-| Noise figure of the model at code 15 (own row) | 3.80 dB | 5.35 dB, slow_hot | at most 6 dB | model |
+| Noise figure of the model at code 15 (own row) | 3.85 dB | 5.44 dB, slow_hot | at most 6 dB | model |
+
+The high-IIP3 mode has rows of the project's own, from the same run. Its gain, step and model
+agreement come from one more IF period at code 15 in the rf bench's transient, after LINEAR rises.
+
+| Row of the high-IIP3 mode | tt | Worst | Limit | Bench |
+| --- | --- | --- | --- | --- |
+| Conversion gain at code 15, lower of I and Q | 32.7 dB | 30.1 dB, fast_hot | at least 24 dB | rf |
+| Gain step at code 15, low-noise less high-IIP3 | 9.29 dB | 8.80 dB, slow_cold to 9.83 dB, fast_hot | 8 to 14 dB | rf |
+| Model less transistors, conversion gain at code 15 | -0.12 dB | -0.30 dB, slow_cold | within 1 dB | rf |
+| Noise figure, DSB estimate from .noise, code 15 | 9.44 dB | 12.05 dB, slow_hot | at most 14 dB | nf |
+| S11 at 1575.42 MHz | -26.5 dB | -14.1 dB, fast_hot | at most -10 dB | sparam |
+| IIP3 at code 0, tones at -30 dBm | -5.68 dBm | tt only | at least -8 dBm | iip3 |
+| VDDSTEER current in active mode without RF, LINEAR high | 2.26 mA | 2.14 mA, slow_cold | at least 1 mA | lna_op |
+| VDDSTEER current in active mode without RF, LINEAR low | 0.0002 uA | 0.0019 uA, fast_hot | at most 20 uA | lna_op |
+
+The whole supply current at code 15 is 10.3 mA at tt in the high-IIP3 mode, 0.14 mA more than in
+the low-noise mode, because M1's drain sits higher with both cascodes on. The low-noise mode
+gives up 0.13 dB of gain at code 15 and 0.05 dB of noise figure at tt to the off steering
+device, against 42.13 and 3.79 dB in the previous release's run.
 
 The drawn core is judged by `signoff run signoff/core.toml` in the same `.ci/run`, which ends
 SIGNOFF PASS: DRC, LVS and extraction pass for gilbert, tia_amp, tia_feedback and iq_core, and
