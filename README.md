@@ -60,7 +60,7 @@ the TIA amplifier and the feedback array](doc/iq_core.png)
 
 ## Results
 
-Figures from `signoff run signoff/frontend.toml` in the clean-clone `.ci/run` of commit 6b91303,
+Figures from `signoff run signoff/frontend.toml` in the clean-clone `.ci/run` of commit ecc960f,
 which ended SIGNOFF PASS; every figure of that run is recorded per bench and corner in
 `runs/signoff_frontend.csv` (`scripts/signoff_record.py`). The three drawn leaves (gilbert,
 tia_amp, tia_feedback) are simulated from their extracted layouts with merged fingers; the LNA,
@@ -73,25 +73,25 @@ slow_cold, slow_hot and fast_hot, with its corner.
 | Row | tt | Worst | Limit | Bench |
 | --- | --- | --- | --- | --- |
 | Gain of I + jQ at +4 MHz, code 15 (function) | 42.0 dB | 39.5 dB, slow_hot | at least 30 dB | rf |
-| Conversion gain at code 15, lower of I and Q | 42.0 dB | 39.4 dB, slow_hot | at least 30 dB | rf |
+| Conversion gain at code 15, lower of I and Q | 42.0 dB | 39.5 dB, slow_hot | at least 30 dB | rf |
 | Test-mode gain range, code 0 to 15 | 13.56 dB | 13.56 dB, fast_hot | at least 11 dB | testmode |
 | Smallest test-mode step | 0.475 dB | 0.475 dB, slow_cold | at least 0.01 dB | testmode |
 | Range and smallest step, 10 mismatch samples at tt | 13.55 dB, 0.474 dB | | at least 11 dB, 0.01 dB | testmode |
 | Test-mode step less RF step, code 0 | -0.13 dB | -0.19 dB, slow_hot | within 0.5 dB (own row: 0.35 dB) | rf |
-| Test-mode step less RF step, code 7 | -0.11 dB | -0.17 dB, slow_hot | within 0.5 dB (own row: 0.35 dB) | rf |
+| Test-mode step less RF step, code 7 | -0.11 dB | -0.16 dB, slow_hot | within 0.5 dB (own row: 0.35 dB) | rf |
 | Noise figure, DSB estimate from .noise, code 15 | 3.85 dB | 5.50 dB, slow_hot | at most 7 dB | nf |
 | Wake-up to 1 % of every block current and IF common mode, both LNA modes | 0.42 us | 0.51 us, slow_cold | at most 2 us | wakeup |
 | Active supply current | 10.2 mA | | at most 12 mA | rf |
 | Power-down supply current, LINEAR high | 0.03 uA | 1.33 uA, fast_hot | at most 10 uA | powerdown |
 | Lowest phase margin of every TIA loop | 63.0 deg | 56.9 deg, slow_cold | at least 45 deg | stability |
 | State after a supply ramp against an enable wake-up | 0.0 % | 0.0002 %, slow_cold | at most 1 % | startup |
-| Model less transistors, conversion gain at code 7 | -0.09 dB | -0.22 dB, slow_cold | within 1 dB | rf |
+| Model less transistors, conversion gain at code 7 | -0.10 dB | -0.22 dB, slow_cold | within 1 dB | rf |
 | Sequencer bench failures and unknown outputs after reset, RTL and routed netlist | 0, 0 | | 0 | sequencer |
 | Sequencer setup and hold slack, slow and fast, 5 % derate | 5.02 ns, 0.128 ns | | at least 0 | flow |
 | Sequencer routing and DRC violations | 0 | | 0 | flow |
 | S11 at 1575.42 MHz (stretch) | -44.5 dB | -16.7 dB, fast_hot | at most -10 dB | sparam |
 | IIP3 at code 0, tones at -40 dBm (stretch) | -15.0 dBm | tt only | at least -35 dBm | iip3 |
-| Image of I + jQ below the wanted sideband (own row) | 69.2 dB | 56.4 dB, slow_cold | at least 20 dB | rf |
+| Image of I + jQ below the wanted sideband (own row) | 68.7 dB | 58.9 dB, slow_hot | at least 20 dB | rf |
 | LNA input VDS - Vdsat, worse of both modes (own row) | 0.31 V | 0.15 V, slow_cold | at least 0.05 V | lna_op |
 | Mixer switch VGS - Vth, LO static outside test mode (own row) | 0.126 V | 0.121 V, slow_cold | at least 0.1 V | wakeup |
 | Feedback Rf above R_u/(19 - code) (own row) | 1.27 % | 2.13 %, slow_hot | at most 3 % | tia_rf |
@@ -103,8 +103,8 @@ agreement come from one more IF period at code 15 in the rf bench's transient, a
 | Row of the high-IIP3 mode | tt | Worst | Limit | Bench |
 | --- | --- | --- | --- | --- |
 | Conversion gain at code 15, lower of I and Q | 32.7 dB | 30.1 dB, fast_hot | at least 24 dB | rf |
-| Gain step at code 15, low-noise less high-IIP3 | 9.29 dB | 8.80 dB, slow_cold to 9.83 dB, fast_hot | 8 to 14 dB | rf |
-| Model less transistors, conversion gain at code 15 | -0.12 dB | -0.30 dB, slow_cold | within 1 dB | rf |
+| Gain step at code 15, low-noise less high-IIP3 | 9.30 dB | 8.80 dB, slow_cold to 9.83 dB, fast_hot | 8 to 14 dB | rf |
+| Model less transistors, conversion gain at code 15 | -0.11 dB | -0.31 dB, slow_cold | within 1 dB | rf |
 | Noise figure, DSB estimate from .noise, code 15 | 9.44 dB | 12.05 dB, slow_hot | at most 14 dB | nf |
 | S11 at 1575.42 MHz | -26.5 dB | -14.1 dB, fast_hot | at most -10 dB | sparam |
 | IIP3 at code 0, tones at -30 dBm | -5.68 dBm | tt only | at least -8 dBm | iip3 |
@@ -139,7 +139,11 @@ cannot meet on its own and which the chip's fill meets.
 
 The datasheet, `doc/datasheet.rst`, gives the characteristics at every corner with the source of
 each figure, the pins and modes, the test-mode procedure and the main curves, which
-`scripts/datasheet.py` draws from the records in `runs/`.
+`scripts/datasheet.py` draws from the records in `runs/`. It covers the low-noise mode only: the
+LINEAR and VDDSTEER pins, the high-IIP3 mode's characteristics and the VDDSTEER step of the test
+procedure are not in it yet, and the model records in `runs/model_codes.csv` and
+`runs/model_if_response.csv` predate the mode. The tables above and `doc/design_review.rst` hold
+the mode's figures until then.
 
 The noise figure is an estimate: ngspice has no periodic noise analysis. The nf bench freezes the
 LO with one switch of each pair on, folds all circuit noise at the switch input from every odd LO
@@ -152,14 +156,16 @@ noise. The figure is per channel.
 `make crossings` ran every short bench and the rf bench once at the four crossings that CI does
 not run (`runs/crossings.csv`, extracted leaves): fast and cold (ff, -40 C, 1.32 V, bcs), slow and
 hot with bcs passives (ss, 85 C, 1.08 V), slow and cold with bcs passives (ss, -40 C, 1.08 V), and
-fast and hot at low supply (ff, 85 C, 1.08 V, wcs). Every row holds there. The tightest figures are
-the noise figure, 6.15 dB at slow and hot with bcs passives (nf rerun after the correction of the
-TIA's noise referral), the lowest phase margin, 54.8 deg at slow and cold with bcs passives, the
-tracking, -0.175 dB at fast and hot at low supply, the
-feedback switch excess, 2.61 % at slow and hot with bcs passives, and the conversion gain, 36.8 dB
-at slow and hot with bcs passives. The design review's aim of 6.0 dB for the noise figure at every
-corner and crossing is missed at slow and hot with bcs passives by 0.15 dB; it stays in
-`signoff/pending` with that figure.
+fast and hot at low supply (ff, 85 C, 1.08 V, wcs). With the high-IIP3 mode in place,
+`scripts/crossings.py` ran testmode, powerdown, wakeup, nf, startup, sparam and lna_op there again;
+the rf, stability, tia_zt and tia_rf lines of the record predate the mode. Every row holds there.
+The tightest figures are the noise figure, 6.31 dB at slow and hot with bcs passives, the mode's
+noise figure, 13.48 dB at the same crossing against its 14 dB row, the lowest phase margin,
+54.8 deg at slow and cold with bcs passives, the tracking, -0.175 dB at fast and hot at low
+supply, the feedback switch excess, 2.61 % at slow and hot with bcs passives, and the conversion
+gain, 36.8 dB at slow and hot with bcs passives. The design review's aim of 6.0 dB for the noise
+figure at every corner and crossing is missed at slow and hot with bcs passives by 0.31 dB; it
+stays in `signoff/pending` with that figure.
 
 `make mismatch` ran the core's image bench (iq_core extracted, LO running, code 15) over 10 fixed
 mismatch seeds at tt (`runs/mismatch.csv`): the image of I + jQ lies 23.1 to 61.8 dB below the
@@ -173,7 +179,8 @@ figures. The lowest pin voltage is 0.261 V over those samples and 0.244 V at slo
 bcs passives, at least 0.09 V above the output NMOS's saturation voltage, which a hand estimate
 puts at 0.10 to 0.15 V, so no sample comes within 50 mV of clipping and no row holds it.
 
-`make iip3` ran the iip3 bench at every corner with tones from -55 to -30 dBm in 5 dB steps
+Before the high-IIP3 mode existed, `make iip3` ran the iip3 bench at every corner with tones from
+-55 to -30 dBm in 5 dB steps
 (`runs/iip3.csv`, extracted leaves). The tones sit at IF 2 and 6 MHz; the bench reads the product
 at 10 MHz in I + jQ and refers it to the 6 MHz tone through the IF pole that the two tones measure.
 The sweep records the slope of the product against the tone level from each level to the next one
@@ -185,16 +192,25 @@ products come within the accuracy of the reltol 1e-3 transient, and above -35 dB
 to compress, so few levels pass: the slow_cold figure rests on the -35 dBm level alone, and the
 slow_hot one on -50 and -35 dBm, whose neighbours fail.
 
+`scripts/iip3_sweep.py --mode high-iip3 --corners tt`, which `make iip3
+IIP3_ARGS="--mode high-iip3 --corners tt"` runs after its builds, swept the high-IIP3 window from
+-40 to -15 dBm at tt (`runs/iip3_linear.csv`). Only the -30 dBm level passes the same tests, with a
+slope of 3.14 dB/dB to -25 dBm, and gives -5.68 dBm; the iip3 bench therefore runs that mode's
+tones at -30 dBm. The other corners of this mode have not been swept.
+
 ## Run time
 
-The whole `.ci/run` on a clean clone of commit 3baaeb2 took 142 CPU-minutes (user + sys of
-`time .ci/run`: 139.98 and 2.04 minutes) and 28 minutes on this 8-core machine, with the machine
+The whole `.ci/run` on a clean clone of commit ecc960f took 183 CPU-minutes (user + sys of
+`time .ci/run`: 180.81 and 2.54 minutes) and 39 minutes on this 8-core machine, with the machine
 otherwise idle. Both configurations ended SIGNOFF PASS. The limit is 200 CPU-minutes, so that a
-2-core machine with both cores busy finishes CI in about 71 minutes. `make cpu` measured each bench on its own at the
-corners and samples of its rows (`runs/bench_cpu.csv`, with other work on the machine) before the
-model existed: its rf figure holds no block runs and no model, its testmode figure has the RTL
-sequencer in place of the routed netlist, and the model bench is not in it. That record was not
-run again; the rest of `.ci/run` is the planted faults, DRC, LVS and the builds.
+2-core machine with both cores busy finishes CI in about 92 minutes. The high-IIP3 mode added
+325 ns of LO to each rf run and 325 ns to the iip3 run: run alone at tt with `signoff sim`, the
+rf bench took 23.1 CPU-minutes (1.325 us of LO, with the model's block runs) and the iip3 bench
+10.6 CPU-minutes (725 ns of LO). `make cpu` measured each bench on its own at the corners and
+samples of its rows (`runs/bench_cpu.csv`, with other work on the machine) before the model and
+the high-IIP3 mode existed: its rf figure holds no block runs and no model, its testmode figure
+has the RTL sequencer in place of the routed netlist, and the model bench is not in it. That
+record was not run again; the rest of `.ci/run` is the planted faults, DRC, LVS and the builds.
 
 | Configuration | Bench | CPU-minutes | Runs |
 | --- | --- | --- | --- |
@@ -246,7 +262,7 @@ installs what it needs.
 | `make routed` | runs the sequencer through the kit's OpenROAD flow in `build/routed/flow` and writes its routed netlist as SPICE with the kit's standard cells and the routed net capacitances (`build/routed/sequencer.spice`) and as Verilog |
 | `make model` | compiles the Verilog-A model with OpenVAF into `build/model/frontend_analog.osdi` |
 | `make records` | runs the model at every corner, records gain, NF, IIP3 and 1 dB compression against code in `runs/model_codes.csv` and the IF response in `runs/model_if_response.csv` |
-| `make iip3` | sweeps the two-tone level and corners on the transistors, records `runs/iip3.csv` with the third-order slope of each level, and the quoted IIP3 per corner in `runs/iip3_summary.csv` |
+| `make iip3` | sweeps the two-tone level and corners on the transistors, records `runs/iip3.csv` with the third-order slope of each level, and the quoted IIP3 per corner in `runs/iip3_summary.csv`; `IIP3_ARGS="--mode high-iip3 --corners tt"` sweeps the high-IIP3 window into `runs/iip3_linear.csv` and `runs/iip3_linear_summary.csv` |
 | `make crossings` | runs the short benches and the rf bench at the four crossings, records `runs/crossings.csv` |
 | `make mismatch` | runs the core's image bench over 10 fixed mismatch seeds at tt, records `runs/mismatch.csv` |
 | `make cpu` | runs each bench alone at its corners and records its CPU time in `runs/bench_cpu.csv` |
