@@ -18,6 +18,7 @@ IF_FREQUENCY = 4e6
 TEST_STEP = 10e-6
 TEST_HIGH = 15e-6
 UNCOMPRESSED_SCALE = 10.0
+GAIN_RESOLUTION = 1e-6
 COMPRESSION_WINDOWS = ((6e-9, 10e-9), (16e-9, 20e-9))
 PINS = ("lna", "steer", "bal", "mix", "tia", "bias")
 MODES = ("on", "test", "off")
@@ -66,11 +67,13 @@ def compression_scale(pin_small, current_small, pin_large, current_large):
     """Pin voltage scale vx of a tanh front end, vx tanh(v / vx), from the tone gain at two amplitudes.
 
     For a tone of amplitude A the fundamental gain of vx tanh(v / vx) falls as 1 - A^2 / (4 vx^2).
+    A gain loss under GAIN_RESOLUTION is taken as none: two fits of one linear gain differ by rounding,
+    which would otherwise give a scale of thousands of volts.
     """
     if min(pin_small, current_small, pin_large, current_large) <= 0 or pin_large <= pin_small:
         raise ValueError("compression needs a small and a larger tone, both with output")
     ratio = (current_large / pin_large) / (current_small / pin_small)
-    if ratio >= 1:
+    if ratio >= 1 - GAIN_RESOLUTION:
         return math.inf
     return pin_large / (2 * math.sqrt(1 - ratio))
 

@@ -60,6 +60,14 @@ def test_compression_scale_without_compression_is_infinite():
     assert math.isinf(model.compression_scale(1e-3, 2e-3, 1e-2, 2e-2))
 
 
+def test_compression_scale_within_rounding_of_no_compression_is_infinite():
+    print("a gain ratio a rounding error either side of 1 is no compression; 1 % of loss is")
+    gain = 2.0
+    for ratio in (1 - 1e-12, 1 + 1e-12):
+        assert math.isinf(model.compression_scale(1e-3, gain * 1e-3, 1e-2, ratio * gain * 1e-2))
+    assert model.compression_scale(1e-3, gain * 1e-3, 1e-2, 0.99 * gain * 1e-2) == pytest.approx(0.05)
+
+
 def test_compression_scale_needs_two_levels():
     with pytest.raises(ValueError):
         model.compression_scale(1e-2, 1e-3, 1e-3, 1e-4)
