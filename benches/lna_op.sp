@@ -1,8 +1,11 @@
 * LNA and balun operating point
 
 .include $ROOT/circuit/inductor.spice
+.include $ROOT/circuit/lna_core.spice
 .include $ROOT/circuit/lna.spice
+.include $ROOT/circuit/balun_core.spice
 .include $ROOT/circuit/balun.spice
+.include $ROOT/benches/lib/nmos_probe.spice
 
 * supplies and bias currents
 VLNA vddlna 0 {vdd}
@@ -38,6 +41,13 @@ RGP2 gp2 0 100k noisy=0
 RGN1 gn1 0 100k noisy=0
 RGN2 gn2 0 100k noisy=0
 
+* operating-point probes of the LNA's and the balun's main devices
+XPM1 xlna.xcore.drain xlna.gate xlna.source nmos_probe w=100u l=0.13u ng=20
+XPM2A out xlna.xcore.cas xlna.xcore.drain nmos_probe w=110u l=0.13u ng=22
+XPM2B vddsteer xlna.xcore.casb xlna.xcore.drain nmos_probe w=190u l=0.13u ng=38
+XPMG xbal.xcore.dg xbal.xcore.gbias xbal.source nmos_probe w=40u l=0.13u ng=8
+XPMS xbal.xcore.ds xbal.xcore.gcs 0 nmos_probe w=45u l=0.13u ng=9
+
 .control
 set num_threads=1
 op
@@ -63,12 +73,12 @@ foreach mode 0 1
   echo "balun_idd_{$tag}_ma = $&bal_idd"
 
   * input device and both cascodes
-  let m1_margin = @n.xlna.xm1.nsg13_lv_nmos[vds] - @n.xlna.xm1.nsg13_lv_nmos[vdss]
-  let m2a_margin = @n.xlna.xm2a.nsg13_lv_nmos[vds] - @n.xlna.xm2a.nsg13_lv_nmos[vdss]
-  let m2b_margin = @n.xlna.xm2b.nsg13_lv_nmos[vds] - @n.xlna.xm2b.nsg13_lv_nmos[vdss]
-  let m1_gm = @n.xlna.xm1.nsg13_lv_nmos[gm]*1e3
-  let m1_id = @n.xlna.xm1.nsg13_lv_nmos[ids]*1e3
-  let m1_gmid = @n.xlna.xm1.nsg13_lv_nmos[gm]/@n.xlna.xm1.nsg13_lv_nmos[ids]
+  let m1_margin = @n.xpm1.xm.nsg13_lv_nmos[vds] - @n.xpm1.xm.nsg13_lv_nmos[vdss]
+  let m2a_margin = @n.xpm2a.xm.nsg13_lv_nmos[vds] - @n.xpm2a.xm.nsg13_lv_nmos[vdss]
+  let m2b_margin = @n.xpm2b.xm.nsg13_lv_nmos[vds] - @n.xpm2b.xm.nsg13_lv_nmos[vdss]
+  let m1_gm = @n.xpm1.xm.nsg13_lv_nmos[gm]*1e3
+  let m1_id = @n.xpm1.xm.nsg13_lv_nmos[ids]*1e3
+  let m1_gmid = @n.xpm1.xm.nsg13_lv_nmos[gm]/@n.xpm1.xm.nsg13_lv_nmos[ids]
   echo "lna_in_vds_margin_{$tag} = $&m1_margin"
   set margin_{$tag} = "$&m1_margin"
   echo "lna_cas_vds_margin_{$tag} = $&m2a_margin"
@@ -78,9 +88,9 @@ foreach mode 0 1
   echo "lna_in_gm_id_{$tag} = $&m1_gmid"
 
   * node voltages
-  let v_drain = v(xlna.drain)
-  let v_cas = v(xlna.cas)
-  let v_casb = v(xlna.casb)
+  let v_drain = v(xlna.xcore.drain)
+  let v_cas = v(xlna.xcore.cas)
+  let v_casb = v(xlna.xcore.casb)
   echo "lna_drain_{$tag}_v = $&v_drain"
   echo "lna_cas_{$tag}_v = $&v_cas"
   echo "lna_steer_gate_{$tag}_v = $&v_casb"
@@ -97,10 +107,10 @@ echo "steer_on_ma = $&steer_on"
 echo "steer_off_ua = $&steer_off"
 
 * balun devices
-let cg_margin = @n.xbal.xmg.nsg13_lv_nmos[vds] - @n.xbal.xmg.nsg13_lv_nmos[vdss]
-let cs_margin = @n.xbal.xms.nsg13_lv_nmos[vds] - @n.xbal.xms.nsg13_lv_nmos[vdss]
-let cg_gm = @n.xbal.xmg.nsg13_lv_nmos[gm]*1e3
-let cs_gm = @n.xbal.xms.nsg13_lv_nmos[gm]*1e3
+let cg_margin = @n.xpmg.xm.nsg13_lv_nmos[vds] - @n.xpmg.xm.nsg13_lv_nmos[vdss]
+let cs_margin = @n.xpms.xm.nsg13_lv_nmos[vds] - @n.xpms.xm.nsg13_lv_nmos[vdss]
+let cg_gm = @n.xpmg.xm.nsg13_lv_nmos[gm]*1e3
+let cs_gm = @n.xpms.xm.nsg13_lv_nmos[gm]*1e3
 echo "balun_cg_vds_margin = $&cg_margin"
 echo "balun_cs_vds_margin = $&cs_margin"
 echo "balun_cg_gm_ms = $&cg_gm"

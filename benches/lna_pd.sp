@@ -1,7 +1,9 @@
 * LNA and balun power-down current
 
 .include $ROOT/circuit/inductor.spice
+.include $ROOT/circuit/lna_core.spice
 .include $ROOT/circuit/lna.spice
+.include $ROOT/circuit/balun_core.spice
 .include $ROOT/circuit/balun.spice
 
 * supplies

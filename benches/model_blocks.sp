@@ -1,4 +1,6 @@
 coign-gnss block runs for the model's parameters
+.include $ROOT/circuit/lna.spice
+.include $ROOT/circuit/balun.spice
 .include $ROOT/circuit/tia.spice
 
 .param flo=1571.42e6 frf=1575.42e6 tstep=10n

@@ -1,5 +1,7 @@
 coign-gnss power-down supply current
+.include $ROOT/circuit/lna_core.spice
 .include $ROOT/circuit/lna.spice
+.include $ROOT/circuit/balun_core.spice
 .include $ROOT/circuit/balun.spice
 .include $ROOT/circuit/gilbert.spice
 .include $ROOT/circuit/tia_amp.spice

@@ -1,4 +1,6 @@
 coign-gnss whole chain, RF conversion gain and test-mode tracking
+.include $ROOT/circuit/lna.spice
+.include $ROOT/circuit/balun.spice
 .include $ROOT/circuit/tia.spice
 .include $ROOT/circuit/iq_core.spice
 .include $ROOT/circuit/frontend_analog.spice

@@ -1,7 +1,9 @@
 * LNA input impedance for S11
 
 .include $ROOT/circuit/inductor.spice
+.include $ROOT/circuit/lna_core.spice
 .include $ROOT/circuit/lna.spice
+.include $ROOT/circuit/balun_core.spice
 .include $ROOT/circuit/balun.spice
 
 * supplies and bias currents

@@ -1,5 +1,7 @@
 coign-gnss test mode, all codes
+.include $ROOT/circuit/lna_core.spice
 .include $ROOT/circuit/lna.spice
+.include $ROOT/circuit/balun_core.spice
 .include $ROOT/circuit/balun.spice
 .include $ROOT/circuit/gilbert.spice
 .include $ROOT/circuit/tia_amp.spice

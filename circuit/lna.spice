@@ -7,38 +7,12 @@ Cw_pad RFIN VSS 80f ; wire load estimate, 80 um pad and its route over substrate
 XESDP VDDLNA RFIN VSS diodevdd_2kv ; kit 2 kV diode to supply
 XESDN VDDLNA RFIN VSS diodevss_2kv ; kit 2 kV diode to ground
 
-* input match
-XCDC RFIN LG cap_cmim w=44.5u l=44.5u ; 3 pF DC block; more C slows the gate bias at wake-up
+* inductors
 XLG LG GATE ind_q10 l=17.6n ; tunes the input loop with the DC block and Cgs + Cex
-XCEX GATE SOURCE cap_cmim w=19u l=19u ; 0.55 pF, with Cgs near 0.67 pF for Q_in 1.5
 XLS SOURCE VSS ind_q10 l=0.8n ; gm Ls / C plus the coil losses give 50 ohm
-
-* cascode core
-XM1 DRAIN GATE SOURCE VSS sg13_lv_nmos w=100u l=0.13u ng=20 ; gm/ID 8.7, 3.5 mA, gm 30 mS, L min for fT
-XM2A OUT CAS DRAIN VSS sg13_lv_nmos w=110u l=0.13u ng=22 ; VGS at 3.5 mA within 40 mV of a 160 um cascode, keeps M1 saturated at slow_cold
-XM2B VDDSTEER CASB DRAIN VSS sg13_lv_nmos w=190u l=0.13u ng=38 ; k = 1.73 times M2A, a 9.3 dB step; k = 2 put the mode's NF at 14.1 dB at ss, 85 C, bcs
 XLD VDDLNA OUT ind_q10 l=5n ; drain tank, loss resistance near 500 ohm
-XCT OUT VSS cap_cmim w=31u l=31u ; 1.45 pF, tunes OUT to 1575.42 MHz with the balun load
 
-* gate bias
-XMB IB IB VSS VSS sg13_lv_nmos w=0.77u l=0.13u ; M1 density at 20 uA, 1:175; width set by simulation (narrow-width shift)
-XCIB IB VSS cap_cmim w=26u l=26u ; 1 pF, shorts the replica noise at RF
-XRB IB GATE VSS rppd w=0.5u l=19u b=0 ; 10 kohm, RC 43 ns at wcs with the DC block and Cgs + Cex
-
-* enable and cascode gate
-XINV1P OFF LNAON VDDLNA VDDLNA sg13_lv_pmos w=1u l=0.13u ; minimum logic
-XINV1N OFF LNAON VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; minimum logic
-XINV2P CAS OFF VDDLNA VDDLNA sg13_lv_pmos w=2u l=0.13u ; holds the cascode gate at VDDLNA
-XINV2N CAS OFF VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; pulls the cascode gate to VSS when off
-XCCAS CAS VSS cap_cmim w=26u l=26u ; 1 pF, RF ground of the cascode gate
-XMPD GATE OFF VSS VSS sg13_lv_nmos w=1u l=0.13u ; input gate to VSS when off
-
-* steering gate
-XINV3P LINOFF LNALIN VDDLNA VDDLNA sg13_lv_pmos w=1u l=0.13u ; minimum logic
-XINV3N LINOFF LNALIN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; minimum logic
-XINV4P CASB LINOFF VDDLNA VDDLNA sg13_lv_pmos w=2u l=0.13u ; holds the steering gate at VDDLNA
-XINV4N CASB LINOFF VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; holds the steering gate at VSS in the low-noise mode
-XCCASB CASB VSS cap_cmim w=26u l=26u ; 1 pF, RF ground of the steering gate
-XCSTEER VDDSTEER VSS cap_cmim w=58u l=58u ; 5 pF, returns the steered RF current on chip, 20 ohm at 1575.42 MHz
+* drawn core
+XCORE RFIN LG GATE SOURCE OUT LNAON LNALIN IB VDDLNA VDDSTEER VSS lna_core
 
 .ends lna
