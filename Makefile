@@ -44,8 +44,8 @@ build/model/frontend_analog.osdi: model/frontend_analog.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
-# drawn core: GDS of the leaves and iq_core, then their extracted netlists with merged fingers
-DRAWN := gilbert tia_amp tia_feedback iq_core
+# drawn leaves: GDS of the leaves and iq_core, then their extracted netlists with merged fingers
+DRAWN := gilbert tia_amp tia_feedback iq_core lna_core balun_core bias
 
 layout: setup
 	$(PYTHON) layout/draw.py

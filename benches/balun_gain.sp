@@ -10,7 +10,7 @@
 VLNA vddlna 0 {vdd}
 VSTEER vddsteer 0 {vdd}
 VBAL vddbal 0 {vdd}
-IBL 0 ibl 20u
+IBL 0 ibl 180u
 IBB 0 ibb 20u
 
 * enables from logic with a driver resistance

@@ -20,7 +20,7 @@ VLIN lin_drive 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
 RLIN lin_drive lin 1k
 
 * bias block: IB stops at 20 ns and its pull-down switch closes
-IBL 0 ibl pwl(0 20u 20n 20u 20.1n 0)
+IBL 0 ibl pwl(0 180u 20n 180u 20.1n 0)
 IBB 0 ibb pwl(0 20u 20n 20u 20.1n 0)
 VOFF off 0 pwl(0 0 20n 0 20.1n {vdd})
 XMPL ibl off 0 0 sg13_lv_nmos w=1u l=0.13u

@@ -17,7 +17,7 @@ XMPU PG EN VDDBIAS VDDBIAS sg13_lv_pmos w=0.5u l=0.13u           ; holds the PMO
 XMHB VHB ENB VDDBIAS VDDBIAS sg13_lv_pmos w=20u l=0.13u ng=4     ; short-L header stacks every PMOS output in power-down
 
 * block bias currents
-XMO1 IB_LNA PG VHB VHB sg13_lv_pmos w=8u l=1u                    ; 20 uA to the LNA
+XMO1 IB_LNA PG VHB VHB sg13_lv_pmos w=72u l=1u ng=9            ; 180 uA to the LNA replica, nine units of the 20 uA outputs
 XMO2 IB_BAL PG VHB VHB sg13_lv_pmos w=8u l=1u                    ; 20 uA to the balun
 XMO3 IB_MIXI PG VHB VHB sg13_lv_pmos w=8u l=1u                   ; 20 uA to the I mixer
 XMO4 IB_MIXQ PG VHB VHB sg13_lv_pmos w=8u l=1u                   ; 20 uA to the Q mixer
@@ -60,9 +60,4 @@ XMIP1 ITPI TG VHT VHT sg13_lv_pmos w=4u l=1u                     ; tester curren
 XMIP2 ITPQ TG VHT VHT sg13_lv_pmos w=4u l=1u                     ; tester current into the Q TIA P input
 XMIN1 ITNI PG VHT VHT sg13_lv_pmos w=4u l=1u                     ; 10 uA mid level into the I TIA N input
 XMIN2 ITNQ PG VHT VHT sg13_lv_pmos w=4u l=1u                     ; 10 uA mid level into the Q TIA N input
-
-* wire load estimates
-Cw_vcm VCM VSS 40f                                                ; wire load estimate, lines to both TIAs
-Cw_vblop VBLOP VSS 20f                                            ; wire load estimate
-Cw_vblon VBLON VSS 20f                                            ; wire load estimate
 .ends bias

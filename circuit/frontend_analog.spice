@@ -23,4 +23,9 @@ Cw_itpi ITPI VSS 20f                                   ; wire load estimate, lin
 Cw_itni ITNI VSS 20f                                   ; wire load estimate, line to the TIA
 Cw_itpq ITPQ VSS 20f                                   ; wire load estimate, line to the TIA
 Cw_itnq ITNQ VSS 20f                                   ; wire load estimate, line to the TIA
+
+* join estimates of the bias lines to the core
+Cw_vcm VCM VSS 40f                                     ; wire load estimate, lines to both TIAs
+Cw_vblop VBLOP VSS 20f                                 ; wire load estimate, line to both mixers
+Cw_vblon VBLON VSS 20f                                 ; wire load estimate, line to both mixers
 .ends frontend_analog

@@ -1,4 +1,4 @@
-"""Draw the core's leaves and iq_core into build/gds."""
+"""Draw the drawn leaves and iq_core into build/gds."""
 
 import argparse
 import importlib
@@ -14,7 +14,7 @@ sys.path.insert(0, str(HERE))
 
 import kit  # noqa: E402
 
-LEAVES = ["gilbert", "tia_amp", "tia_feedback"]
+LEAVES = ["gilbert", "tia_amp", "tia_feedback", "lna_core", "balun_core", "bias"]
 CELLS = LEAVES + ["iq_core"]
 
 
