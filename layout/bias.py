@@ -10,7 +10,7 @@ import kit
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
 
-# XMO1 is nine units of this width; a fault patch narrows them here and in the schematic
+# width of each of XMO1's nine units; the LNA bias fault narrows it here and in the schematic
 LNA_UNIT_WIDTH = "8u"
 
 UNITS = [(PMOS, {"w": LNA_UNIT_WIDTH, "l": "1u"})]
