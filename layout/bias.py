@@ -10,7 +10,7 @@ import kit
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
 
-# width of each of XMO1's nine units; the LNA bias fault narrows it here and in the schematic
+# XMO1's unit width, which the LNA bias fault narrows here and in the schematic
 LNA_UNIT_WIDTH = "8u"
 
 UNITS = [(PMOS, {"w": LNA_UNIT_WIDTH, "l": "1u"})]
@@ -23,6 +23,7 @@ PITCH = 0.6
 STUB = 0.16
 VIA_PAD = (0.26, 0.32)
 MID_PAD = 0.4
+BUS = 0.8
 GAP = 0.6
 SPINE_PITCH = 0.7
 SPINE_X0 = 1.6
@@ -37,6 +38,7 @@ RING_X = SPINE_X0 + len(SPINES) * SPINE_PITCH + 0.4
 
 # A unit is (name, model, w, l, ng, strip nets left to right, gate net); "*" is the row's ring net.
 # Every mirror unit keeps its drain on the left strip, so that current flows the same way in all of them.
+# XMM1's two units flank XMM0, and the tester pair sits beside them within the same dummies.
 DUMMY_N = ("dummy", NMOS, "2u", "1u", None, ["*", "*"], "*")
 NMOS_ROW = [
     DUMMY_N,
@@ -67,8 +69,8 @@ NMOS_SD = ["IBIAS", "PG", "ITEST", "TG", "ENB", "TSB", "IB_LNA", "IB_BAL", "IB_M
            "IB_TIAQ", "VBLO", "VBLOP", "VBLON", "VCM"]
 NMOS_GATES = ["IBIAS", "ITEST", "ENB", "TSB", "EN", "TESTON", "VBLO"]
 
-# Mirror row around the master diode XMP0: the I and Q outputs stand at equal distances on either side,
-# nearest the centre, and an extra dummy at the left end balances XMO1's ninth unit at the right end.
+# The mirror row is centred on the master diode XMP0. The I and Q outputs stand at equal distances either
+# side of it, nearest the centre, and a second dummy at the left end balances XMO1's ninth unit on the right.
 DUMMY_P = ("dummy", PMOS, "8u", "1u", None, ["*", "*"], "*")
 LNA = ("XMO1", PMOS, LNA_UNIT_WIDTH, "1u", None, ["IB_LNA", "*"], "PG")
 
@@ -87,7 +89,7 @@ MIRROR_ROW = [
 MIRROR_SD = ["VHB", "PG", "IB_LNA", "IB_BAL", "IB_TIAI", "IB_MIXI", "IB_MIXQ", "IB_TIAQ", "VBLO"]
 MIRROR_GATES = ["PG"]
 
-# test injectors, I to the left of the tester diode XMT2 and Q mirrored to its right
+# test injectors, I to the left of the tester diode XMT2 and Q in the mirror positions to its right
 DUMMY_T = ("dummy", PMOS, "4u", "1u", None, ["*", "*"], "*")
 
 
@@ -206,12 +208,18 @@ class Mos:
 
 
 class Row:
-    """One row of devices in its own tie ring, source/drain tracks below it and gate tracks above it."""
+    """One row of devices in its own tie ring, source/drain tracks below it and gate tracks above it.
 
-    def __init__(self, bias, name, y0, units, sd_nets, gate_nets, ring_net, well, extra=0.0):
-        self.bias, self.name, self.ring_net, self.well = bias, name, ring_net, well
-        self.sd_y = {net: y0 + RING + 0.6 + index * PITCH for index, net in enumerate(sd_nets)}
-        self.active_y = y0 + RING + 0.6 + (len(sd_nets) - 1) * PITCH + 0.75
+    A row with a `feed` takes its sources on a wide Metal2 bus instead of the ring, and that bus is fed at
+    the named device only, so that the source drop stays symmetric about it."""
+
+    def __init__(self, bias, y0, units, sd_nets, gate_nets, ring_net, well, extra=0.0, feed=None):
+        self.bias, self.ring_net, self.well, self.feed = bias, ring_net, well, feed
+        self.bus_y = y0 + RING + 0.85
+        self.bus_xs = []
+        floor = y0 + RING + (1.8 if feed else 0.6)
+        self.sd_y = {net: floor + index * PITCH for index, net in enumerate(sd_nets)}
+        self.active_y = floor + (len(sd_nets) - 1) * PITCH + 0.75
         tallest = max(float(unit[2][:-1]) / int(unit[4] or 1) for unit in units if not isinstance(unit, float))
         first_gate = self.active_y + tallest + 1.0
         self.gate_y = {net: first_gate + index * PITCH for index, net in enumerate(gate_nets)}
@@ -230,10 +238,9 @@ class Row:
             x = mos.x1 + GAP
         self.x1 = x - GAP + 0.8 + RING
 
-    def close(self, x1=None):
+    def close(self):
         """Draw the ring, the well and the implant, and wire every device."""
         bias = self.bias
-        self.x1 = max(self.x1, x1 or 0.0)
         bias.tap_ring(self.x0, self.y0, self.x1, self.y1, substrate=self.well is None)
         if self.well:
             bias.rect("nwell", self.x0 - 0.24, self.y0 - 0.24, self.x1 + 0.24, self.y1 + 0.24)
@@ -244,9 +251,33 @@ class Row:
             for x, net in zip(mos.strips, strips):
                 self.strip(x, mos.bottom, net)
             self.gate(mos, gate)
+        if self.feed:
+            self.source_bus()
+
+    def source_bus(self):
+        """The sources' bus, fed from the ring net's track through one Metal3 drop at the feed device's gate."""
+        bias = self.bias
+        half = BUS / 2
+        bias.rect("metal2", min(self.bus_xs) - 0.2, self.bus_y - half, max(self.bus_xs) + 0.2, self.bus_y + half)
+        mos = next(mos for name, mos, _, _ in self.devices if name == self.feed)
+        x = sum(mos.fingers[0]) / 2
+        y = self.sd_y[self.ring_net]
+        bias.via(x, y, "metal2", "metal3")
+        bias.via(x, self.bus_y, "metal2", "metal3")
+        bias.rect("metal3", x - TRACK / 2, self.bus_y, x + TRACK / 2, y)
+        bias.track(self.ring_net, y, x)
+
+        # tie the well ring to the same track
+        ring_x = self.x0 + RING / 2
+        bias.via(ring_x, y, "metal1", "metal2")
 
     def strip(self, x, bottom, net):
         bias = self.bias
+        if net == "*" and self.feed:
+            bias.rect("metal1", x - STUB / 2, self.bus_y, x + STUB / 2, bottom + 0.05)
+            bias.via(x, self.bus_y, "metal1", "metal2")
+            self.bus_xs.append(x)
+            return
         if net == "*":
             bias.rect("metal1", x - STUB / 2, self.y0 + RING - 0.1, x + STUB / 2, bottom + 0.05)
             return
@@ -275,12 +306,6 @@ class Row:
         bias.via(x, y, "metal1", "metal2")
         bias.track(net, y, x)
 
-    def ring_tap(self, net, y):
-        """Tie the ring to a track on its left side."""
-        x = self.x0 + RING / 2
-        self.bias.via(x, y, "metal1", "metal2")
-        self.bias.track(net, y, x)
-
 
 def spine_x(net):
     return SPINE_X0 + SPINES.index(net) * SPINE_PITCH
@@ -292,46 +317,25 @@ def resistor(bias, length, x, y):
     return (x - 0.28, y), (x + length + 0.28, y)
 
 
-def build():
-    bias = Bias()
+def draw_vcm(bias, nmos):
+    """XRCM along the top of the NMOS ring and XCCM over the NMOS row; returns the landing's right edge."""
+    print("bias: XRCM and XCCM")
 
-    # place the rows bottom up
-    print("bias: NMOS row with the master and tester mirrors")
-    nmos = Row(bias, "nmos", 0.6, NMOS_ROW, NMOS_SD, NMOS_GATES, "VSS", None, extra=1.4)
-    print("bias: PMOS mirror row around XMP0")
-    mirror = Row(bias, "mirror", nmos.y1 + WELL_GAP, MIRROR_ROW, MIRROR_SD, MIRROR_GATES, "VHB", "nwell")
-    print("bias: test injectors")
-    injectors = Row(bias, "injectors", mirror.y1 + WELL_GAP + 0.5, INJECTOR_ROW, INJECTOR_SD, INJECTOR_GATES,
-                    "VHT", "nwell")
-    print("bias: supply well with headers and gate returns")
-    supply = Row(bias, "supply", injectors.y1 + WELL_GAP + 0.5, SUPPLY_ROW, SUPPLY_SD, SUPPLY_GATES,
-                 "VDDBIAS", "nwell")
-    width = max(row.x1 for row in (nmos, mirror, injectors, supply))
-
-    # leave room for the MIM's top-plate landing right of the NMOS ring
-    nmos.close()
-    mirror.close()
-    injectors.close()
-    supply.close()
-    mirror.ring_tap("VHB", mirror.sd_y["VHB"])
-    injectors.ring_tap("VHT", injectors.sd_y["VHT"])
-
-    # VCM resistor along the top of the NMOS ring, VSS end tied to the ring
+    # tie the resistor's VSS end to the ring and its VCM end to a track
     res_y = nmos.extra_y + 0.5
     vcm_head, vss_head = resistor(bias, 31, nmos.x0 + RING + 1.2, res_y)
     bias.rect("metal1", vss_head[0] - 0.15, res_y, vss_head[0] + 0.15, nmos.y1 - RING + 0.1)
     bias.via(*vcm_head, "metal1", "metal2")
     bias.track("VCM", res_y, vcm_head[0])
 
-    # XCCM over the NMOS row, bottom plate on the VSS rail
-    print("bias: XCCM and its plates")
+    # place the MIM with its bottom plate over the VSS rail
     mim_x, mim_y = nmos.x1 - 26.6, 1.0
     kit.place(bias.top, kit.device("cap_cmim", w="26u", l="26u"), mim_x, mim_y)
     for index in range(5):
         x = mim_x + 2.0 + 5.5 * index
         kit.via(bias.top, x, 0.1, x + 1.0, 1.1, "metal3", "metal5")
 
-    # top plate out to an island beyond the ring, down to the VCM track
+    # bring the top plate out to an island beyond the ring, down to the VCM track
     island = nmos.x1 + 2.2
     vcm_y = nmos.sd_y["VCM"]
     bias.rect("topmetal1", mim_x + 24.8, vcm_y - 0.82, island + 0.82, vcm_y + 0.82)
@@ -339,9 +343,11 @@ def build():
     bias.square("metal5", island, vcm_y, 0.9)
     bias.square("topvia1", island, vcm_y, 0.42)
     bias.track("VCM", vcm_y, island)
-    width = max(width, island + 1.2)
+    return island + 1.2
 
-    # tracks out to their spines, or to the left edge for a port
+
+def draw_tracks(bias):
+    """Every track out to its net's spine, and one track of each port on to the left edge."""
     print("bias: tracks, spines and ports")
     spans = {}
     labelled = set()
@@ -366,7 +372,27 @@ def build():
     for net, (low, high) in spans.items():
         bias.rect("metal3", spine_x(net) - TRACK / 2, low - TRACK / 2, spine_x(net) + TRACK / 2, high + TRACK / 2)
 
-    # rails and their ties to the outer rings
+
+def build():
+    bias = Bias()
+
+    # place the rows bottom up
+    print("bias: NMOS row with the master and tester mirrors")
+    nmos = Row(bias, 0.6, NMOS_ROW, NMOS_SD, NMOS_GATES, "VSS", None, extra=1.4)
+    print("bias: PMOS mirror row around XMP0")
+    mirror = Row(bias, nmos.y1 + WELL_GAP, MIRROR_ROW, MIRROR_SD, MIRROR_GATES, "VHB", "nwell", feed="XMP0")
+    print("bias: test injectors around XMT2")
+    injectors = Row(bias, mirror.y1 + WELL_GAP + 0.5, INJECTOR_ROW, INJECTOR_SD, INJECTOR_GATES, "VHT", "nwell",
+                    feed="XMT2")
+    print("bias: supply well with headers, pull-ups and gate returns")
+    supply = Row(bias, injectors.y1 + WELL_GAP + 0.5, SUPPLY_ROW, SUPPLY_SD, SUPPLY_GATES, "VDDBIAS", "nwell")
+    rows = [nmos, mirror, injectors, supply]
+    for row in rows:
+        row.close()
+    width = max([row.x1 for row in rows] + [draw_vcm(bias, nmos)])
+    draw_tracks(bias)
+
+    # draw the rails and tie the outer rings to them
     height = supply.y1 + 1.5
     bias.rect("metal3", 0, 0, width, 1.2)
     bias.rect("metal3", 0, height - 2.0, width, height)
