@@ -1,6 +1,7 @@
 """CG/CS active balun core."""
 
 import functools
+import math
 
 import gdstk
 
@@ -15,42 +16,44 @@ UNITS = [
     ("rppd", {"w": "5u", "l": "5.5u", "b": "0"}),
 ]
 
-WIDTH = 100.0
-HEIGHT = 89.6
+WIDTH = 111.8
+HEIGHT = 59.0
 RAIL = 2.0
-VDD_RAIL = 87.0
+VDD_RAIL = 56.4
 
-# MIM columns and slots, lower-left MIM corners
-LEFT_MIM_X, RIGHT_MIM_X = 3.0, 73.0
-SLOT_Y = [3.0, 31.5, 60.0]
-LEFT_ISLAND_X, RIGHT_ISLAND_X = 30.5, 71.5
+# MIM slots: four columns in two rows, lower-left MIM corners; the core takes the upper middle
+COLUMN_X = [1.0, 31.6, 54.2, 84.8]
+ROW_Y = [3.0, 31.4]
+
+# top-plate islands in the channels between the columns
+CHANNEL_X = [28.5, 30.1, 52.7, 83.3]
 
 # transistor rows
-CENTRE = 51.0
-ROW_X = 43.45
-MAIN_Y = 64.0
-CASCODE_Y = 70.2
+CENTRE = 55.9
+ROW_X = CENTRE - 7.55
+MAIN_Y = 33.4
+CASCODE_Y = 39.6
 DEVICE_GAP, DUMMY_GAP = 1.2, 0.5
 RING = 0.6
 
 # load stripes: dummy, A, B, B, A, dummy
 STRIPE_PITCH, STRIPE_W = 5.9, 5.0
 STRIPE_X0 = CENTRE - (5 * STRIPE_PITCH + STRIPE_W) / 2
-STRIPE_Y = 81.6
+STRIPE_Y = 51.0
 STRIPE_NETS = ["VDDBAL", "OUTP", "OUTN", "OUTN", "OUTP", "VDDBAL"]
-OUTN_TRACK, OUTP_TRACK = 78.7, 80.0
+OUTN_TRACK, OUTP_TRACK = 48.1, 49.4
 OUTP_PORT_X, OUTN_PORT_X = CENTRE - 4.0, CENTRE + 4.0
 DROP, RISER = 1.6, 1.3
 
-# bias resistors and inverters
-XRBG_X, XRBS_X, BIAS_Y = 35.0, 66.0, 38.0
-INVERTER_X, INVERTER_Y = 60.0, 22.0
+# bias resistors between XCS and the rows, enable inverters beside the ring
+RESISTOR_X, XRBG_Y, XRBS_Y = 31.8, 23.5, 26.0
+INVERTER_X, INVERTER_Y = 70.0, 33.6
 
-# trunks in the channels beside the MIM columns
-GBIAS_X, GCS_X, CAS_X, VDD_X = 31.8, 69.0, 70.2, 67.6
-SOURCE_Y = 61.5
-GCS_PLATE_X = 74.0
-VSS_STRAPS = [45.0, 57.0]
+# trunks and long lines
+GBIAS_X, GCS_X, CAS_X, VDD_X = CHANNEL_X[0], 66.0, CHANNEL_X[3], 76.0
+SOURCE_Y, GCS_Y = 31.4, 30.2
+GCS_PLATE_X = 86.0
+VSS_STRAPS = [48.0, 61.0]
 
 
 def rect(cell, layer, x0, y0, x1, y1):
@@ -118,8 +121,6 @@ class Mos:
         self.cell = cell
         self.strips = sorted(round(x + (a + c) / 2, 3) for a, _, c, _ in found[kit.LAYER["metal1"]])
         self.fingers = sorted((round(x + a, 3), round(x + c, 3)) for a, _, c, _ in found[kit.LAYER["gatpoly"]])
-        self.x0 = x
-        self.x1 = x + max(c for _, _, c, _ in found[kit.LAYER["activ"]])
         self.bottom = y
         self.top = y + max(d for _, _, _, d in found[kit.LAYER["activ"]])
 
@@ -241,14 +242,15 @@ def draw_rows(cell):
     for x in VSS_STRAPS:
         kit.via(cell, x - 1.0, ring_y0, x + 1.0, ring_y0 + RING, "metal1", "metal3")
         rect(cell, "metal3", x - 1.0, 0, x + 1.0, ring_y0 + RING)
-    return {"gbias_y": gbias_y, "gcs_y": gcs_y, "cas_y": cas_y, "ib": (ib_x, ib_y), "outputs": outputs}
+    return {"gbias_y": gbias_y, "gcs_y": gcs_y, "cas_y": cas_y, "ib": (ib_x, ib_y), "outputs": outputs,
+            "ring_right": ring_x1 - RING}
 
 
 def draw_loads(cell, outputs):
     print("balun_core: rppd loads as one ABBA stripe group with dummies")
     stripe = kit.device("rppd", w="5u", l="5.5u", b="0")
     heads = []
-    for index, net in enumerate(STRIPE_NETS):
+    for index in range(len(STRIPE_NETS)):
         x = STRIPE_X0 + index * STRIPE_PITCH
         kit.place(cell, stripe, x, STRIPE_Y)
         heads.append(x + STRIPE_W / 2)
@@ -258,7 +260,7 @@ def draw_loads(cell, outputs):
     # supply heads onto the VDDBAL rail
     kit.via(cell, STRIPE_X0 + 0.02, top_head - 0.2, STRIPE_X0 + 5 * STRIPE_PITCH + STRIPE_W - 0.02, top_head + 0.2,
             "metal1", "metal3")
-    for index, x in enumerate(heads):
+    for x in heads:
         kit.via(cell, x - 2.4, bottom_head - 0.15, x + 2.4, bottom_head + 0.15, "metal1", "metal2")
 
     # tie the dummy stripes to VDDBAL at both ends
@@ -300,91 +302,92 @@ def top_plate(cell, x, y, plate_x, low="metal3"):
 
 
 def draw_caps(cell, nets):
-    print("balun_core: MIMs in two columns, VSS plates tied to the rail")
+    print("balun_core: MIMs in two rows, VSS plates tied to the rail")
     big = kit.device("cap_cmim", w="26u", l="26u")
     small = kit.device("cap_cmim", w="18u", l="18u")
-    kit.place(cell, big, LEFT_MIM_X, SLOT_Y[0])          # XCBG
-    kit.place(cell, small, LEFT_MIM_X + 8.0, SLOT_Y[1] + 8.0)  # XCS
-    kit.place(cell, big, LEFT_MIM_X, SLOT_Y[2])          # XCIN
-    kit.place(cell, big, RIGHT_MIM_X, SLOT_Y[0])         # XCIB
-    kit.place(cell, big, RIGHT_MIM_X, SLOT_Y[1])         # XCCAS
-    kit.place(cell, big, RIGHT_MIM_X, SLOT_Y[2])         # XCG
-    left_edge, right_edge = LEFT_MIM_X + 26.0, RIGHT_MIM_X
+    lower = [(big, 26.0), (small, 18.0), (big, 26.0), (big, 26.0)]  # XCBG, XCS, XCIB, XCCAS
+    for x, (device, side) in zip(COLUMN_X, lower):
+        kit.place(cell, device, x, ROW_Y[0])
+    kit.place(cell, big, COLUMN_X[0], ROW_Y[1])  # XCIN
+    kit.place(cell, big, COLUMN_X[3], ROW_Y[1])  # XCG
 
-    # join the VSS bottom plates and drop them onto the rail
-    rect(cell, "metal5", LEFT_MIM_X + 10.0, SLOT_Y[0] + 26.0, LEFT_MIM_X + 24.0, SLOT_Y[1] + 8.0)
-    rect(cell, "metal5", RIGHT_MIM_X + 8.0, SLOT_Y[0] + 26.0, RIGHT_MIM_X + 24.0, SLOT_Y[1])
-    for x0 in (LEFT_MIM_X, RIGHT_MIM_X):
-        rect(cell, "metal5", x0 - 0.6, 0, x0 + 26.6, SLOT_Y[0])
-        for step in range(6):
-            x = x0 + 1.0 + 4.8 * step
-            kit.via(cell, x, 0.4, x + 1.6, 1.6, "metal3", "metal5")
+    # drop the VSS bottom plates of the lower row onto the rail
+    for x, (_, side) in zip(COLUMN_X, lower):
+        rect(cell, "metal5", x - 0.6, 0, x + side + 0.6, ROW_Y[0])
+        count = int(side / 4.8)
+        for step in range(count):
+            left = x + side / 2 + (step - (count - 1) / 2) * 4.8 - 0.8
+            kit.via(cell, left, 0.4, left + 1.6, 1.6, "metal3", "metal5")
 
-    # GBIAS: XCBG top plate to its trunk
-    y = SLOT_Y[0] + 24.5
-    top_plate(cell, LEFT_ISLAND_X, y, left_edge - 1.0)
-    hline(cell, "metal3", LEFT_ISLAND_X, GBIAS_X, y, 0.4)
-    vline(cell, "metal3", GBIAS_X, y, nets["gbias_y"], 0.4)
+    # tie XCBG's top plate to the GBIAS trunk
+    top_plate(cell, GBIAS_X, ROW_Y[0] + 24.5, COLUMN_X[0] + 25.0)
+    vline(cell, "metal3", GBIAS_X, XRBG_Y, nets["gbias_y"], 0.4)
     stack(cell, GBIAS_X, nets["gbias_y"], "metal2", "metal3")
 
-    # SOURCE: XCS top plate, XCIN bottom plate, XCG top plate and the port
-    y = SLOT_Y[1] + 8.0 + 16.5
-    top_plate(cell, LEFT_ISLAND_X, y, left_edge - 1.0, "metal4")
-    vline(cell, "metal4", LEFT_ISLAND_X, y, SOURCE_Y, 0.8)
-    hline(cell, "metal4", 0.4, RIGHT_ISLAND_X, SOURCE_Y, 0.8)
-    kit.via(cell, left_edge - 2.0, SOURCE_Y - 0.4, left_edge - 0.5, SOURCE_Y + 0.4, "metal4", "metal5")
-    top_plate(cell, RIGHT_ISLAND_X, SOURCE_Y, right_edge + 1.0, "metal4")
+    # join the SOURCE plates and the port
+    # The port line runs under XCIN, whose bottom plate is SOURCE too, so it adds no coupling there.
+    xcs_y = ROW_Y[0] + 16.0
+    top_plate(cell, CHANNEL_X[1], xcs_y, COLUMN_X[1] + 1.0, "metal4")
+    vline(cell, "metal4", CHANNEL_X[1], xcs_y, SOURCE_Y, 0.8)
+    rect(cell, "metal4", 0, SOURCE_Y - 0.4, CHANNEL_X[3], SOURCE_Y + 0.4)
+    kit.via(cell, COLUMN_X[0] + 24.5, SOURCE_Y - 0.4, COLUMN_X[0] + 26.0, SOURCE_Y + 0.4, "metal4", "metal5")
+    xcg_y = SOURCE_Y + 1.2
+    top_plate(cell, CHANNEL_X[3], xcg_y, COLUMN_X[3] + 1.0, "metal4")
+    vline(cell, "metal4", CHANNEL_X[3], SOURCE_Y, xcg_y, 0.8)
     kit.label(cell, "metal4", "SOURCE", 0.4, SOURCE_Y)
 
-    # IN: XCIN top plate out to the left edge
-    y = SLOT_Y[2] + 24.0
-    top_plate(cell, 1.5, y, LEFT_MIM_X + 1.0)
-    rect(cell, "metal3", 0, y - 0.6, 1.7, y + 0.6)
+    # bring XCIN's top plate out to the IN port
+    y = ROW_Y[1] + 18.6
+    top_plate(cell, CHANNEL_X[0], y, COLUMN_X[0] + 25.0)
+    rect(cell, "metal3", 0, y - 0.3, CHANNEL_X[0], y + 0.3)
+    rect(cell, "metal3", 0, y - 0.6, 1.2, y + 0.6)
     kit.label(cell, "metal3", "IN", 0.6, y)
 
-    # GCS: XCG bottom plate over Metal4 to its trunk
-    vline(cell, "metal3", GCS_X, nets["gcs_y"], nets["xrbs_top"], 0.4)
-    stack(cell, GCS_X, nets["gcs_y"], "metal2", "metal4")
-    hline(cell, "metal4", GCS_X, GCS_PLATE_X, nets["gcs_y"], 0.4)
-    kit.via(cell, GCS_PLATE_X - 0.5, nets["gcs_y"] - 0.5, GCS_PLATE_X + 0.5, nets["gcs_y"] + 0.5, "metal4", "metal5")
+    # join the CS gate, XRBS and XCG's bottom plate on GCS
+    # The GCS line runs beside the SOURCE line, which is in parallel with XCG and harmless.
+    head = (RESISTOR_X - 0.28, XRBS_Y)
+    stack(cell, *head, "metal1", "metal4")
+    vline(cell, "metal4", head[0], head[1], GCS_Y, 0.4)
+    hline(cell, "metal4", head[0], GCS_PLATE_X, GCS_Y, 0.4)
+    vline(cell, "metal4", GCS_PLATE_X, GCS_Y, SOURCE_Y, 0.4)
+    kit.via(cell, GCS_PLATE_X - 0.5, SOURCE_Y - 0.4, GCS_PLATE_X + 0.5, SOURCE_Y + 0.4, "metal4", "metal5")
+    stack(cell, GCS_X, nets["gcs_y"], "metal2", "metal3")
+    vline(cell, "metal3", GCS_X, GCS_Y, nets["gcs_y"], 0.4)
+    stack(cell, GCS_X, GCS_Y, "metal3", "metal4")
 
-    # CAS: XCCAS top plate onto the cascode gate trunk
-    y = SLOT_Y[1] + 24.5
-    top_plate(cell, RIGHT_ISLAND_X, y, right_edge + 1.0)
-    hline(cell, "metal3", CAS_X, RIGHT_ISLAND_X, y, 0.4)
+    # tie XCCAS's top plate to the cascode gate trunk
+    y = ROW_Y[0] + 24.5
+    top_plate(cell, CAS_X, y, COLUMN_X[3] + 1.0)
+    vline(cell, "metal3", CAS_X, y, nets["cas_y"], 0.4)
+    stack(cell, CAS_X, nets["cas_y"], "metal2", "metal3")
 
-    # IB: XCIB top plate, the bias line and the port
-    y = SLOT_Y[0] + 24.5
-    top_plate(cell, RIGHT_ISLAND_X, y, right_edge + 1.0)
-    vline(cell, "metal3", RIGHT_ISLAND_X, y, nets["ib_line"], 0.4)
-    stack(cell, RIGHT_ISLAND_X, nets["ib_line"], "metal2", "metal3")
-    rect(cell, "metal3", RIGHT_ISLAND_X, y - 0.2, WIDTH, y + 0.2)
-    rect(cell, "metal3", WIDTH - 1.2, y - 0.6, WIDTH, y + 0.6)
-    kit.label(cell, "metal3", "IB", WIDTH - 0.6, y)
+    # join XCIB's top plate, the replica and the IB port at the bottom edge
+    top_plate(cell, CHANNEL_X[2], y, COLUMN_X[2] + 1.0)
+    ib_x, ib_y = nets["ib"]
+    vline(cell, "metal3", ib_x, y, ib_y, 0.4)
+    hline(cell, "metal3", CHANNEL_X[2], ib_x, y, 0.4)
+    rect(cell, "metal4", CHANNEL_X[2] - 0.2, 0, CHANNEL_X[2] + 0.2, y)
+    kit.label(cell, "metal4", "IB", CHANNEL_X[2], 0.5)
 
 
 def draw_bias(cell, nets):
-    print("balun_core: bias resistors and the IB line")
+    print("balun_core: bias resistors over XCS")
     resistor = kit.device("rppd", w="0.5u", l="19u", b="0")
-    bottom, top = BIAS_Y - 0.28, BIAS_Y + 19.28
-    for x in (XRBG_X, XRBS_X):
-        kit.place(cell, resistor, x, BIAS_Y)
-        stack(cell, x + 0.25, bottom, "metal1", "metal2")
-        stack(cell, x + 0.25, top, "metal1", "metal2")
+    for y in (XRBG_Y, XRBS_Y):
+        kit.place(cell, resistor, RESISTOR_X, y + 0.25, rotation=-math.pi / 2)
+    left, right = RESISTOR_X - 0.28, RESISTOR_X + 19.28
 
-    # IB line under the rows, tied to the replica and both resistors
-    hline(cell, "metal2", XRBG_X + 0.25, RIGHT_ISLAND_X, bottom, 0.3)
-    ib_x, ib_y = nets["ib"]
-    vline(cell, "metal3", ib_x, bottom, ib_y, 0.3)
-    stack(cell, ib_x, bottom, "metal2", "metal3")
+    # XRBG to the GBIAS trunk
+    stack(cell, left, XRBG_Y, "metal1", "metal2")
+    hline(cell, "metal2", GBIAS_X, left, XRBG_Y, 0.3)
+    stack(cell, GBIAS_X, XRBG_Y, "metal2", "metal3")
 
-    # resistor tops to the GBIAS and GCS trunks
-    hline(cell, "metal2", GBIAS_X, XRBG_X + 0.25, top, 0.3)
-    stack(cell, GBIAS_X, top, "metal2", "metal3")
-    hline(cell, "metal2", XRBS_X + 0.25, GCS_X, top, 0.3)
-    stack(cell, GCS_X, top, "metal2", "metal3")
-    nets["ib_line"] = bottom
-    nets["xrbs_top"] = top
+    # join both IB ends and take them to the IB line
+    for y in (XRBG_Y, XRBS_Y):
+        stack(cell, right, y, "metal1", "metal2")
+    vline(cell, "metal2", right, XRBG_Y, XRBS_Y, 0.3)
+    hline(cell, "metal2", right, CHANNEL_X[2], XRBS_Y, 0.3)
+    stack(cell, CHANNEL_X[2], XRBS_Y, "metal2", "metal4")
 
 
 def inverter(cell, x, y, pmos_width):
@@ -404,7 +407,7 @@ def inverter(cell, x, y, pmos_width):
     return (x - 0.3, middle), (x + 0.66, middle)
 
 
-def draw_enable(cell):
+def draw_enable(cell, ring_right):
     print("balun_core: enable inverters")
     first_gate, first_drain = inverter(cell, INVERTER_X, INVERTER_Y, "1u")         # XINV1P, XINV1N
     second_gate, second_drain = inverter(cell, INVERTER_X + 2.2, INVERTER_Y, "2u")  # XINV2P, XINV2N
@@ -412,11 +415,10 @@ def draw_enable(cell):
     # OFF from the first drains to the second gate
     hline(cell, "metal1", first_drain[0], second_gate[0], first_drain[1], 0.3)
 
-    # ON in from the right edge on Metal4
+    # ON down from the top edge on Metal4, clear of the output tracks
     stack(cell, *first_gate, "metal1", "metal4")
-    hline(cell, "metal4", first_gate[0], WIDTH, first_gate[1], 0.3)
-    rect(cell, "metal4", WIDTH - 1.2, first_gate[1] - 0.6, WIDTH, first_gate[1] + 0.6)
-    kit.label(cell, "metal4", "ON", WIDTH - 0.6, first_gate[1])
+    rect(cell, "metal4", first_gate[0] - 0.2, first_gate[1], first_gate[0] + 0.2, HEIGHT)
+    kit.label(cell, "metal4", "ON", first_gate[0], HEIGHT - 0.5)
 
     # CAS from the second drains to its trunk
     x, y = second_drain
@@ -424,11 +426,10 @@ def draw_enable(cell):
     hline(cell, "metal2", x, CAS_X, y, 0.3)
     stack(cell, CAS_X, y, "metal2", "metal3")
 
-    # substrate tap and VSS strap
+    # substrate tap, tied to the ring in Metal1
     x0, x1 = INVERTER_X - 0.6, INVERTER_X + 3.6
     tap(cell, x0, INVERTER_Y - 1.1, x1, INVERTER_Y - 0.5)
-    kit.via(cell, x0 + 0.5, INVERTER_Y - 1.1, x0 + 1.5, INVERTER_Y - 0.5, "metal1", "metal3")
-    rect(cell, "metal3", x0 + 0.5, 0, x0 + 1.5, INVERTER_Y - 0.5)
+    rect(cell, "metal1", ring_right, INVERTER_Y - 1.1, x0, INVERTER_Y - 0.5)
 
     # well, well tap and VDDBAL trunk
     rect(cell, "nwell", x0 - 0.3, INVERTER_Y + 0.81, x1 + 0.3, INVERTER_Y + 5.2)
@@ -445,11 +446,7 @@ def draw():
     draw_loads(cell, nets["outputs"])
     draw_bias(cell, nets)
     draw_caps(cell, nets)
-    draw_enable(cell)
-
-    # cascode gate trunk
-    vline(cell, "metal3", CAS_X, INVERTER_Y + 0.81, nets["cas_y"], 0.4)
-    stack(cell, CAS_X, nets["cas_y"], "metal2", "metal3")
+    draw_enable(cell, nets["ring_right"])
 
     print("balun_core: rails")
     rect(cell, "metal3", 0, 0, WIDTH, RAIL)
