@@ -30,10 +30,10 @@ CHANNEL_X = [28.5, 30.1, 52.7, 83.3]
 
 # transistor rows
 CENTRE = 55.9
-ROW_X = CENTRE - 7.55
+ROW_X = CENTRE - 7.3
 MAIN_Y = 33.4
 CASCODE_Y = 39.6
-DEVICE_GAP, DUMMY_GAP = 1.2, 0.5
+DEVICE_GAP, DUMMY_GAP = 1.2, 0.25
 RING = 0.6
 
 # load stripes: dummy, A, B, B, A, dummy
