@@ -18,7 +18,7 @@ UNITS = [
 ]
 
 WIDTH = 120.0
-HEIGHT = 113.0
+HEIGHT = 112.6
 PITCH = 0.51
 FINGER = 5.0
 CUT = 0.19
@@ -33,15 +33,16 @@ Y1 = 29.3
 DRAIN_BAR = (Y1 + FINGER + 0.2, Y1 + FINGER + 0.96)
 Y2 = DRAIN_BAR[1] + 0.2
 RING = (49.3, 27.4, 83.6, 42.74)
-
-# Metal2 bars over the fingers, kept narrow because each crossing of a DRAIN strip loads DRAIN
-SOURCE_BAR = (Y1 + 0.3, Y1 + 2.3)
-IB_BAR = (Y1 + 2.7, Y1 + 4.7)
-OUT_BAR = (Y2 + 0.3, Y2 + 1.7)
-STEER_BAR = (Y2 + 3.3, Y2 + 4.7)
 RING_WIDTH = 0.44
 
-# M2 drains left to right, one per shared drain strip: A on OUT, B on VDDSTEER, mirrored about the middle
+# bars across the fingers, Metal2 doubled in Metal3
+SOURCE_BAR = (Y1 + 0.3, Y1 + 2.3)
+IB_BAR = (Y1 + 2.7, Y1 + 4.7)
+OUT_BAR = (Y2 + 0.3, Y2 + 2.3)
+STEER_BAR = (Y2 + 2.7, Y2 + 4.7)
+
+# M2 drain strips left to right, A for OUT and B for VDDSTEER, mirrored about the middle;
+# the end strips serve one finger each and every other strip two
 M2_DRAINS = "ABABBABBABBABBABABBABBABBABBABA"
 
 # gate tracks above the cascodes and the logic bundle to their right
@@ -74,12 +75,8 @@ XCCASB_AT = (91.6, 54.0)
 XCIB_AT = (63.0, 82.6)
 
 
-def rect(cell, layer, x0, y0, x1, y1):
-    kit.rect(cell, layer, x0, y0, x1, y1)
-
-
 def square(cell, layer, x, y, size):
-    rect(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+    kit.rect(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
 def stack(cell, x, y, low, high, half=0.2):
@@ -92,16 +89,16 @@ def stack(cell, x, y, low, high, half=0.2):
 
 
 def hline(cell, layer, x0, x1, y, width=TRACK):
-    rect(cell, layer, min(x0, x1) - width / 2, y - width / 2, max(x0, x1) + width / 2, y + width / 2)
+    kit.rect(cell, layer, min(x0, x1) - width / 2, y - width / 2, max(x0, x1) + width / 2, y + width / 2)
 
 
 def vline(cell, layer, x, y0, y1, width=TRACK):
-    rect(cell, layer, x - width / 2, min(y0, y1) - width / 2, x + width / 2, max(y0, y1) + width / 2)
+    kit.rect(cell, layer, x - width / 2, min(y0, y1) - width / 2, x + width / 2, max(y0, y1) + width / 2)
 
 
 def via_column(cell, x, y0, y1):
     """Via1 cuts up a PCell strip between two heights, on a Metal1 strip widened to hold them."""
-    rect(cell, "metal1", x - 0.105, y0, x + 0.105, y1)
+    kit.rect(cell, "metal1", x - 0.105, y0, x + 0.105, y1)
     count = int((y1 - y0 - 0.1 - CUT) / 0.48) + 1
     start = (y0 + y1) / 2 - (count - 1) * 0.24
     for index in range(count):
@@ -123,7 +120,7 @@ def plate_drop(cell, x0, y0, x1, y1, low, tab):
     """A MIM top plate brought down: a TopMetal1 tab onto a Metal5 island, stacked down to metal `low`."""
     kit.via(cell, x0, y0, x1, y1, low, "metal5")
     top_via(cell, x0, y0, x1, y1)
-    rect(cell, "topmetal1", *tab)
+    kit.rect(cell, "topmetal1", *tab)
 
 
 def contacts(cell, x0, y0, x1, y1, pitch=0.36):
@@ -139,15 +136,15 @@ def contacts(cell, x0, y0, x1, y1, pitch=0.36):
 
 
 def ptap(cell, x0, y0, x1, y1):
-    rect(cell, "activ", x0, y0, x1, y1)
-    rect(cell, "psd", x0 - 0.1, y0 - 0.1, x1 + 0.1, y1 + 0.1)
-    rect(cell, "metal1", x0, y0, x1, y1)
+    kit.rect(cell, "activ", x0, y0, x1, y1)
+    kit.rect(cell, "psd", x0 - 0.1, y0 - 0.1, x1 + 0.1, y1 + 0.1)
+    kit.rect(cell, "metal1", x0, y0, x1, y1)
     contacts(cell, x0, y0, x1, y1)
 
 
 def ntap(cell, x0, y0, x1, y1):
-    rect(cell, "activ", x0, y0, x1, y1)
-    rect(cell, "metal1", x0, y0, x1, y1)
+    kit.rect(cell, "activ", x0, y0, x1, y1)
+    kit.rect(cell, "metal1", x0, y0, x1, y1)
     contacts(cell, x0, y0, x1, y1)
 
 
@@ -171,16 +168,12 @@ def finger_x(x0, index):
 
 def poly_head(cell, centre, y0, y1):
     """A contacted poly head 0.3 um wide under or over one finger end."""
-    rect(cell, "gatpoly", centre - 0.15, y0, centre + 0.15, y1)
+    kit.rect(cell, "gatpoly", centre - 0.15, y0, centre + 0.15, y1)
     square(cell, "cont", centre, (y0 + y1) / 2, 0.16)
 
 
 def mim(cell, side, corner):
     kit.place(cell, kit.device("cap_cmim", w=f"{side}u", l=f"{side}u"), *corner)
-
-
-def label(cell, metal, name, x, y):
-    kit.label(cell, metal, name, x, y)
 
 
 def draw_input_row(cell):
@@ -194,10 +187,10 @@ def draw_input_row(cell):
 
     # join M1's 20 gates with one poly bar under the row
     first, last = finger_x(X1, 1)[0], finger_x(X1, 20)[1]
-    rect(cell, "gatpoly", first - 0.1, gate_low, last + 0.1, gate_high)
+    kit.rect(cell, "gatpoly", first - 0.1, gate_low, last + 0.1, gate_high)
     for index in range(1, 21):
         square(cell, "cont", sum(finger_x(X1, index)) / 2, Y1 - 0.35, 0.16)
-    rect(cell, "metal1", first - 0.08, pad_low, last + 0.08, pad_high)
+    kit.rect(cell, "metal1", first - 0.08, pad_low, last + 0.08, pad_high)
     count = int((last - first - 0.3) / 0.48) + 1
     for index in range(count):
         square(cell, "via1", (first + last) / 2 + (index - (count - 1) / 2) * 0.48, Y1 - 0.35, CUT)
@@ -205,9 +198,9 @@ def draw_input_row(cell):
     # tie M1's end dummies to SOURCE
     for finger, strip, x0, x1 in ((0, 0, X1 + 0.07, X1 + 0.58), (21, 22, X1 + 10.95, X1 + 11.45)):
         poly_head(cell, sum(finger_x(X1, finger)) / 2, gate_low, gate_high)
-        rect(cell, "metal1", x0, pad_low, x1, pad_high)
+        kit.rect(cell, "metal1", x0, pad_low, x1, pad_high)
         sx = strip_x(X1, strip)
-        rect(cell, "metal1", sx - 0.08, pad_low, sx + 0.08, Y1)
+        kit.rect(cell, "metal1", sx - 0.08, pad_low, sx + 0.08, Y1)
 
     # collect M1's sources on a Metal2 plate and Metal3 above it
     sources = [0] + list(range(1, 22, 2)) + [22]
@@ -218,49 +211,57 @@ def draw_input_row(cell):
     # carry M1's drains up into the drain bar
     for strip in range(2, 21, 2):
         sx = strip_x(X1, strip)
-        rect(cell, "metal1", sx - 0.08, Y1 + FINGER - 0.1, sx + 0.08, DRAIN_BAR[0] + 0.1)
+        kit.rect(cell, "metal1", sx - 0.08, Y1 + FINGER - 0.1, sx + 0.08, DRAIN_BAR[0] + 0.1)
 
     # tie the replica as a diode with its right dummy, its left dummy to VSS
     first, last = finger_x(XB, 1)[0], finger_x(XB, 2)[1]
-    rect(cell, "gatpoly", first, gate_low, last, gate_high)
+    kit.rect(cell, "gatpoly", first, gate_low, last, gate_high)
     square(cell, "cont", (first + last) / 2, Y1 - 0.35, 0.16)
-    rect(cell, "metal1", XB + 0.95, pad_low, XB + 1.76, pad_high)
+    kit.rect(cell, "metal1", XB + 0.95, pad_low, XB + 1.76, pad_high)
     for strip in (2, 3):
         sx = strip_x(XB, strip)
-        rect(cell, "metal1", sx - 0.08, pad_low, sx + 0.08, Y1)
+        kit.rect(cell, "metal1", sx - 0.08, pad_low, sx + 0.08, Y1)
         via_column(cell, sx, IB_BAR[0] + 0.05, IB_BAR[1] - 0.05)
-    rect(cell, "metal2", XB + 0.95, IB_BAR[0], IB_X + 0.5, IB_BAR[1])
+    kit.rect(cell, "metal2", XB + 0.95, IB_BAR[0], IB_X + 0.5, IB_BAR[1])
     poly_head(cell, sum(finger_x(XB, 0)) / 2, gate_low, gate_high)
-    rect(cell, "metal1", XB + 0.07, inner_bottom - 0.1, XB + 0.74, pad_high)
+    kit.rect(cell, "metal1", XB + 0.07, inner_bottom - 0.1, XB + 0.74, pad_high)
     for strip in (0, 1):
         sx = strip_x(XB, strip)
-        rect(cell, "metal1", sx - 0.08, pad_low, sx + 0.08, Y1)
+        kit.rect(cell, "metal1", sx - 0.08, pad_low, sx + 0.08, Y1)
 
     # pull GATE to VSS from OFF
     head = sum(finger_x(XP, 0)) / 2
     poly_head(cell, head, Y1 + 1.17, Y1 + 1.52)
-    rect(cell, "metal1", head - 0.17, Y1 + 1.2, head + 0.17, Y1 + 1.5)
+    kit.rect(cell, "metal1", head - 0.17, Y1 + 1.2, head + 0.17, Y1 + 1.5)
     square(cell, "via1", head, Y1 + 1.35, CUT)
     hline(cell, "metal2", head, OFF_X, Y1 + 1.35)
     source, drain = strip_x(XP, 0), strip_x(XP, 1)
-    rect(cell, "metal1", source - 0.08, inner_bottom - 0.1, source + 0.08, Y1 + 0.1)
-    rect(cell, "metal1", drain - 0.08, pad_low, drain + 0.08, Y1 + 0.1)
-    rect(cell, "metal1", drain - 0.105, pad_low, drain + 0.105, pad_high)
+    kit.rect(cell, "metal1", source - 0.08, inner_bottom - 0.1, source + 0.08, Y1 + 0.1)
+    kit.rect(cell, "metal1", drain - 0.08, pad_low, drain + 0.08, Y1 + 0.1)
+    kit.rect(cell, "metal1", drain - 0.105, pad_low, drain + 0.105, pad_high)
     square(cell, "via1", drain, Y1 - 0.35, CUT)
 
     # run GATE along the row in Metal2, out to the pull-down
-    rect(cell, "metal2", 60.6, pad_low, drain + 0.15, pad_high)
+    kit.rect(cell, "metal2", 60.6, inner_bottom + 0.2, drain + 0.15, pad_high)
 
 
 def draw_cascodes(cell):
     print("lna_core: M2A and M2B interdigitated on DRAIN")
+    fingers = {kind: sum(1 if index in (0, len(M2_DRAINS) - 1) else 2
+                         for index, found in enumerate(M2_DRAINS) if found == kind) for kind in "AB"}
+    assert fingers == {"A": 22, "B": 38} and M2_DRAINS == M2_DRAINS[::-1], fingers
     kit.place(cell, kit.device(NMOS, w="300u", l="0.13u", ng="60"), X2, Y2)
 
-    # share the drain bar with M1
-    rect(cell, "metal1", strip_x(X2, 1) - 0.08, DRAIN_BAR[0], strip_x(X2, 59) + 0.08, DRAIN_BAR[1])
+    # share the drain bar with M1, strapped in Metal2
+    left, right = strip_x(X2, 1) - 0.08, strip_x(X2, 59) + 0.08
+    kit.rect(cell, "metal1", left, DRAIN_BAR[0], right, DRAIN_BAR[1])
+    kit.rect(cell, "metal2", left, DRAIN_BAR[0], right, DRAIN_BAR[1])
+    count = int((right - left - 0.3) / 0.48) + 1
+    for index in range(count):
+        square(cell, "via1", (left + right) / 2 + (index - (count - 1) / 2) * 0.48, sum(DRAIN_BAR) / 2, CUT)
     for strip in range(1, 60, 2):
         sx = strip_x(X2, strip)
-        rect(cell, "metal1", sx - 0.08, DRAIN_BAR[1] - 0.1, sx + 0.08, Y2 + 0.1)
+        kit.rect(cell, "metal1", sx - 0.08, DRAIN_BAR[1] - 0.1, sx + 0.08, Y2 + 0.1)
 
     # drains onto OUT and VDDSTEER bars
     top = Y2 + FINGER
@@ -272,9 +273,8 @@ def draw_cascodes(cell):
             via_column(cell, sx, STEER_BAR[0] + 0.05, STEER_BAR[1] - 0.05)
 
     # double both bars in Metal3 for the supply current
-    kit.via(cell, X2 - 3.1, STEER_BAR[0], X2 + 30.9, STEER_BAR[1], "metal2", "metal3")
-    kit.via(cell, X2, OUT_BAR[0], X2 + 30.9, OUT_BAR[1], "metal2", "metal3")
-    rect(cell, "metal2", X2 + 30.4, OUT_BAR[0], 91.0, OUT_BAR[0] + 2.4)
+    kit.via(cell, 47.4, STEER_BAR[0], X2 + 30.9, STEER_BAR[1], "metal2", "metal3")
+    kit.via(cell, X2, OUT_BAR[0], 91.0, OUT_BAR[1], "metal2", "metal3")
 
     # gate each drain strip's pair of fingers, CAS under the A drains and CASB under the B drains
     for index, kind in enumerate(M2_DRAINS):
@@ -286,14 +286,14 @@ def draw_cascodes(cell):
         else:
             x0, x1 = sx - 0.32, sx + 0.32
         middle = (x0 + x1) / 2
-        rect(cell, "gatpoly", x0, top + 0.17, x1, top + 0.52)
+        kit.rect(cell, "gatpoly", x0, top + 0.17, x1, top + 0.52)
         square(cell, "cont", middle, CAS_Y, 0.16)
         pad = min(0.3, (x1 - x0) / 2)
-        rect(cell, "metal1", middle - pad, top + 0.2, middle + pad, top + 0.5)
+        kit.rect(cell, "metal1", middle - pad, top + 0.2, middle + pad, top + 0.5)
         if kind == "A":
             square(cell, "via1", middle, CAS_Y, CUT)
         else:
-            rect(cell, "metal1", middle - 0.15, top + 0.2, middle + 0.15, CASB_Y + 0.2)
+            kit.rect(cell, "metal1", middle - 0.15, top + 0.2, middle + 0.15, CASB_Y + 0.2)
             square(cell, "via1", middle, CASB_Y, CUT)
     hline(cell, "metal2", X2 + 0.2, LOGIC_X + LOGIC_PITCH + 1.1, CAS_Y)
     hline(cell, "metal2", X2 + 0.2, LOGIC_X + 3 * LOGIC_PITCH + 1.1, CASB_Y)
@@ -302,9 +302,11 @@ def draw_cascodes(cell):
 def draw_block_ring(cell):
     print("lna_core: substrate ring and VSS")
     ring(cell, *RING)
+
+    # strap the ring down to the VSS rail
     x0, y0 = 79.0, RING[1]
     kit.via(cell, x0, y0, 82.0, y0 + RING_WIDTH, "metal1", "metal3")
-    rect(cell, "metal3", x0, 0, 82.0, y0 + RING_WIDTH)
+    kit.rect(cell, "metal3", x0, 0, 82.0, y0 + RING_WIDTH)
 
 
 def draw_input_match(cell):
@@ -313,25 +315,25 @@ def draw_input_match(cell):
     mim(cell, 19, XCEX_AT)
 
     # RFIN on the DC block's top plate, LG on its bottom plate
-    rect(cell, "topmetal1", 0, 22.0, XCDC_AT[0] + 0.5, 28.0)
-    label(cell, "topmetal1", "RFIN", 1.0, 25.0)
-    rect(cell, "metal5", 20.0, 0, 26.0, XCDC_AT[1])
-    label(cell, "metal5", "LG", 23.0, 1.0)
+    kit.rect(cell, "topmetal1", 0, 22.0, XCDC_AT[0] + 0.5, 28.0)
+    kit.label(cell, "topmetal1", "RFIN", 1.0, 25.0)
+    kit.rect(cell, "metal5", 20.0, 0, 26.0, XCDC_AT[1])
+    kit.label(cell, "metal5", "LG", 23.0, 1.0)
 
     # GATE from Cex's top plate, down to the port and up to M1's gate bar
     ex, ey = XCEX_AT
-    rect(cell, "topmetal1", ex + 1.0, 0, ex + 4.0, ey + 0.5)
-    label(cell, "topmetal1", "GATE", ex + 2.5, 1.0)
+    kit.rect(cell, "topmetal1", ex + 1.0, 0, ex + 4.0, ey + 0.5)
+    kit.label(cell, "topmetal1", "GATE", ex + 2.5, 1.0)
     plate_drop(cell, 60.6, 24.0, 62.4, 25.8, "metal2", (ex + 1.0, ey + 18.5, ex + 4.0, 26.4))
-    rect(cell, "metal2", 60.6, 24.0, 62.4, Y1 - 0.2)
+    kit.rect(cell, "metal2", 60.6, 24.0, 62.4, Y1 - 0.2)
 
     # SOURCE from M1's plate down onto Cex's bottom plate, and to the port
-    rect(cell, "metal3", 64.7, 19.0, 71.7, SOURCE_BAR[1])
+    kit.rect(cell, "metal3", 64.7, 19.0, 71.7, SOURCE_BAR[1])
     kit.via(cell, 64.7, 19.0, 71.7, 23.0, "metal3", "metal5")
-    rect(cell, "metal5", ex + 14.0, 0, ex + 18.0, ey)
-    label(cell, "metal5", "SOURCE", ex + 16.0, 1.0)
+    kit.rect(cell, "metal5", ex + 14.0, 0, ex + 18.0, ey)
+    kit.label(cell, "metal5", "SOURCE", ex + 16.0, 1.0)
 
-    # gate return from IB, laid under the ring
+    # gate return from IB, laid below the ring
     y = 25.5
     x = 63.68
     kit.place(cell, kit.device("rppd", w="0.5u", l="19u", b="0"), x, y + 0.25, rotation=-math.pi / 2)
@@ -350,15 +352,15 @@ def draw_outputs(cell):
 
     # OUT onto the tank's top plate, and to the right edge
     tx, ty = XCT_AT
-    plate_drop(cell, 88.0, OUT_BAR[0], 91.0, OUT_BAR[0] + 2.4, "metal2", (88.0, ty + 30.5, 91.0, OUT_BAR[0] + 2.9))
-    rect(cell, "topmetal1", tx + 30.5, 14.0, WIDTH, 20.0)
-    label(cell, "topmetal1", "OUT", WIDTH - 1.0, 17.0)
+    plate_drop(cell, 88.0, OUT_BAR[0], 91.0, OUT_BAR[1], "metal3", (88.0, ty + 30.5, 91.0, OUT_BAR[1] + 0.5))
+    kit.rect(cell, "topmetal1", tx + 30.5, 14.0, WIDTH, 20.0)
+    kit.label(cell, "topmetal1", "OUT", WIDTH - 1.0, 17.0)
 
     # VDDSTEER up the left side onto the steering MIM
-    rect(cell, "metal3", 47.9, STEER_BAR[0], 48.9, 52.6)
+    kit.via(cell, 47.4, STEER_BAR[0], 49.2, 51.0, "metal3", "metal4")
     sx, sy = XCSTEER_AT
     plate_drop(cell, 47.6, 51.0, 49.2, 52.6, "metal3", (47.2, 50.6, 49.6, sy + 0.5))
-    label(cell, "topmetal1", "VDDSTEER", 30.0, sy + 57.0)
+    kit.label(cell, "topmetal1", "VDDSTEER", 30.0, sy + 57.0)
 
 
 def draw_bias_caps(cell):
@@ -382,7 +384,7 @@ def draw_bias_caps(cell):
     bx, by = XCIB_AT
     plate_drop(cell, 94.0, 94.8, 96.0, 96.8, "metal4", (bx + 25.5, 94.0, 96.8, 97.6))
     hline(cell, "metal4", 95.0, WIDTH - 0.3, 95.8, 0.6)
-    label(cell, "metal4", "IB", WIDTH - 0.6, 95.8)
+    kit.label(cell, "metal4", "IB", WIDTH - 0.6, 95.8)
 
 
 def inverter(cell, x, pmos_width):
@@ -392,18 +394,18 @@ def inverter(cell, x, pmos_width):
     height = float(pmos_width[:-1])
 
     # gate pad between the two devices
-    rect(cell, "gatpoly", x + 0.34, YN + 0.5, x + 0.47, YP)
-    rect(cell, "gatpoly", x + 0.1, YN + 0.75, x + 0.47, YN + 1.05)
+    kit.rect(cell, "gatpoly", x + 0.34, YN + 0.5, x + 0.47, YP)
+    kit.rect(cell, "gatpoly", x + 0.1, YN + 0.75, x + 0.47, YN + 1.05)
     square(cell, "cont", x + 0.25, YN + 0.9, 0.16)
-    rect(cell, "metal1", x + 0.07, YN + 0.7, x + 0.39, YN + 1.1)
+    kit.rect(cell, "metal1", x + 0.07, YN + 0.7, x + 0.39, YN + 1.1)
 
     # drains joined, output to the right
-    rect(cell, "metal1", x + 0.58, YN + 0.4, x + 0.74, YP + 0.1)
-    rect(cell, "metal1", x + 0.58, YN + 0.7, x + 1.3, YN + 1.1)
+    kit.rect(cell, "metal1", x + 0.58, YN + 0.4, x + 0.74, YP + 0.1)
+    kit.rect(cell, "metal1", x + 0.58, YN + 0.7, x + 1.3, YN + 1.1)
 
     # sources to the taps
-    rect(cell, "metal1", x + 0.07, YN - 0.6, x + 0.23, YN + 0.1)
-    rect(cell, "metal1", x + 0.07, YP + height - 0.1, x + 0.23, YP + 2.5)
+    kit.rect(cell, "metal1", x + 0.07, YN - 0.6, x + 0.23, YN + 0.1)
+    kit.rect(cell, "metal1", x + 0.07, YP + height - 0.1, x + 0.23, YP + 2.5)
     return (x + 0.24, YN + 0.9), (x + 1.1, YN + 0.9)
 
 
@@ -415,7 +417,7 @@ def draw_logic(cell):
         gate, output = inverter(cell, x, pmos_width)
         for net, (px, py) in ((source, gate), (target, output)):
             stack(cell, px, py, "metal1", "metal3", half=0.15)
-            rect(cell, "metal2", px - 0.15, py - 0.25, px + 0.15, py + 0.25)
+            kit.rect(cell, "metal2", px - 0.15, py - 0.25, px + 0.15, py + 0.25)
             vline(cell, "metal3", px, py, BUNDLE[net])
             stack(cell, px, BUNDLE[net], "metal2", "metal3", half=0.15)
             low, high = ends.get(net, (px, px))
@@ -426,35 +428,35 @@ def draw_logic(cell):
     for net in ("OFF", "LINOFF"):
         low, high = ends[net]
         hline(cell, "metal2", OFF_X if net == "OFF" else low, high, BUNDLE[net])
-    stack(cell, OFF_X, BUNDLE["OFF"], "metal2", "metal3", half=0.15)
-    vline(cell, "metal3", OFF_X, Y1 + 1.35, BUNDLE["OFF"])
-    stack(cell, OFF_X, Y1 + 1.35, "metal2", "metal3", half=0.15)
+    stack(cell, OFF_X, BUNDLE["OFF"], "metal2", "metal4")
+    vline(cell, "metal4", OFF_X, Y1 + 1.35, BUNDLE["OFF"])
+    stack(cell, OFF_X, Y1 + 1.35, "metal2", "metal4")
     for net in ("LNAON", "LNALIN"):
         hline(cell, "metal2", LOGIC_X, WIDTH - 0.15, BUNDLE[net])
-        label(cell, "metal2", net, WIDTH - 0.5, BUNDLE[net])
+        kit.label(cell, "metal2", net, WIDTH - 0.5, BUNDLE[net])
 
     # taps, well and supply
     ptap(cell, LOGIC_X - 0.4, YN - 1.0, right, YN - 0.5)
-    rect(cell, "metal1", right - 0.5, YN - 1.0, WIDTH - 0.3, YN - 0.5)
+    kit.rect(cell, "metal1", right - 0.5, YN - 1.0, WIDTH - 0.3, YN - 0.5)
     stack(cell, WIDTH - 0.7, YN - 0.75, "metal1", "metal5", half=0.25)
     ntap(cell, LOGIC_X - 0.4, YP + 2.4, right, YP + 3.0)
-    rect(cell, "nwell", LOGIC_X - 0.8, YP - 0.45, right + 0.4, YP + 3.4)
+    kit.rect(cell, "nwell", LOGIC_X - 0.8, YP - 0.45, right + 0.4, YP + 3.4)
     kit.via(cell, right - 1.2, YP + 2.4, right, YP + 3.0, "metal1", "metal3")
-    rect(cell, "metal3", right - 1.2, YP + 2.4, WIDTH, YP + 3.0)
-    label(cell, "metal3", "VDDLNA", WIDTH - 0.5, YP + 2.7)
+    kit.rect(cell, "metal3", right - 1.2, YP + 2.4, WIDTH, YP + 3.0)
+    kit.label(cell, "metal3", "VDDLNA", WIDTH - 0.5, YP + 2.7)
 
 
 def draw_ground(cell):
     print("lna_core: VSS rail and plane")
-    rect(cell, "metal3", 78.5, 0, WIDTH, 1.2)
-    label(cell, "metal3", "VSS", 100.0, 0.6)
-    rect(cell, "metal5", XCT_AT[0] - 0.6, 0, WIDTH, 1.4)
+    kit.rect(cell, "metal3", 78.5, 0, WIDTH, 1.2)
+    kit.label(cell, "metal3", "VSS", 100.0, 0.6)
+    kit.rect(cell, "metal5", XCT_AT[0] - 0.6, 0, WIDTH, 1.4)
     kit.via(cell, 87.0, 0.1, 118.0, 1.1, "metal3", "metal5")
 
     # join every VSS bottom plate in Metal5, clear of IB's landing
-    rect(cell, "metal5", WIDTH - 1.4, 0, WIDTH, XCCAS_AT[1] + 26.6)
-    rect(cell, "metal5", 1.4, XCCAS_AT[1] - 0.6, WIDTH, XCCAS_AT[1] + 26.6)
-    rect(cell, "metal5", 1.4, XCCAS_AT[1] + 26.6, XCIB_AT[0] + 27.2, HEIGHT - 0.4)
+    kit.rect(cell, "metal5", WIDTH - 1.4, 0, WIDTH, XCCAS_AT[1] + 26.6)
+    kit.rect(cell, "metal5", 1.4, XCCAS_AT[1] - 0.6, WIDTH, XCCAS_AT[1] + 26.6)
+    kit.rect(cell, "metal5", 1.4, XCCAS_AT[1] + 26.6, XCIB_AT[0] + 27.2, HEIGHT)
 
 
 @functools.cache
