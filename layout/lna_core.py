@@ -196,6 +196,8 @@ def draw_input_row(cell):
         square(cell, "via1", (first + last) / 2 + (index - (count - 1) / 2) * 0.48, Y1 - 0.35, CUT)
 
     # tie M1's end dummies to SOURCE
+    # A gate on SOURCE puts all three terminals of an end dummy on one net, which LVS drops. A gate on VSS
+    # would leave a device that the schematic lacks.
     for finger, strip, x0, x1 in ((0, 0, X1 + 0.07, X1 + 0.58), (21, 22, X1 + 10.95, X1 + 11.45)):
         poly_head(cell, sum(finger_x(X1, finger)) / 2, gate_low, gate_high)
         kit.rect(cell, "metal1", x0, pad_low, x1, pad_high)
@@ -358,9 +360,9 @@ def draw_outputs(cell):
 
     # VDDSTEER up the left side onto the steering MIM
     kit.via(cell, 47.4, STEER_BAR[0], 49.2, 51.0, "metal3", "metal4")
-    sx, sy = XCSTEER_AT
-    plate_drop(cell, 47.6, 51.0, 49.2, 52.6, "metal3", (47.2, 50.6, 49.6, sy + 0.5))
-    kit.label(cell, "topmetal1", "VDDSTEER", 30.0, sy + 57.0)
+    bottom = XCSTEER_AT[1]
+    plate_drop(cell, 47.6, 51.0, 49.2, 52.6, "metal3", (47.2, 50.6, 49.6, bottom + 0.5))
+    kit.label(cell, "topmetal1", "VDDSTEER", 30.0, bottom + 57.0)
 
 
 def draw_bias_caps(cell):
@@ -381,8 +383,7 @@ def draw_bias_caps(cell):
     vline(cell, "metal4", IB_X, 25.5, 49.9, 0.6)
     hline(cell, "metal4", IB_X, 95.0, 49.9, 0.6)
     vline(cell, "metal4", 95.0, 49.9, 95.8, 0.6)
-    bx, by = XCIB_AT
-    plate_drop(cell, 94.0, 94.8, 96.0, 96.8, "metal4", (bx + 25.5, 94.0, 96.8, 97.6))
+    plate_drop(cell, 94.0, 94.8, 96.0, 96.8, "metal4", (XCIB_AT[0] + 25.5, 94.0, 96.8, 97.6))
     hline(cell, "metal4", 95.0, WIDTH - 0.3, 95.8, 0.6)
     kit.label(cell, "metal4", "IB", WIDTH - 0.6, 95.8)
 
