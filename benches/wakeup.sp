@@ -73,7 +73,9 @@ Rifq ifqp ifqn 20k
 .control
 set num_threads=1
 * More operating-point iterations: at slow_cold the power-down state with LINEAR low needs over 100.
-option method=gear reltol=1e-4 klu itl1=500
+* A 1 Tohm shunt at every node: with the extracted bias and LNA the power-down state at slow_cold
+* has nodes held only by leakage, and the operating point failed without it.
+option method=gear reltol=1e-4 klu itl1=500 rshunt=1e12
 save i(vlna) i(vsteer) i(vbal) i(vmix) i(vtia) i(vbias) v(ifip) v(ifin) v(ifqp) v(ifqn) v(vddlna)
 
 * low-noise mode

@@ -21,8 +21,9 @@ PMOS bleed, so that the switches carry no DC. Each mixer delivers its IF current
 ground of a two-stage differential TIA, whose switched rppd/MIM feedback sets the gain from
 0.84 kohm (code 0) to 4 kohm (code 15) and holds the IF pole near 10 MHz at every code.
 
-The LNA's cascode is split in two. The main device (95 um) feeds the tank, and a steering device
-twice as wide takes M1's drain to its own supply pin, VDDSTEER, when LNALIN is high. In that
+The LNA's cascode is split in two. The main device (110 um) feeds the tank, and a steering device
+of 190 um, 1.73 times as wide, takes M1's drain to its own supply pin, VDDSTEER, when LNALIN is
+high. In that
 high-IIP3 mode, meant for an active antenna, about two thirds of the LNA's signal current goes
 to VDDSTEER, so every stage after the input device sees a signal about 10 dB smaller. M1's bias,
 the input match and the IF side do not change between the modes.
