@@ -62,7 +62,9 @@ Rifq ifqp ifqn 20k
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4 klu
+* A 1 Tohm shunt at every node: at slow_cold the operating point failed without it, on the routed
+* sequencer's internal clock nodes with the drawn leaves extracted. The shunts add about 0.7 nA.
+option method=gear reltol=1e-4 klu rshunt=1e12
 save i(vlna) i(vsteer) i(vbal) i(vmix) i(vtia) i(vbias) i(vdig)
 tran 1n 3u 0 20n
 meas tran lna_mean avg i(vlna) from=2u to=3u

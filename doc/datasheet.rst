@@ -10,10 +10,11 @@ conversion gain from a 4-bit code in steps of about 0.5 dB over more than 13 dB,
 pole near 10 MHz at every code. A test mode measures every gain step with a tester current and
 no RF source, and a power-down pin lets the receiver sleep between position fixes.
 
-The IP is built for IHP SG13G2 with 1.2 V devices only. The mixers and TIAs with their feedback
-networks form the drawn core, iq_core (441.6 um by 288.0 um). The LNA, the balun and the bias
-block are schematics, and the inductors are lumped models with a Q of 10 that the chip places
-outside the core.
+The IP is built for IHP SG13G2 with 1.2 V devices only. Every analog block is drawn: the mixers
+and TIAs with their feedback networks form the drawn core, iq_core (441.6 um by 288.0 um), and
+the LNA core (120.0 um by 112.6 um), the balun core (111.8 um by 59.0 um) and the bias block
+(61.2 um by 75.4 um) are drawn beside it. The inductors are lumped models with a Q of 10 that the
+chip places outside the drawn blocks, with the RF pad and its ESD diodes.
 
 .. image:: iq_core.png
    :width: 600
@@ -115,9 +116,9 @@ Electrical characteristics
 The table lists each figure at the four sign-off corners: tt (typical transistors, 1.2 V, 27 C),
 slow_cold (ss, 1.08 V, -40 C, wcs passives), slow_hot (ss, 1.08 V, 85 C, wcs passives) and
 fast_hot (ff, 1.32 V, 85 C, bcs passives). The source column says what was simulated:
-"transistors" is the whole front end with the drawn core from its extracted layout (fingers
-merged, every extracted capacitor kept) and the LNA, the balun and the bias block from their
-schematics with the kit's junction estimates and estimated wire loads; "model" is the Verilog-A
+"transistors" is the whole front end with every drawn block from its extracted layout (fingers
+merged, every extracted capacitor kept), the inductors, pad and ESD diodes from their schematic
+levels, and wire estimates on the joins between the blocks; "model" is the Verilog-A
 model with its parameters from block runs at the same corner. Conversion gain and noise figure are
 referred to RFIN and leave out the SAW filter. The noise figure of the transistors is an estimate
 from .noise (ngspice has no periodic noise analysis): the LO is frozen with one switch of each

@@ -28,13 +28,28 @@ high-IIP3 mode, meant for an active antenna, about two thirds of the LNA's signa
 to VDDSTEER, so every stage after the input device sees a signal about 10 dB smaller. M1's bias,
 the input match and the IF side do not change between the modes.
 
-Both mixers and both TIAs with their feedback networks form the drawn core, iq_core (441.6 um by
-288.0 um), which `layout/draw.py` draws from the kit's PCells with hand-set wiring. The LNA, the
-balun and the bias block stay schematics with estimated wire loads, and their inductors are
-lumped models with a Q of 10.
+Every analog block is drawn. Both mixers and both TIAs with their feedback networks form the
+drawn core, iq_core (441.6 um by 288.0 um). The LNA core (120.0 um by 112.6 um), the balun core
+(111.8 um by 59.0 um) and the bias block (61.2 um by 75.4 um) are drawn leaves beside it.
+`layout/draw.py` draws them all from the kit's PCells with hand-set wiring. The LNA and balun
+levels, `circuit/lna.spice` and `circuit/balun.spice`, stay schematics: they hold the lumped
+inductors (Q of 10), the RF pad and its ESD diodes around the drawn cores. The joins between the
+drawn blocks carry wire estimates in `frontend_analog` until a drawn top places the blocks.
 
 ![The drawn core: the I channel below, the Q channel above; each row holds the Gilbert mixer,
 the TIA amplifier and the feedback array](doc/iq_core.png)
+
+| LNA core | Balun core | Bias |
+| --- | --- | --- |
+| ![LNA core: the MIMs around M1 with its replica finger, the interdigitated cascodes above it](doc/lna_core.png) | ![Balun core: CG and CS rows with the replica between them, the ABBA load stripes above, the MIMs around](doc/balun_core.png) | ![Bias: the PMOS mirror row around the master diode, the injector and NMOS mirror rows, the VCM MIM](doc/bias.png) |
+
+In the LNA core, M1's 20 fingers of 5 um share their row with the bias replica, one more 5 um
+finger with dummies at the row ends, so that the 1:20 ratio holds over corners. The main and
+steering cascodes are interdigitated over M1 on one short drain bar, so that the split k = 1.73
+holds. In the balun core, the CG and CS devices stand side by side with their replica between
+them, and both 150 ohm loads are drawn as one interdigitated pair of stripes. In the bias block,
+the PMOS mirror is one row of 8 um units around the master diode with dummies, with the I and Q
+outputs placed symmetrically about it.
 
 ## Pins and modes
 
