@@ -62,9 +62,10 @@ Rifq ifqp ifqn 20k
 
 .control
 set num_threads=1
-* A 1 Tohm shunt at every node: at slow_cold the operating point failed without it, on the routed
-* sequencer's internal clock nodes with the drawn leaves extracted. The shunts add about 0.7 nA.
-option method=gear reltol=1e-4 klu rshunt=1e12
+* A 1 Tohm shunt at every node and more operating-point iterations: with the drawn leaves extracted,
+* the operating point at slow_cold failed with either alone, on nodes that only leakage holds there.
+* The shunts add about 0.7 nA.
+option method=gear reltol=1e-4 klu itl1=500 rshunt=1e12
 save i(vlna) i(vsteer) i(vbal) i(vmix) i(vtia) i(vbias) i(vdig)
 tran 1n 3u 0 20n
 meas tran lna_mean avg i(vlna) from=2u to=3u

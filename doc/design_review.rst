@@ -2,12 +2,12 @@ Design review
 =============
 
 The plan was reviewed twice before design work, by reading and hand calculation only, once more
-after the first landing, when the core was to be drawn, and again when the high-IIP3 mode was
-added. Each finding below names the case that failed, how serious it was, what changed, and the
-bench or run that now shows it. Runs named "at tt" are ``signoff sim signoff/frontend.toml BENCH
---corner tt``; "CI" means the bench runs at every corner in ``signoff run``. Figures from before
-the layout are from the schematic; the third and fourth tables say which figures come from the
-extracted leaves.
+after the first landing, when the core was to be drawn, again when the high-IIP3 mode was added,
+and once more before the LNA, the balun and the bias block were drawn. Each finding below names
+the case that failed, how serious it was, what changed, and the bench or run that now shows it.
+Runs named "at tt" are ``signoff sim signoff/frontend.toml BENCH --corner tt``; "CI" means the
+bench runs at every corner in ``signoff run``. Figures from before the layout are from the
+schematic; the later tables say which figures come from the extracted leaves.
 
 First review
 ------------
@@ -315,3 +315,59 @@ and the balun-output figure rises to -2.87 dBm in the high-IIP3 mode at -30 dBm.
 neither figure. The balun-output fit is less reliable at low levels, where the LO's feedthrough
 at the balun output is much larger than the products (-8.98 dBm at -40 dBm in the high-IIP3 mode,
 from the same sweep).
+
+Review of the drawn front end
+-----------------------------
+
+Drawing the LNA core, the balun core and the bias block was reviewed as a change to the
+architecture before it was built. The figures below come from ``signoff sim`` on the commit that
+first carried all three drawn leaves, with every drawn block from its extracted layout, unless a
+schematic run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R23
+     - The two planted circuit faults edit the LNA's and the bias block's schematics. Once those
+       leaves are simulated from their extractions, a schematic patch changes nothing that runs,
+       so neither fault would be caught.
+     - serious
+     - Each fault is drawn in both views: its patch edits the leaf's schematic and its layout
+       script, and its [[fault]] entry runs ``make extracted``, which redraws, re-extracts and
+       merges every drawn leaf (12 s). LVS of the patched layout matches the patched schematic,
+       and the merged netlist carries the slip: the steering inverter's gates on LNAON, and
+       XMO1 at w=7.2u. With the steering fault the VDDSTEER current with LINEAR low is 1970 to
+       2466 uA over the corners against at most 1.3 nA without it.
+     - Faults lna_bias_decimal (caught by model_noise_figure) and steer_gate_on_lnaon (caught by
+       linear_steer_off), CI.
+   * - R24
+     - A bias replica of one of M1's 5 um fingers is a 1:20 device, so on the old 20 uA line M1
+       would run near 0.4 mA.
+     - serious
+     - The replica is one 5 um finger in M1's row, with dummies at the row ends, and the bias
+       block's LNA output XMO1 is nine of its 8 um units, 180 uA. At tt the LNA draws 3.47 mA
+       (3.57 mA with the old 0.77 um replica), and the bias block 0.34 mA (0.17 mA). Over the
+       corners the LNA current is 2.80, 2.97 and 4.17 mA at slow_cold, slow_hot and fast_hot,
+       against 3.08, 3.14 and 4.05 mA before: the matched replica no longer offsets the
+       drain-voltage difference between the diode and M1, whose drain sits lower at the slow
+       corners. The noise figure at slow_hot moved from 5.50 to 5.65 dB on the schematic.
+       Final VDDLNA currents of the wakeup bench at each corner, before and after.
+     - lna_op and sparam on the extracted LNA core at every corner (CI); supply_active at tt
+       (CI).
+   * - R26
+     - Without a port on the pad side of the DC block, the pad, the ESD diodes and the 80 fF pad
+       estimate in the lna level connect to nothing, and LVS of the leaf alone still matches.
+     - low
+     - lna_core has the port RFIN on the DC block's top plate, joined to the pad in the lna
+       level. The split of lna and balun into drawn cores and schematic levels alone, before
+       any drawing, moved the rf bench's gains at tt by at most 0.005 dB (42.001 against
+       42.002 dB at code 15); its image figure moved from 68.73 to 67.57 dB, a ratio near
+       4e-4 that lies at the accuracy of the reltol 1e-3 transient.
+     - rf and sparam on the extracted LNA core (CI); row lna_core_input_match of the core
+       configuration.

@@ -113,6 +113,15 @@ High-IIP3 noise figure at the slow-transistor, fast-passive crossing
    gives back part of the low-noise mode's loss to the off device, 0.04 dB of gain at tt
    (balun_gain bench, schematic).
 
+LNA input match on the extracted core
+   With the LNA core drawn, the input reactance at 1575.42 MHz moved by about -9 ohm at every
+   corner (S11 -22.0 dB at tt, -12.6 dB at fast_hot, and -11.3 dB at fast_hot in the high-IIP3
+   mode, from -43.9, -16.7 and -14.0 dB on the schematic). The extracted devices carry
+   pre_layout=0, which drops the kit's own parasitic estimates, and the drawn wiring adds its own
+   capacitance, so the loop tuned on the schematic sat capacitive. Lg went from 17.6 to 18.1 nH.
+   At 18.6 nH the worst S11 was -15.6 dB, but the noise figure at slow_hot rose by 0.15 dB, so
+   the coil stays between the two.
+
 Benches and logic
 -----------------
 
@@ -228,6 +237,15 @@ Operating points of the model's block runs under the bias fault
    node to ground (rshunt), which converges at every corner with and without the fault and
    leaves the healthy figures as they were (model_nf_db 3.848 dB at tt, 3.251 dB at slow_cold).
 
+Power-down operating points with the drawn leaves
+   Once the bias block and the LNA and balun cores were simulated from their extractions, the
+   power-down operating point of the powerdown bench, and of the wakeup bench's first run,
+   failed at slow_cold with a singular matrix on the routed sequencer's internal clock nodes,
+   which only leakage holds there. Gmin and source stepping both failed. Both decks now set
+   rshunt=1e12, a 1 Tohm shunt at every node, with 500 operating-point iterations; the powerdown
+   deck still failed with either alone when the model bench ran it at slow_cold. The shunts add
+   about 0.7 nA to the power-down current (1.3369 against 1.3362 uA at fast_hot).
+
 Model
 -----
 
@@ -260,3 +278,10 @@ Power-down current in the block runs
    forced for the frozen-LO runs, took over five CPU-minutes without finishing. The model now
    takes its power-down currents from the powerdown bench's own deck, run through the same
    header and cells.
+
+Compression scale from rounding
+   On a machine with numpy 2.4.6 and scipy 1.17.1, a block run without compression gave a gain
+   ratio between its two tones a rounding error under 1, not at or above it, so the model took a
+   compression scale of 382 kV in place of its bound, and the test of that case failed. A gain
+   loss under 1e-6 is now taken as none, and requirements.txt pins every package to the
+   versions that CI runs.
