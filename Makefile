@@ -16,9 +16,9 @@ test: setup
 	$(PYTHON) -m pytest -q tests
 
 # sequencer for the ngspice co-simulation
-cosim: build/cosim/sequencer.vvp
+cosim: build/cosim/sequencer.so
 
-build/cosim/sequencer.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv scripts/build_cosim.sh
+build/cosim/sequencer.so: rtl/sequencer.sv rtl/sequencer_cosim.sv scripts/build_cosim.sh
 	scripts/build_cosim.sh
 
 # routed sequencer for the benches without LO, in its own flow folder

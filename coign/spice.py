@@ -56,7 +56,7 @@ def compose(deck, *includes):
 
 
 def link_cosim(text, folder):
-    """Link each d_cosim program into the run folder, because ngspice lowers the case of a path in sim_args."""
+    """Link each d_cosim program into the run folder, because ngspice lowers the case of a path in a model's strings."""
 
     def link(match):
         target = Path(match.group(2))
@@ -65,7 +65,7 @@ def link_cosim(text, folder):
         place.symlink_to(target)
         return f'{match.group(1)}./{place.name}"'
 
-    return re.sub(r'(sim_args\s*=\s*\[\s*")([^"]+)"', link, text)
+    return re.sub(r'((?:sim_args\s*=\s*\[|simulation\s*=)\s*")([^"]*/[^"]+)"', link, text)
 
 
 def run(text, folder, name, minutes=30):

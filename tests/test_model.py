@@ -128,6 +128,17 @@ def test_link_cosim_uses_a_lower_case_link(tmp_path):
     assert (tmp_path / "sequencer.vvp").resolve() == program.resolve()
 
 
+def test_link_cosim_links_a_compiled_library(tmp_path):
+    print("a Verilator library named by simulation= gets a lower-case link; a simulator name is left alone")
+    library = tmp_path / "Build" / "Sequencer.so"
+    library.parent.mkdir()
+    library.write_text("")
+    text = spice.link_cosim(f'.model seq d_cosim simulation="{library}" delay=150p', tmp_path)
+    assert 'simulation="./sequencer.so" delay=150p' in text
+    assert (tmp_path / "sequencer.so").resolve() == library.resolve()
+    assert spice.link_cosim('.model seq d_cosim simulation="ivlng"', tmp_path) == '.model seq d_cosim simulation="ivlng"'
+
+
 def test_noise_figure_known_answer():
     # output noise equal to the DSB source noise through the gain gives 3.01 dB
     values = {"hrf": 0.028, "gm_rf": 0.056}

@@ -6,13 +6,13 @@ aadc [%vd(LINEAR VSS) %vd(G3 VSS) %vd(G2 VSS) %vd(G1 VSS) %vd(G0 VSS) %vd(TCLK V
 + %vd(EN VSS)] [linear_d g3_d g2_d g1_d g0_d tclk_d test_d en_d] sequencer_adc
 .model sequencer_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 
-* Run the RTL in Icarus
+* Run the RTL, compiled by Verilator
 * Bits go to the vectors most significant first: in[7:0] = {LINEAR, GAIN[3:0], TCLK, TEST, EN},
 * out[6:0] = {CODE[3:0], LNALIN, LNAON, TESTON}.
 acosim [linear_d g3_d g2_d g1_d g0_d tclk_d test_d en_d] [c3_d c2_d c1_d c0_d lnalin_d lnaon_d teston_d]
-+ sequencer_vvp
++ sequencer_rtl
 * Give the outputs a clock-to-output estimate of 150 ps; d_cosim would add 1 ns.
-.model sequencer_vvp d_cosim simulation="ivlng" delay=150p sim_args=["$ROOT/build/cosim/sequencer.vvp"]
+.model sequencer_rtl d_cosim simulation="$ROOT/build/cosim/sequencer.so" delay=150p
 
 * Convert with real edges
 adac [c3_d c2_d c1_d c0_d lnalin_d lnaon_d teston_d] [%vd(c3_a VSS) %vd(c2_a VSS) %vd(c1_a VSS)
