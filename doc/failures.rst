@@ -246,6 +246,17 @@ Power-down operating points with the drawn leaves
    deck still failed with either alone when the model bench ran it at slow_cold. The shunts add
    about 0.7 nA to the power-down current (1.3369 against 1.3362 uA at fast_hot).
 
+Co-simulated sequencer in the LO-driven transients
+   With every leaf drawn, the clean-clone CI was estimated just over its CPU budget, so the rf
+   chain transient was profiled. Its deck, cut at 1.0 us (500 ns before the LO and 500 ns with
+   it, tt), took 9.5 CPU-minutes with the sequencer's RTL in Icarus through d_cosim, 6.9 with
+   the same ADC and DAC bridges and buffers but no co-simulator, 7.0 with the RTL compiled by
+   Verilator, 8.9 with the routed standard-cell netlist in its place, and 4.4 with the code pins
+   wired straight to the bench's sources. d_cosim steps the co-simulator at every accepted
+   analog time point, and Icarus runs in a thread of its own. The rf and iip3 benches now load
+   the RTL compiled by Verilator (``make cosim``), which passes the co-simulation check of
+   ``benches/seq_cosim.sp`` with no error in 41 samples. The bridges' own cost remains.
+
 Model
 -----
 

@@ -8,7 +8,7 @@ rm -rf "$out"
 mkdir -p "$out"
 
 # Verilator in place of Icarus: d_cosim steps the co-simulator at every accepted analog time
-# point, and Icarus's own thread made the LO-driven transients about twice as slow as with no logic.
+# point, and through Icarus that cost the rf chain about 40 % more CPU time than the bridges alone.
 # ngspice's vlnggen script takes only .v names, so the sources are copied under them.
 cp "$root/rtl/sequencer.sv" "$out/sequencer.v"
 cp "$root/rtl/sequencer_cosim.sv" "$out/sequencer_cosim.v"

@@ -259,7 +259,7 @@ deck selects KLU, which brings a 400 ns run of the core with 100 ns of LO from 1
 ## Set-up and use
 
 The project needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Magic, netgen, KLayout
-with its Python module, Icarus Verilog, OpenVAF, the OpenROAD flow with its ihp-sg13g2 platform,
+with its Python module, Icarus Verilog, Verilator with g++, OpenVAF, the OpenROAD flow with its ihp-sg13g2 platform,
 Python 3 with the packages of `requirements.txt` (gdstk among them), and the sign-off command
 `signoff`. Only a run whose last
 line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in
@@ -295,7 +295,7 @@ configurations that the sweeps use; CI does not run them.
 | Folder | Contents |
 | --- | --- |
 | `circuit/` | one SPICE subcircuit a file: the leaf blocks and the levels above them |
-| `rtl/`, `tb/` | the sequencer in SystemVerilog, its co-simulation wrapper and its Icarus bench |
+| `rtl/`, `tb/` | the sequencer in SystemVerilog, its co-simulation wrapper (compiled by Verilator) and its Icarus bench |
 | `flow/` | the sequencer's configuration and constraints for the kit's OpenROAD flow |
 | `benches/` | ngspice decks, one per bench of the sign-off, and their bench library |
 | `coign/` | measurement code that the benches' post scripts and commands run, and the model's parameter extraction |
