@@ -16,7 +16,6 @@ LNA_UNIT_WIDTH = "8u"
 UNITS = [(PMOS, {"w": LNA_UNIT_WIDTH, "l": "1u"})]
 
 # drawing rules
-GRID = 0.005
 RING = 0.44
 TRACK = 0.3
 PITCH = 0.6
@@ -123,18 +122,6 @@ SUPPLY_SD = ["VHB", "VHT", "PG", "TG", "ENB", "TSB", "VBLO", "VBLOP", "VBLON"]
 SUPPLY_GATES = ["ENB", "TSB", "EN", "TESTON"]
 
 
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def boxes(cell, layer):
-    found = set()
-    for polygon in cell.get_polygons(layer=kit.LAYER[layer][0], datatype=kit.LAYER[layer][1]):
-        (x0, y0), (x1, y1) = polygon.bounding_box()
-        found.add(tuple(round(value, 4) for value in (x0, y0, x1, y1)))
-    return sorted(found)
-
-
 class Bias:
     """The top cell with its wiring helpers and the tracks collected for each net."""
 
@@ -143,7 +130,7 @@ class Bias:
         self.tracks = []
 
     def rect(self, layer, x0, y0, x1, y1):
-        kit.rect(self.top, layer, snap(x0), snap(y0), snap(x1), snap(y1))
+        kit.rect(self.top, layer, kit.snap(x0), kit.snap(y0), kit.snap(x1), kit.snap(y1))
 
     def square(self, layer, x, y, width, height=None):
         height = width if height is None else height
@@ -200,9 +187,9 @@ class Mos:
             values["ng"] = ng
         cell = kit.device(model, **values)
         kit.place(bias.top, cell, x, y)
-        self.strips = [round(x + (x0 + x1) / 2, 4) for x0, _, x1, _ in boxes(cell, "metal1")]
-        self.fingers = [(round(x + x0, 4), round(x + x1, 4)) for x0, _, x1, _ in boxes(cell, "gatpoly")]
-        active = max(boxes(cell, "activ"), key=lambda box: (box[2] - box[0]) * (box[3] - box[1]))
+        self.strips = [round(x + (x0 + x1) / 2, 4) for x0, _, x1, _ in kit.boxes(cell, "metal1")]
+        self.fingers = [(round(x + x0, 4), round(x + x1, 4)) for x0, _, x1, _ in kit.boxes(cell, "gatpoly")]
+        active = max(kit.boxes(cell, "activ"), key=lambda box: (box[2] - box[0]) * (box[3] - box[1]))
         self.x0, self.x1 = x, x + active[2]
         self.bottom, self.top = y, y + active[3]
 

@@ -41,6 +41,23 @@ def device(model, **values):
     return _devices[name]
 
 
+GRID = 0.005
+
+
+def snap(value):
+    """A coordinate on the 5 nm drawing grid."""
+    return round(value / GRID) * GRID
+
+
+def boxes(cell, layer):
+    """Distinct bounding boxes of one layer of a cell, left to right."""
+    found = set()
+    for polygon in cell.get_polygons(layer=LAYER[layer][0], datatype=LAYER[layer][1]):
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        found.add(tuple(round(value, 4) for value in (x0, y0, x1, y1)))
+    return sorted(found)
+
+
 def rect(cell, layer, x0, y0, x1, y1):
     cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
                              layer=LAYER[layer][0], datatype=LAYER[layer][1]))

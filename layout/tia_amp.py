@@ -31,7 +31,6 @@ UNITS = [
 ]
 
 # drawing rules
-GRID = 0.005
 CUT = 0.19
 PAD = 0.29
 TRACK = 0.29
@@ -65,18 +64,6 @@ Y_OUTP, Y_OUTN = 44.0, 47.0
 Y_CMO = 57.5
 
 
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def boxes(cell, layer):
-    """Distinct bounding boxes of one layer of a cell, left to right."""
-    found = set()
-    for polygon in cell.get_polygons(layer=kit.LAYER[layer][0], datatype=kit.LAYER[layer][1]):
-        (x0, y0), (x1, y1) = polygon.bounding_box()
-        found.add(tuple(round(value, 4) for value in (x0, y0, x1, y1)))
-    return sorted(found)
-
 
 class Mos:
     """A placed transistor cell, with its source/drain strips and fingers in top-cell coordinates."""
@@ -88,10 +75,10 @@ class Mos:
         self.amp = amp
         cell = kit.device(model, **values)
         kit.place(amp.top, cell, x, y)
-        self.strips = [(x0 + x, y0 + y, x1 + x, y1 + y) for x0, y0, x1, y1 in boxes(cell, "metal1")]
-        self.fingers = [(x0 + x, y0 + y, x1 + x, y1 + y) for x0, y0, x1, y1 in boxes(cell, "gatpoly")]
+        self.strips = [(x0 + x, y0 + y, x1 + x, y1 + y) for x0, y0, x1, y1 in kit.boxes(cell, "metal1")]
+        self.fingers = [(x0 + x, y0 + y, x1 + x, y1 + y) for x0, y0, x1, y1 in kit.boxes(cell, "gatpoly")]
         self.x0 = x
-        self.x1 = x + max(box[2] for box in boxes(cell, "activ"))
+        self.x1 = x + max(box[2] for box in kit.boxes(cell, "activ"))
         self.bottom = min(box[1] for box in self.strips)
         self.top = max(box[3] for box in self.strips)
         self.poly_bottom = min(box[1] for box in self.fingers)
@@ -100,7 +87,7 @@ class Mos:
     def sx(self, index):
         """Centre of one source/drain strip."""
         x0, _, x1, _ = self.strips[index]
-        return snap((x0 + x1) / 2)
+        return kit.snap((x0 + x1) / 2)
 
     def gate(self, first, last, side="top"):
         """Poly bar with contacts and Metal1 over fingers first..last; returns the Metal1 box."""
@@ -109,11 +96,11 @@ class Mos:
             middle = (fx0 + fx1) / 2
             fx0, fx1 = middle - 0.15, middle + 0.15
         if side == "top":
-            low = snap(max(self.poly_top, self.top + 0.16))
+            low = kit.snap(max(self.poly_top, self.top + 0.16))
             self.amp.rect("gatpoly", fx0, self.poly_top - 0.01, fx1, low + 0.34)
             cy0, my0 = low + 0.09, low + 0.02
         else:
-            high = snap(min(self.poly_bottom, self.bottom - 0.16))
+            high = kit.snap(min(self.poly_bottom, self.bottom - 0.16))
             self.amp.rect("gatpoly", fx0, high - 0.34, fx1, self.poly_bottom + 0.01)
             cy0, my0 = high - 0.25, high - 0.32
         count = max(1, int((fx1 - fx0 - 0.3) / 0.36) + 1)
@@ -124,7 +111,7 @@ class Mos:
         mx0, mx1 = fx0, fx1
         if mx1 - mx0 < 0.32:
             mx0, mx1 = (fx0 + fx1) / 2 - 0.16, (fx0 + fx1) / 2 + 0.16
-        box = (snap(mx0), snap(my0), snap(mx1), snap(my0 + 0.3))
+        box = (kit.snap(mx0), kit.snap(my0), kit.snap(mx1), kit.snap(my0 + 0.3))
         self.amp.rect("metal1", *box)
         return box
 
@@ -169,7 +156,7 @@ class Amp:
         self.top = gdstk.Cell("tia_amp")
 
     def rect(self, layer, x0, y0, x1, y1):
-        kit.rect(self.top, layer, snap(x0), snap(y0), snap(x1), snap(y1))
+        kit.rect(self.top, layer, kit.snap(x0), kit.snap(y0), kit.snap(x1), kit.snap(y1))
 
     def cut(self, layer, x, y, size=CUT):
         self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
@@ -272,7 +259,7 @@ def stubs(amp, mos, groups, side, track):
     """Gate bars over finger groups, each dropped to its channel track."""
     for first, last, index in groups:
         box = mos.gate(first, last, side)
-        amp.stub(box, snap((box[0] + box[2]) / 2), track(index))
+        amp.stub(box, kit.snap((box[0] + box[2]) / 2), track(index))
 
 
 def wire_nmos(amp):
