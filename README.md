@@ -270,9 +270,9 @@ installs what it needs.
 
 | Command | What it does |
 | --- | --- |
-| `make signoff` | installs the Python packages, builds the co-simulated sequencer, draws and extracts the core, and runs `signoff run` on each configuration in `signoff/`, as CI does |
+| `make signoff` | installs the Python packages, builds the co-simulated sequencer with Verilator, draws and extracts every drawn block, and runs `signoff run` on each configuration in `signoff/`, as CI does |
 | `make test` | installs the Python packages and runs the pytest suite of the measurement code |
-| `make layout` | draws gilbert, tia_amp, tia_feedback and iq_core into `build/gds/` |
+| `make layout` | draws gilbert, tia_amp, tia_feedback, lna_core, balun_core, bias and iq_core into `build/gds/` |
 | `make extracted` | takes Magic's netlists of the drawn cells from `signoff extract` and merges the fingers of each transistor into one device in `build/extracted/merged/` |
 | `make tables` | rebuilds the gm/ID tables in `tables/` |
 | `make routed` | runs the sequencer through the kit's OpenROAD flow in `build/routed/flow` and writes its routed netlist as SPICE with the kit's standard cells and the routed net capacitances (`build/routed/sequencer.spice`) and as Verilog |
@@ -287,7 +287,7 @@ installs what it needs.
 then runs `signoff run` on each configuration in `signoff/` and prints the pending list. The
 configurations are `signoff/frontend.toml` (kind models, every row of the specification, with the
 drawn leaves extracted) and `signoff/core.toml` (kind analog: DRC, LVS and extraction of the
-three leaves and iq_core, one row of the project's own on each). `signoff/support/` holds the
+six leaves and iq_core, one row of the project's own on each). `signoff/support/` holds the
 configurations that the sweeps use; CI does not run them.
 
 ## Layout of the repository
