@@ -144,14 +144,17 @@ each has one row of the project's own on its extracted netlist.
 | Test-mode transimpedance at code 15, I and Q | 4.04 kohm | 3.79 to 4.29 kohm | 3.6 to 4.4 kohm | core_zt |
 
 Five planted faults run in CI, each a patch that the sign-off applies to a copy: swapped code
-bits at the core level (caught by gain_monotonic), a tenth of the width in the LNA's bias copy
-(caught by the model's noise-figure row, whose model NF at code 15 moves from 3.85 to 8.30 dB at
-tt), the LNA's steering inverter driven from LNAON instead of LNALIN (caught by linear_steer_off,
-whose VDDSTEER current with LINEAR low moves from 0.2 nA to 2.26 mA at tt), the first release
-flop on the falling edge (caught by the sequencer bench on the routed netlist) and a swapped gate
-in the drawn switch quad (caught by LVS of gilbert). The flow's
-violation count leaves out KLayout's global density and coverage rules, which a block of 140 um
-cannot meet on its own and which the chip's fill meets.
+bits at the core level (caught by gain_monotonic), a tenth of the width in the bias block's LNA
+output XMO1 (caught by the model's noise-figure row, whose model NF at code 15 moves from
+3.82 to 8.74 dB at tt), the LNA's steering inverter driven from LNAON instead of
+LNALIN (caught by linear_steer_off, whose VDDSTEER current with LINEAR low moves from about
+0.1 nA to 2.2 mA at tt), the first release flop on the falling edge (caught by the sequencer bench
+on the routed netlist) and a swapped gate in the drawn switch quad (caught by LVS of gilbert).
+The two circuit faults in the LNA core and the bias block are drawn in both views: each patch
+edits the leaf's schematic and its layout script, and its [[fault]] entry runs `make extracted`,
+so that the slip reaches the extracted netlist that the benches simulate. The flow's violation
+count leaves out KLayout's global density and coverage rules, which a block of 140 um cannot meet
+on its own and which the chip's fill meets.
 
 The datasheet, `doc/datasheet.rst`, gives the characteristics at every corner with the source of
 each figure, the pins and modes, the test-mode procedure and the main curves, which
