@@ -6,6 +6,7 @@ import json
 import os
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
@@ -27,8 +28,12 @@ def build_devices(modules, out):
     python = os.environ.get("PYTHON_EXE", "python3")
     schematics = [str(ROOT / "circuit" / f"{leaf}.spice") for leaf in LEAVES]
     print(f"draw: generating kit devices into {out}")
-    subprocess.run([python, str(HERE / "pcells.py"), str(out), str(units_path), *schematics], check=True,
-                   stdout=subprocess.DEVNULL)
+
+    # Give the kit's PCell library a temporary folder of its own: it writes and removes fixed file names
+    # there, so two draws at once (two planted faults' builds) broke each other in /tmp.
+    with tempfile.TemporaryDirectory(prefix="pcells-") as scratch:
+        subprocess.run([python, str(HERE / "pcells.py"), str(out), str(units_path), *schematics], check=True,
+                       stdout=subprocess.DEVNULL, env=os.environ | {"TMPDIR": scratch})
     kit.load_devices(out)
 
 

@@ -76,15 +76,17 @@ outputs placed symmetrically about it.
 
 ## Results
 
-Figures from `signoff run signoff/frontend.toml` in the clean-clone `.ci/run` of commit ecc960f,
+Figures from `signoff run signoff/frontend.toml` in the clean-clone `.ci/run` of commit CI_COMMIT,
 which ended SIGNOFF PASS; every figure of that run is recorded per bench and corner in
-`runs/signoff_frontend.csv` (`scripts/signoff_record.py`). The three drawn leaves (gilbert,
-tia_amp, tia_feedback) are simulated from their extracted layouts with merged fingers; the LNA,
-the balun and the bias block from their schematics with the kit's junction estimates and
-estimated wire loads, and the joins between the leaves with the estimates in `frontend_analog`.
-The model rows come from the Verilog-A model with its parameters from block runs at the same
-corner. The tt column is the typical corner (1.2 V, 27 C); the worst column is the worst over tt,
-slow_cold, slow_hot and fast_hot, with its corner.
+`runs/signoff_frontend.csv` (`scripts/signoff_record.py`). Every drawn block (gilbert, tia_amp,
+tia_feedback, lna_core, balun_core and bias) is simulated from its extracted layout with merged
+fingers. The lumped inductors, the RF pad with its 80 fF estimate and the ESD diodes stay
+schematic in the lna and balun levels, and the joins between the blocks carry the wire estimates
+in `frontend_analog`, so signoff prints every chain row as met on the schematic. The co-simulated
+sequencer in the rf and iip3 benches and the routed one in the others use the kit's standard
+cells from their SPICE netlists. The model rows come from the Verilog-A model with its parameters
+from block runs at the same corner. The tt column is the typical corner (1.2 V, 27 C); the worst
+column is the worst over tt, slow_cold, slow_hot and fast_hot, with its corner.
 
 | Row | tt | Worst | Limit | Bench |
 | --- | --- | --- | --- | --- |
