@@ -257,6 +257,13 @@ Co-simulated sequencer in the LO-driven transients
    the RTL compiled by Verilator (``make cosim``), which passes the co-simulation check of
    ``benches/seq_cosim.sp`` with no error in 41 samples. The bridges' own cost remains.
 
+Two fault builds drawing at once
+   The first clean-clone CI with every block drawn failed: signoff built the two drawn-leaf
+   faults at the same time, each with ``make extracted``, and the kit's PCell library writes and
+   removes a file of a fixed name in the temporary folder while it loads, so one build found its
+   file gone and failed. ``layout/draw.py`` now gives the PCell generator a temporary folder of its
+   own through TMPDIR.
+
 Model
 -----
 
