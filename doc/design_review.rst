@@ -356,8 +356,9 @@ schematic run is named.
        corners the LNA current is 2.80, 2.97 and 4.17 mA at slow_cold, slow_hot and fast_hot,
        against 3.08, 3.14 and 4.05 mA before: the matched replica no longer offsets the
        drain-voltage difference between the diode and M1, whose drain sits lower at the slow
-       corners. The noise figure at slow_hot moved from 5.50 to 5.65 dB on the schematic.
-       Final VDDLNA currents of the wakeup bench at each corner, before and after.
+       corners. The noise figure at slow_hot moved from 5.50 to 5.65 dB on the schematic, and
+       is 5.50 dB with every block extracted and Lg retuned (CI). The currents are the final
+       VDDLNA currents of the wakeup bench at each corner, before and after.
      - lna_op and sparam on the extracted LNA core at every corner (CI); supply_active at tt
        (CI).
    * - R26

@@ -76,7 +76,7 @@ outputs placed symmetrically about it.
 
 ## Results
 
-Figures from `signoff run signoff/frontend.toml` in the clean-clone `.ci/run` of commit CI_COMMIT,
+Figures from `signoff run signoff/frontend.toml` in the clean-clone `.ci/run` of commit 0d7e5a1,
 which ended SIGNOFF PASS; every figure of that run is recorded per bench and corner in
 `runs/signoff_frontend.csv` (`scripts/signoff_record.py`). Every drawn block (gilbert, tia_amp,
 tia_feedback, lna_core, balun_core and bias) is simulated from its extracted layout with merged
@@ -90,60 +90,75 @@ column is the worst over tt, slow_cold, slow_hot and fast_hot, with its corner.
 
 | Row | tt | Worst | Limit | Bench |
 | --- | --- | --- | --- | --- |
-| Gain of I + jQ at +4 MHz, code 15 (function) | 42.0 dB | 39.5 dB, slow_hot | at least 30 dB | rf |
-| Conversion gain at code 15, lower of I and Q | 42.0 dB | 39.5 dB, slow_hot | at least 30 dB | rf |
+| Gain of I + jQ at +4 MHz, code 15 (function) | 42.0 dB | 39.4 dB, slow_hot | at least 30 dB | rf |
+| Conversion gain at code 15, lower of I and Q | 42.0 dB | 39.4 dB, slow_hot | at least 30 dB | rf |
 | Test-mode gain range, code 0 to 15 | 13.56 dB | 13.56 dB, fast_hot | at least 11 dB | testmode |
 | Smallest test-mode step | 0.475 dB | 0.475 dB, slow_cold | at least 0.01 dB | testmode |
-| Range and smallest step, 10 mismatch samples at tt | 13.55 dB, 0.474 dB | | at least 11 dB, 0.01 dB | testmode |
 | Test-mode step less RF step, code 0 | -0.13 dB | -0.19 dB, slow_hot | within 0.5 dB (own row: 0.35 dB) | rf |
-| Test-mode step less RF step, code 7 | -0.11 dB | -0.16 dB, slow_hot | within 0.5 dB (own row: 0.35 dB) | rf |
-| Noise figure, DSB estimate from .noise, code 15 | 3.85 dB | 5.50 dB, slow_hot | at most 7 dB | nf |
-| Wake-up to 1 % of every block current and IF common mode, both LNA modes | 0.42 us | 0.51 us, slow_cold | at most 2 us | wakeup |
+| Test-mode step less RF step, code 7 | -0.11 dB | -0.17 dB, slow_hot | within 0.5 dB (own row: 0.35 dB) | rf |
+| Noise figure, DSB estimate from .noise, code 15 | 3.81 dB | 5.50 dB, slow_hot | at most 7 dB | nf |
+| Wake-up to 1 % of every block current and IF common mode, both LNA modes | 0.38 us | 0.53 us, slow_hot | at most 2 us | wakeup |
 | Active supply current | 10.2 mA | | at most 12 mA | rf |
-| Power-down supply current, LINEAR high | 0.03 uA | 1.33 uA, fast_hot | at most 10 uA | powerdown |
+| Power-down supply current, LINEAR high | 0.03 uA | 1.34 uA, fast_hot | at most 10 uA | powerdown |
 | Lowest phase margin of every TIA loop | 63.0 deg | 56.9 deg, slow_cold | at least 45 deg | stability |
 | State after a supply ramp against an enable wake-up | 0.0 % | 0.0002 %, slow_cold | at most 1 % | startup |
-| Model less transistors, conversion gain at code 7 | -0.10 dB | -0.22 dB, slow_cold | within 1 dB | rf |
+| Model less transistors, conversion gain at code 7 | -0.11 dB | -0.20 dB, slow_cold | within 1 dB | rf |
 | Sequencer bench failures and unknown outputs after reset, RTL and routed netlist | 0, 0 | | 0 | sequencer |
-| Sequencer setup and hold slack, slow and fast, 5 % derate | 5.02 ns, 0.128 ns | | at least 0 | flow |
-| Sequencer routing and DRC violations | 0 | | 0 | flow |
-| S11 at 1575.42 MHz (stretch) | -44.5 dB | -16.7 dB, fast_hot | at most -10 dB | sparam |
-| IIP3 at code 0, tones at -40 dBm (stretch) | -15.0 dBm | tt only | at least -35 dBm | iip3 |
-| Image of I + jQ below the wanted sideband (own row) | 68.7 dB | 58.9 dB, slow_hot | at least 20 dB | rf |
-| LNA input VDS - Vdsat, worse of both modes (own row) | 0.31 V | 0.15 V, slow_cold | at least 0.05 V | lna_op |
-| Mixer switch VGS - Vth, LO static outside test mode (own row) | 0.126 V | 0.121 V, slow_cold | at least 0.1 V | wakeup |
+| S11 at 1575.42 MHz (stretch) | -28.5 dB | -14.3 dB, fast_hot | at most -10 dB | sparam |
+| IIP3 at code 0, tones at -40 dBm (stretch) | -15.3 dBm | tt only | at least -35 dBm | iip3 |
+| Image of I + jQ below the wanted sideband (own row) | 64.4 dB | 52.8 dB, slow_cold | at least 20 dB | rf |
+| LNA input VDS - Vdsat, worse of both modes (own row) | 0.32 V | 0.17 V, slow_cold | at least 0.05 V | lna_op |
+| Mixer switch VGS - Vth, LO static outside test mode (own row) | 0.126 V | 0.120 V, slow_cold | at least 0.1 V | wakeup |
 | Feedback Rf above R_u/(19 - code) (own row) | 1.27 % | 2.13 %, slow_hot | at most 3 % | tia_rf |
-| Noise figure of the model at code 15 (own row) | 3.85 dB | 5.44 dB, slow_hot | at most 6 dB | model |
+| Noise figure of the model at code 15 (own row) | 3.82 dB | 5.44 dB, slow_hot | at most 6 dB | model |
+
+The test-mode figures over the 10 mismatch samples at tt, the sequencer's slack and its routing
+violations were held by the same run; their figures are in `runs/signoff_frontend.csv` and the
+report of that run, not in this table.
 
 The high-IIP3 mode has rows of the project's own, from the same run. Its gain, step and model
 agreement come from one more IF period at code 15 in the rf bench's transient, after LINEAR rises.
 
 | Row of the high-IIP3 mode | tt | Worst | Limit | Bench |
 | --- | --- | --- | --- | --- |
-| Conversion gain at code 15, lower of I and Q | 32.7 dB | 30.1 dB, fast_hot | at least 24 dB | rf |
-| Gain step at code 15, low-noise less high-IIP3 | 9.30 dB | 8.80 dB, slow_cold to 9.83 dB, fast_hot | 8 to 14 dB | rf |
-| Model less transistors, conversion gain at code 15 | -0.11 dB | -0.31 dB, slow_cold | within 1 dB | rf |
-| Noise figure, DSB estimate from .noise, code 15 | 9.44 dB | 12.05 dB, slow_hot | at most 14 dB | nf |
-| S11 at 1575.42 MHz | -26.5 dB | -14.1 dB, fast_hot | at most -10 dB | sparam |
-| IIP3 at code 0, tones at -30 dBm | -5.68 dBm | tt only | at least -8 dBm | iip3 |
-| VDDSTEER current in active mode without RF, LINEAR high | 2.26 mA | 2.14 mA, slow_cold | at least 1 mA | lna_op |
-| VDDSTEER current in active mode without RF, LINEAR low | 0.0002 uA | 0.0019 uA, fast_hot | at most 20 uA | lna_op |
+| Conversion gain at code 15, lower of I and Q | 32.7 dB | 30.2 dB, fast_hot | at least 24 dB | rf |
+| Gain step at code 15, low-noise less high-IIP3 | 9.36 dB | 8.90 dB, slow_cold to 9.82 dB, fast_hot | 8 to 14 dB | rf |
+| Model less transistors, conversion gain at code 15 | -0.12 dB | -0.28 dB, slow_cold | within 1 dB | rf |
+| Noise figure, DSB estimate from .noise, code 15 | 9.32 dB | 12.05 dB, slow_hot | at most 14 dB | nf |
+| S11 at 1575.42 MHz | -22.3 dB | -12.7 dB, fast_hot | at most -10 dB | sparam |
+| IIP3 at code 0, tones at -30 dBm | -5.90 dBm | tt only | at least -8 dBm | iip3 |
+| VDDSTEER current in active mode without RF, LINEAR high | 2.20 mA | 1.97 mA, slow_cold | at least 1 mA | lna_op |
+| VDDSTEER current in active mode without RF, LINEAR low | 0.0001 uA | 0.0013 uA, fast_hot | at most 20 uA | lna_op |
 
 The whole supply current at code 15 is 10.3 mA at tt in the high-IIP3 mode, 0.14 mA more than in
-the low-noise mode, because M1's drain sits higher with both cascodes on. The low-noise mode
-gives up 0.13 dB of gain at code 15 and 0.05 dB of noise figure at tt to the off steering
-device, against 42.13 and 3.79 dB in the previous release's run.
+the low-noise mode, because M1's drain sits higher with both cascodes on. Against the previous
+release (LNA, balun and bias from their schematics, 0.77 um LNA replica, Lg 17.6 nH), the gain at
+code 15 is 42.03 against 42.00 dB at tt and 39.40 against 39.5 dB at slow_hot, and the noise
+figure 3.81 against 3.85 dB at tt and 5.50 against 5.50 dB at slow_hot. The LNA draws 3.47 mA at
+tt, 2.80 mA at slow_cold and 4.17 mA at fast_hot from its 180 uA finger replica (3.57, 3.08 and
+4.05 mA before); doc/design_review.rst, R24, gives the runs.
 
-The drawn core is judged by `signoff run signoff/core.toml` in the same `.ci/run`, which ends
-SIGNOFF PASS: DRC, LVS and extraction pass for gilbert, tia_amp, tia_feedback and iq_core, and
-each has one row of the project's own on its extracted netlist.
+The drawn blocks are judged by `signoff run signoff/core.toml` in the same `.ci/run`, which ends
+SIGNOFF PASS: DRC, LVS and extraction pass for gilbert, tia_amp, tia_feedback, lna_core,
+balun_core, bias and iq_core, and each has a row of the project's own on its extracted netlist.
 
-| Row of the core | tt | Worst | Limit | Bench |
+| Row of the drawn blocks | tt | Worst | Limit | Bench |
 | --- | --- | --- | --- | --- |
-| gm-node capacitance, devices and wiring, from the admittance at 1571.42 MHz | 62.9 fF | 64.0 fF, slow_hot | at most 80 fF | gm_node |
+| gm-node capacitance, devices and wiring, from the admittance at 1571.42 MHz | 62.8 fF | 64.0 fF, slow_hot | at most 80 fF | gm_node |
 | Amplifier phase margin in a fixed code-0 feedback | 78.0 deg | 76.2 deg, fast_hot | at least 45 deg | amp_pm |
 | Feedback Rf above R_u/(19 - code) | 1.27 % | 2.13 %, slow_hot | at most 3 % | tia_rf |
 | Test-mode transimpedance at code 15, I and Q | 4.04 kohm | 3.79 to 4.29 kohm | 3.6 to 4.4 kohm | core_zt |
+| S11 of the LNA level alone, low-noise mode | -28.7 dB | -14.4 dB, fast_hot | at most -10 dB | lna_s11 |
+| S11 of the LNA level alone, high-IIP3 mode | -22.3 dB | -12.7 dB, fast_hot | at most -10 dB | lna_s11 |
+| Balun OUTP over OUTN at 1575.42 MHz | -0.05 dB | 0.12 dB, slow_hot | within 0.5 dB | balun_balance |
+| Balun phase of OUTP against OUTN, less 180 deg | 0.73 deg | 0.99 deg, slow_hot | within 5 deg | balun_balance |
+| Largest error of the six block bias currents | 6.4 % | 14.5 %, fast_hot | at most 20 % | bias_out |
+
+The bias block's outputs follow the supply and the corner: the LNA's 180 uA output gives 168 uA at
+slow_cold and 204 uA at fast_hot, and each 20 uA output 18.8 to 22.9 uA, because the master NMOS
+copy and the PMOS outputs see larger drain voltages than their diodes at the high supply. Every
+row of the chain holds with these currents; the limit of 20 % guards the drawn block against a
+missing unit or a wrong wire, not the mirror's accuracy.
 
 Five planted faults run in CI, each a patch that the sign-off applies to a copy: swapped code
 bits at the core level (caught by gain_monotonic), a tenth of the width in the bias block's LNA
@@ -221,45 +236,51 @@ tones at -30 dBm. The other corners of this mode have not been swept.
 
 ## Run time
 
-The whole `.ci/run` on a clean clone of commit ecc960f took 183 CPU-minutes (user + sys of
-`time .ci/run`: 180.81 and 2.54 minutes) and 39 minutes on this 8-core machine, with the machine
+The whole `.ci/run` on a clean clone of commit 0d7e5a1 took 160 CPU-minutes (user + sys of
+`time .ci/run`: 158.27 and 2.02 minutes) and 31 minutes on this 8-core machine, with the machine
 otherwise idle. Both configurations ended SIGNOFF PASS. The limit is 200 CPU-minutes, so that a
-2-core machine with both cores busy finishes CI in about 92 minutes. The high-IIP3 mode added
-325 ns of LO to each rf run and 325 ns to the iip3 run: run alone at tt with `signoff sim`, the
-rf bench took 23.1 CPU-minutes (1.325 us of LO, with the model's block runs) and the iip3 bench
-10.6 CPU-minutes (725 ns of LO). `make cpu` measured each bench on its own at the corners and
-samples of its rows (`runs/bench_cpu.csv`, with other work on the machine) before the model and
-the high-IIP3 mode existed: its rf figure holds no block runs and no model, its testmode figure
-has the RTL sequencer in place of the routed netlist, and the model bench is not in it. That
-record was not run again; the rest of `.ci/run` is the planted faults, DRC, LVS and the builds.
+2-core machine with both cores busy finishes CI in about 92 minutes. The last release's run of
+the same script took 183 CPU-minutes on another machine of this kind.
+
+Before that run, the rf chain transient was profiled (doc/failures.rst, Co-simulated sequencer in
+the LO-driven transients): the sequencer's RTL in Icarus through d_cosim cost about 40 % more than
+the XSPICE bridges alone, so the rf and iip3 benches now load the RTL compiled by Verilator. Run
+alone at tt with `signoff sim`, the rf bench then took 21.5 CPU-minutes (24.4 with Icarus, both
+with every block extracted) and the iip3 bench 10.2 CPU-minutes.
+
+`make cpu` (`runs/bench_cpu.csv`) measured each bench on its own at the corners and samples of its
+rows, on the sources of that run, except rf and iip3: their lines are those of an earlier release,
+before the model and the high-IIP3 mode, and were not run again; the standalone figures above
+stand for them. The rest of `.ci/run` is the planted faults, DRC, LVS and the builds.
 
 | Configuration | Bench | CPU-minutes | Runs |
 | --- | --- | --- | --- |
-| frontend | rf | 71.08 | 4 corners, 1.0 us of LO each |
-| frontend | testmode | 14.20 | 4 corners and 10 mismatch samples |
-| frontend | powerdown | 0.25 | 4 corners |
-| frontend | wakeup | 1.77 | 4 corners |
-| frontend | nf | 1.76 | 4 corners |
-| frontend | startup | 2.59 | 4 corners |
-| frontend | iip3 | 7.66 | tt, 0.4 us of LO |
+| frontend | rf | 71.08 | 4 corners; line from an earlier release, not run again (see below) |
+| frontend | testmode | 21.99 | 4 corners and 10 mismatch samples |
+| frontend | powerdown | 0.38 | 4 corners |
+| frontend | wakeup | 2.59 | 4 corners |
+| frontend | nf | 3.22 | 4 corners |
+| frontend | startup | 2.13 | 4 corners |
+| frontend | iip3 | 7.66 | tt; line from an earlier release, not run again (see below) |
 | frontend | sparam | 0.09 | 4 corners |
-| frontend | stability | 1.10 | 4 corners |
+| frontend | stability | 1.01 | 4 corners |
 | frontend | sequencer | 0.02 | Icarus |
-| frontend | flow | 1.40 | the sequencer through the kit's OpenROAD flow |
+| frontend | flow | 0.96 | the sequencer through the kit's OpenROAD flow |
+| frontend | model | 5.12 | 4 corners |
 | frontend | lna_op | 0.05 | 4 corners |
-| frontend | tia_zt | 0.30 | 4 corners, not run in CI since no row uses it |
-| frontend | tia_rf | 0.13 | 4 corners |
-| core | gm_node | 0.07 | 4 corners |
-| core | amp_pm | 0.17 | 4 corners |
-| core | tia_rf | 0.14 | 4 corners |
-| core | core_zt | 0.83 | 4 corners |
+| frontend | tia_zt | 0.24 | 4 corners, not run in CI since no row uses it |
+| frontend | tia_rf | 0.09 | 4 corners |
+| core | gm_node | 0.06 | 4 corners |
+| core | amp_pm | 0.15 | 4 corners |
+| core | tia_rf | 0.09 | 4 corners |
+| core | core_zt | 0.41 | 4 corners |
+| core | lna_s11 | 0.08 | 4 corners |
+| core | balun_balance | 0.04 | 4 corners |
+| core | bias_out | 0.05 | 4 corners |
 
-The rf bench runs the LO for 1.0 us: a 100 ns lead, then one IF period of fit per code with
-75 ns of settling after each change. A transient with the LO running costs about 1 CPU-second per
-ns of LO on this machine. On the extracted leaves, ngspice's default sparse solver was four times
-slower per iteration than on the schematic, because of the coupling capacitors; every transient
-deck selects KLU, which brings a 400 ns run of the core with 100 ns of LO from 157 s back to 44 s
-(36 s on the schematic).
+A transient with the LO running costs about 1 CPU-second per ns of LO on this machine. On the
+extracted leaves, ngspice's default sparse solver was four times slower per iteration than on the
+schematic, because of the coupling capacitors; every transient deck selects KLU.
 
 ## Set-up and use
 
