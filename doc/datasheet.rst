@@ -238,10 +238,10 @@ Mismatch and calibration
 Over 10 fixed mismatch samples at tt, the image of I + jQ of the extracted core lies 23.1 to
 61.8 dB below the wanted sideband (``runs/mismatch.csv``, core's image bench). A receiver that needs
 more image rejection than the lowest sample gives must calibrate the I/Q gain and phase in its
-baseband. The differential output offset at code 15 spans -55 to +87 mV over the 10 fixed
+baseband. The differential output offset at code 15 spans -84 to +89 mV over the 10 fixed
 mismatch samples at tt of the testmode bench (transistors, the run of the table above), against
-under 3 mV without mismatch; test mode reads differences of settled levels, so the offset does
-not enter its figures.
+-8.0 mV at tt and within 10 mV at every corner without mismatch. Test mode reads differences of
+settled levels, so the offset does not enter its figures.
 
 Not met
 -------

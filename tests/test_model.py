@@ -119,24 +119,23 @@ def test_compose_reads_the_project_files_in(tmp_path, monkeypatch):
     assert ".include /elsewhere/kit.spice" in lines
 
 
-def test_link_cosim_uses_a_lower_case_link(tmp_path):
-    program = tmp_path / "Build" / "Sequencer.vvp"
-    program.parent.mkdir()
-    program.write_text("")
-    text = spice.link_cosim(f'.model seq d_cosim simulation="ivlng" sim_args=["{program}"]', tmp_path)
-    assert 'sim_args=["./sequencer.vvp"]' in text
-    assert (tmp_path / "sequencer.vvp").resolve() == program.resolve()
+@pytest.mark.parametrize("program, line, linked", [
+    ("Sequencer.vvp", 'simulation="ivlng" sim_args=["{path}"]', 'sim_args=["./sequencer.vvp"]'),
+    ("Sequencer.so", 'simulation="{path}" delay=150p', 'simulation="./sequencer.so" delay=150p'),
+])
+def test_link_cosim_uses_a_lower_case_link(tmp_path, program, line, linked):
+    print("an Icarus program in sim_args or a Verilator library in simulation= gets a lower-case link")
+    path = tmp_path / "Build" / program
+    path.parent.mkdir()
+    path.write_text("")
+    text = spice.link_cosim(".model seq d_cosim " + line.format(path=path), tmp_path)
+    assert linked in text
+    assert (tmp_path / program.lower()).resolve() == path.resolve()
 
 
-def test_link_cosim_links_a_compiled_library(tmp_path):
-    print("a Verilator library named by simulation= gets a lower-case link; a simulator name is left alone")
-    library = tmp_path / "Build" / "Sequencer.so"
-    library.parent.mkdir()
-    library.write_text("")
-    text = spice.link_cosim(f'.model seq d_cosim simulation="{library}" delay=150p', tmp_path)
-    assert 'simulation="./sequencer.so" delay=150p' in text
-    assert (tmp_path / "sequencer.so").resolve() == library.resolve()
-    assert spice.link_cosim('.model seq d_cosim simulation="ivlng"', tmp_path) == '.model seq d_cosim simulation="ivlng"'
+def test_link_cosim_leaves_a_simulator_name():
+    text = '.model seq d_cosim simulation="ivlng"'
+    assert spice.link_cosim(text, "/nowhere") == text
 
 
 def test_noise_figure_known_answer():

@@ -190,30 +190,34 @@ noise. The figure is per channel.
 ### Crossings, mismatch and linearity
 
 `make crossings` ran every short bench and the rf bench once at the four crossings that CI does
-not run (`runs/crossings.csv`, extracted leaves): fast and cold (ff, -40 C, 1.32 V, bcs), slow and
-hot with bcs passives (ss, 85 C, 1.08 V), slow and cold with bcs passives (ss, -40 C, 1.08 V), and
-fast and hot at low supply (ff, 85 C, 1.08 V, wcs). With the high-IIP3 mode in place,
-`scripts/crossings.py` ran testmode, powerdown, wakeup, nf, startup, sparam and lna_op there again;
-the rf, stability, tia_zt and tia_rf lines of the record predate the mode. Every row holds there.
-The tightest figures are the noise figure, 6.31 dB at slow and hot with bcs passives, the mode's
-noise figure, 13.48 dB at the same crossing against its 14 dB row, the lowest phase margin,
-54.8 deg at slow and cold with bcs passives, the tracking, -0.175 dB at fast and hot at low
-supply, the feedback switch excess, 2.61 % at slow and hot with bcs passives, and the conversion
-gain, 36.8 dB at slow and hot with bcs passives. The design review's aim of 6.0 dB for the noise
-figure at every corner and crossing is missed at slow and hot with bcs passives by 0.31 dB; it
-stays in `signoff/pending` with that figure.
+not run (`runs/crossings.csv`): fast and cold (ff, -40 C, 1.32 V, bcs), slow and hot with bcs
+passives (ss, 85 C, 1.08 V), slow and cold with bcs passives (ss, -40 C, 1.08 V), and fast and hot
+at low supply (ff, 85 C, 1.08 V, wcs). With every block drawn, `scripts/crossings.py` ran testmode,
+powerdown, wakeup, nf, startup, sparam, stability, lna_op, tia_zt and tia_rf there again, on the
+commit that the CI run above signed off but for records; the rf lines of the record predate the
+high-IIP3 mode and the drawn LNA, balun and bias. Every row holds there. The tightest figures are
+the noise figure, 6.30 dB at slow and hot with bcs passives, the mode's noise figure, 13.44 dB at
+the same crossing against its 14 dB row, the lowest phase margin, 54.8 deg at slow and cold with
+bcs passives, the feedback switch excess, 2.61 % at slow and hot with bcs passives, and S11,
+-14.0 dB (-12.7 dB in the high-IIP3 mode) at the same crossing. From the older rf lines, the
+tracking is -0.175 dB at fast and hot at low supply and the conversion gain 36.8 dB at slow and
+hot with bcs passives. The design review's aim of 6.0 dB for the noise figure at every corner and
+crossing is missed at slow and hot with bcs passives by 0.30 dB; it stays in `signoff/pending`
+with that figure.
 
 `make mismatch` ran the core's image bench (iq_core extracted, LO running, code 15) over 10 fixed
 mismatch seeds at tt (`runs/mismatch.csv`): the image of I + jQ lies 23.1 to 61.8 dB below the
 wanted sideband, against 68.5 dB without mismatch. A receiver that needs more image rejection than
 the lowest sample gives must calibrate the I/Q gain in its baseband. The testmode bench prints the
 differential output offset and the lowest IF pin voltage at code 15. Without mismatch the offset
-stays under 3 mV at every corner and crossing; over the 10 samples that CI runs at tt it spans
--55 to +87 mV, from the current mismatch of the gm, bleed and injector devices, which the TIA sees
-as a DC input. Test mode reads differences of settled levels, so the offset does not enter its
-figures. The lowest pin voltage is 0.261 V over those samples and 0.244 V at slow and cold with
-bcs passives, at least 0.09 V above the output NMOS's saturation voltage, which a hand estimate
-puts at 0.10 to 0.15 V, so no sample comes within 50 mV of clipping and no row holds it.
+is -8.0 mV at tt and lies within 10 mV at every corner (CI run above) and crossing, where it stayed
+under 3 mV with the LNA, balun and bias from their schematics; the cause in the drawn blocks was
+not traced. Over the 10 samples that CI runs at tt it spans -84 to +89 mV, from the current
+mismatch of the gm, bleed and injector devices, which the TIA sees as a DC input. Test mode reads
+differences of settled levels, so the offset does not enter its figures. The lowest pin voltage
+is 0.269 V over those samples and 0.237 V at slow and cold with bcs passives, about 0.09 V or
+more above the output NMOS's saturation voltage, which a hand estimate puts at 0.10 to 0.15 V, so
+no sample comes within 50 mV of clipping and no row holds it.
 
 Before the high-IIP3 mode existed, `make iip3` ran the iip3 bench at every corner with tones from
 -55 to -30 dBm in 5 dB steps
