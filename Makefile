@@ -55,6 +55,8 @@ extracted: layout
 	for cell in $(DRAWN); do \
 	  $(PYTHON) scripts/merge_fingers.py build/extracted/magic/$$cell.spice build/extracted/merged/$$cell.spice || exit 1; \
 	done
+	$(PYTHON) scripts/ground_line.py build/extracted/merged/iq_core.spice build/gds/iq_core.line.json \
+	  build/extracted/line/iq_core.spice
 
 # whole sign-off of every configuration, as CI runs it
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -77,8 +79,10 @@ iip3: setup cosim routed model extracted
 crossings: setup cosim routed model extracted
 	$(PYTHON) scripts/crossings.py
 
+# LABEL names the design in runs/mismatch.csv, for example make mismatch LABEL="shared gm reference"
 mismatch: setup routed model extracted
-	$(PYTHON) scripts/mismatch.py
+	@test -n "$(LABEL)" || { echo "make mismatch needs LABEL, the design's name in runs/mismatch.csv"; exit 1; }
+	$(PYTHON) scripts/mismatch.py --label "$(LABEL)"
 
 records: setup routed model extracted
 	$(PYTHON) scripts/model_records.py

@@ -15,7 +15,7 @@ RIBIAS IBIAS 0 100meg
 ITEST 0 ITEST dc {itest}
 .param itest=15u
 RITEST ITEST 0 100meg
-XBIAS IBIAS EN TESTON ITEST IBL IBB IBM IBMQ IBTI IBTQ VCM VBLOP VBLON ITPI ITNI ITPQ ITNQ VDDB 0 bias
+XBIAS IBIAS EN TESTON ITEST IBL IBB IBM IBM IBTI IBTQ VCM VBLOP VBLON ITPI ITNI ITPQ ITNQ VDDB 0 bias
 
 * code 15
 VHI HIS 0 {vdd}
@@ -34,7 +34,7 @@ RLOQP LOS LOQP 100
 RLOQN LOS LOQN 100
 
 XCORE RFP RFN LOIP LOIN LOQP LOQN IFIP IFIN IFQP IFQN C0 C1 C2 C3
-+ IBM IBMQ IBTI IBTQ VCM VBLOP VBLON ITPI ITNI ITPQ ITNQ EN VDDM VDDT 0 iq_core
++ IBM IBTI IBTQ VCM VBLOP VBLON ITPI ITNI ITPQ ITNQ EN VDDM VDDT 0 iq_core
 
 * IF load: 1 pF per pin, 20 kohm differential
 CIFIP IFIP 0 1p

@@ -33,7 +33,9 @@ VOUT VOUTS 0 0.32
 ROUTP VOUTS OUTP 1m
 ROUTN VOUTS OUTN 1m
 
-XMIX RFP RFN LOP LON OUTP OUTN VBLOP VBLON VTRIM IBM EN VDDM 0 gilbert
+* one mixer's half of the core's shared gm reference diode
+XMREF IBM IBM 0 0 sg13_lv_nmos w=1.34u l=0.25u ng=1
+XMIX RFP RFN LOP LON OUTP OUTN VBLOP VBLON VTRIM IBM EN VDDM 0 0 gilbert
 
 * test current into each gm node
 ICGP 0 xmix.gmp dc 0 ac 0

@@ -16,7 +16,7 @@ RTS TESTON 0 1k
 IBIAS 0 IBIAS 10u
 RIBIAS IBIAS 0 100meg
 RITEST ITEST 0 100meg
-XBIAS IBIAS EN TESTON ITEST IBL IBB IBM IBMQ IBTI IBTQ VCM VBLOP VBLON ITPI ITNI ITPQ ITNQ VDDB 0 bias
+XBIAS IBIAS EN TESTON ITEST IBL IBB IBM IBM IBTI IBTQ VCM VBLOP VBLON ITPI ITNI ITPQ ITNQ VDDB 0 bias
 
 * code 15
 VHI HIS 0 {vdd}
@@ -42,7 +42,7 @@ RLOQP LOQPS LOQP 100
 RLOQN LOQNS LOQN 100
 
 XCORE RFP RFN LOIP LOIN LOQP LOQN IFIP IFIN IFQP IFQN C0 C1 C2 C3
-+ IBM IBMQ IBTI IBTQ VCM VBLOP VBLON ITPI ITNI ITPQ ITNQ EN VDDM VDDT 0 iq_core
++ IBM IBTI IBTQ VCM VBLOP VBLON ITPI ITNI ITPQ ITNQ EN VDDM VDDT 0 iq_core
 
 * IF load: 1 pF per pin, 20 kohm differential
 CIFIP IFIP 0 1p

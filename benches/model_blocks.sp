@@ -53,11 +53,14 @@ XLNA rfin lnaout lnaon lnalin ib_lna vddlna vddsteer 0 lna
 XBAL lnaout rfp rfn ib_bal lnaon vddbal 0 balun
 Cw_rfp rfp 0 30f
 Cw_rfn rfn 0 30f
-XMIXI rfp rfn loip loin mip min vblop vblon vtrimi ib_mixi en vddmix 0 gilbert
+* the core's shared gm reference: one diode for both mixers, with its RF-ground MIM
+XMREF ib_mix ib_mix 0 0 sg13_lv_nmos w=2.68u l=0.25u ng=2
+XCREF ib_mix 0 cap_cmim w=18u l=18u
+XMIXI rfp rfn loip loin mip min vblop vblon vtrimi ib_mix en vddmix 0 0 gilbert
 XTIAI gip gin ifip ifin vtrimi c0 c1 c2 c3 ib_tiai vcm en vddtia 0 tia
-XMIXQ rfp rfn loqp loqn gqp gqn vblop vblon vtrimq ib_mixq en vddmix 0 gilbert
+XMIXQ rfp rfn loqp loqn gqp gqn vblop vblon vtrimq ib_mix en vddmix 0 0 gilbert
 XTIAQ gqp gqn ifqn ifqp vtrimq c0 c1 c2 c3 ib_tiaq vcm en vddtia 0 tia
-XBIAS ibias en teston itest ib_lna ib_bal ib_mixi ib_mixq ib_tiai ib_tiaq vcm vblop_bias vblon_bias
+XBIAS ibias en teston itest ib_lna ib_bal ib_mix ib_mix ib_tiai ib_tiaq vcm vblop_bias vblon_bias
 + gip gin gqp gqn vddbias 0 bias
 
 * frozen LO: the P switches fully on and the N switches off, as the bias block holds them in test mode

@@ -42,7 +42,9 @@ RBLP VBLPS VBLOP 1k
 RBLN VBLON 0 1k
 RRFP RFP 0 50
 RRFN RFN 0 50
-XMIX RFP RFN LOP LON INP INN VBLOP VBLON TB IBM EN VDDM 0 gilbert
+* one mixer's half of the core's shared gm reference diode
+XMREF IBM IBM 0 0 sg13_lv_nmos w=1.34u l=0.25u ng=1
+XMIX RFP RFN LOP LON INP INN VBLOP VBLON TB IBM EN VDDM 0 0 gilbert
 
 * amplifier and feedback network with the output probes between them
 XAMP INP INN AP AN TA C0 C1 C2 C3 IBT VCM CMO CMG EN VDDT 0 tia_amp

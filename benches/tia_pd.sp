@@ -29,7 +29,9 @@ RBLP VBLOP 0 1k
 RBLN VBLON 0 1k
 RRFP RFP 0 50
 RRFN RFN 0 50
-XMIX RFP RFN LOP LON INP INN VBLOP VBLON VTRIM IBM EN VDDM 0 gilbert
+* one mixer's half of the core's shared gm reference diode
+XMREF IBM IBM 0 0 sg13_lv_nmos w=1.34u l=0.25u ng=1
+XMIX RFP RFN LOP LON INP INN VBLOP VBLON VTRIM IBM EN VDDM 0 0 gilbert
 
 * TIA and IF load
 XTIA INP INN OUTP OUTN VTRIM C0 C1 C2 C3 IBT VCM EN VDDT 0 tia

@@ -8,10 +8,10 @@ XBAL LNAOUT RFP RFN IB_BAL LNAON VDDBAL VSS balun
 
 * mixers and TIAs
 XCORE RFP RFN LOIP LOIN LOQP LOQN IFIP IFIN IFQP IFQN C0 C1 C2 C3
-+ IB_MIXI IB_MIXQ IB_TIAI IB_TIAQ VCM VBLOP VBLON ITPI ITNI ITPQ ITNQ EN VDDMIX VDDTIA VSS iq_core
++ IB_MIX IB_TIAI IB_TIAQ VCM VBLOP VBLON ITPI ITNI ITPQ ITNQ EN VDDMIX VDDTIA VSS iq_core
 
-* bias
-XBIAS IBIAS EN TESTON ITEST IB_LNA IB_BAL IB_MIXI IB_MIXQ IB_TIAI IB_TIAQ VCM VBLOP VBLON
+* bias; both mixer currents feed the core's one gm reference
+XBIAS IBIAS EN TESTON ITEST IB_LNA IB_BAL IB_MIX IB_MIX IB_TIAI IB_TIAQ VCM VBLOP VBLON
 + ITPI ITNI ITPQ ITNQ VDDBIAS VSS bias
 
 * wire load estimates

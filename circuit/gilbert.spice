@@ -1,23 +1,26 @@
 * Double-balanced Gilbert mixer with bleed
-.subckt gilbert RFP RFN LOP LON OUTP OUTN VBLOP VBLON VTRIM IB EN VDDMIX VSS
+* REF is the gm reference node that both mixers share: the diode that sets it sits one level up, in
+* iq_core, so that the I and Q gm pairs see the same gate bias. VSSG is the gm ground line: the gm
+* pair's and the replica's sources, joined to VSS only at that diode, so that no other return
+* shifts one pair's VGS against the other's.
+.subckt gilbert RFP RFN LOP LON OUTP OUTN VBLOP VBLON VTRIM REF EN VDDMIX VSSG VSS
 
 * enable inverter
 XMENP ENB EN VDDMIX VDDMIX sg13_lv_pmos w=1u l=0.13u      ; logic inverter, minimum L
 XMENN ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u          ; logic inverter, minimum L
 
-* reference diode and gm-stage bias
-XMREF IB IB VSS VSS sg13_lv_nmos w=1.34u l=0.25u ng=1     ; 20 uA at gm/ID 12 (14.7 uA/um), unit 1/15 of the gm device
-XRBP RFP_G IB VSS rppd w=0.5u l=19u b=0                   ; 10 kohm gate return, 6 ns with Cc and Cgs
-XRBN RFN_G IB VSS rppd w=0.5u l=19u b=0                   ; 10 kohm gate return, matched
+* gm-stage bias from the shared reference
+XRBP RFP_G REF VSS rppd w=0.5u l=19u b=0                  ; 10 kohm gate return, 6 ns with Cc and Cgs
+XRBN RFN_G REF VSS rppd w=0.5u l=19u b=0                  ; 10 kohm gate return, matched
 XCRP RFP RFP_G cap_cmim w=18u l=18u                       ; 0.5 pF coupling, 1/(wC) = 200 ohm at RF against the 10 kohm return
 XCRN RFN RFN_G cap_cmim w=18u l=18u                       ; 0.5 pF coupling, matched
 
 * gm pair
-XMGP GMP RFP_G VSS VSS sg13_lv_nmos w=20u l=0.25u ng=4    ; 330 uA at gm/ID 12, gm 4 mS; L 0.25 keeps the node above 12 kohm
-XMGN GMN RFN_G VSS VSS sg13_lv_nmos w=20u l=0.25u ng=4    ; matched to XMGP
+XMGP GMP RFP_G VSSG VSS sg13_lv_nmos w=20u l=0.25u ng=4   ; 330 uA at gm/ID 12, gm 4 mS, 15 diode units; L 0.25 keeps the node above 12 kohm
+XMGN GMN RFN_G VSSG VSS sg13_lv_nmos w=20u l=0.25u ng=4   ; matched to XMGP
 
 * bleed replica
-XMBR BLG IB VSS VSS sg13_lv_nmos w=1.34u l=0.25u ng=1     ; copies the 20 uA reference into the PMOS diode
+XMBR BLG REF VSSG VSS sg13_lv_nmos w=1.34u l=0.25u ng=1   ; one diode unit: copies 20 uA of the reference into the PMOS diode
 XMBD BLG BLG VH VH sg13_lv_pmos w=2u l=0.5u ng=1          ; 20 uA diode at 10 uA/um, gm/ID 5.5
 XMBU BLG EN VDDMIX VDDMIX sg13_lv_pmos w=0.5u l=0.13u    ; pulls the bleed gates to the supply in power-down
 

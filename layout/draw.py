@@ -26,7 +26,7 @@ def build_devices(modules, out):
     units_path = out.with_suffix(".units.json")
     units_path.write_text(json.dumps(units))
     python = os.environ.get("PYTHON_EXE", "python3")
-    schematics = [str(ROOT / "circuit" / f"{leaf}.spice") for leaf in LEAVES]
+    schematics = [str(ROOT / "circuit" / f"{cell}.spice") for cell in CELLS]
     print(f"draw: generating kit devices into {out}")
 
     # Give the kit's PCell library a temporary folder of its own: it writes and removes fixed file names
@@ -54,6 +54,8 @@ def main():
     for name, module in modules.items():
         cell = module.draw()
         kit.write(cell, out / f"{name}.gds")
+        if getattr(module, "GROUND_LINE", None):
+            (out / f"{name}.line.json").write_text(json.dumps(module.GROUND_LINE, indent=1) + "\n")
         print(f"draw: wrote {out / name}.gds")
 
 

@@ -41,6 +41,16 @@ IB_ROW, EN_ROW = 22.3, 32.6
 EN_COLUMN, ENB_COLUMN, BLG_COLUMN, IB_COLUMN = 43.9, 44.4, 44.9, 46.065
 LON_LANE, LOP_LANE = 41.9, 43.4
 
+# REF's Metal5 landing over the replica's gate column
+REF_PAD = 0.6
+
+# gm ground line: the Metal2 bar over the gm pair, its Via1 heights on each source strip, where the
+# replica's source climbs onto it, and the Metal2-to-Metal5 stack that is the VSSG port
+VSSG_BAR = (5.8, 8.8)
+VSSG_CUTS = (6.1, 6.7, 7.3, 7.9, 8.5)
+VSSG_REPLICA_X = 47.6
+VSSG_STACK = (50.2, 54.4)
+
 
 def pad(cell, layer, x, y, size):
     kit.rect(cell, layer, x - size[0] / 2, y - size[1] / 2, x + size[0] / 2, y + size[1] / 2)
@@ -225,7 +235,7 @@ def draw_returns(cell):
     rlp_left, rlp_right = resistor(cell, 38, 2.72, 26.5)    # XRLP
     rln_left, rln_right = resistor(cell, 38, 2.72, 28.0)    # XRLN
 
-    # tie RF returns to plates and IB
+    # tie RF returns to plates and REF
     stack(cell, *rbp_left, "metal1", "metal3")
     jog = (rbn_left[1] + rbp_left[1]) / 2
     run(cell, "metal3", [(20.7, RF_HIGH), (20.7, jog), (rbp_left[0], jog), rbp_left])
@@ -235,9 +245,7 @@ def draw_returns(cell):
     strap(cell, "metal2", rbn_left[0], rbn_left[1], IB_ROW, TRACK)
     stack(cell, *rbp_right, "metal1", "metal2")
     strap(cell, "metal2", rbp_right[0], rbp_right[1], IB_ROW, TRACK)
-    port(cell, "IB", 0, IB_ROW - 0.5, 1.2, IB_ROW + 0.5)
-    stack(cell, 0.6, IB_ROW, "metal2", "metal3")
-    run(cell, "metal2", [(0.6, IB_ROW), (IB_COLUMN, IB_ROW)])
+    run(cell, "metal2", [(rbn_left[0], IB_ROW), (IB_COLUMN, IB_ROW)])
 
     # route RF gates to the gm row
     run(cell, "metal3", [(20.7, RFP_ROW), (38.9, RFP_ROW)])
@@ -280,12 +288,10 @@ def draw_nmos(cell):
         kit.via(cell, x, 0.8, x + 1.0, 1.24, "metal1", "metal3")
     vss_bottom = 1.0
 
-    # place inverter, reference and replica
+    # place inverter and replica; the reference diode is iq_core's, shared by both mixers
     menn = Mos(cell, "sg13_lv_nmos", 44.2, 8.8, w="0.5u", l="0.13u")
     mbr = Mos(cell, "sg13_lv_nmos", 45.6, 7.96, w="1.34u", l="0.25u", ng="1")
-    mref = Mos(cell, "sg13_lv_nmos", 47.0, 7.96, w="1.34u", l="0.25u", ng="1")
-    for mos in (menn, mbr, mref):
-        strap(cell, "metal1", mos.strips[0], vss_bottom, mos.bottom)
+    strap(cell, "metal1", menn.strips[0], vss_bottom, menn.bottom)
 
     en_x, en_y = gate_pad(cell, menn, 0, above=True)
     stack(cell, en_x, en_y, "metal1", "metal2")
@@ -305,21 +311,22 @@ def draw_nmos(cell):
     stack(cell, BLG_COLUMN, blg_y, "metal2", "metal3")
 
     ib_x, ib_y = gate_pad(cell, mbr, 0, above=True)
-    ref_x, _ = gate_pad(cell, mref, 0, above=True)
-    strap(cell, "metal1", mref.strips[1], mref.top, mref.top + 0.5)
-    kit.rect(cell, "metal1", ref_x - 0.15, mref.top + 0.18, mref.strips[1] + 0.08, mref.top + 0.5)
+    assert abs(ib_x - IB_COLUMN) < 1e-6, f"replica gate at {ib_x}, column at {IB_COLUMN}"
     stack(cell, ib_x, ib_y, "metal1", "metal3")
-    stack(cell, ref_x, ib_y, "metal1", "metal2")
-    run(cell, "metal2", [(ib_x, ib_y), (ref_x, ib_y)])
     run(cell, "metal3", [(IB_COLUMN, ib_y), (IB_COLUMN, IB_ROW)])
     stack(cell, IB_COLUMN, IB_ROW, "metal2", "metal3")
 
+    # REF comes in from above on Metal5, where iq_core runs the shared reference line
+    kit.via(cell, IB_COLUMN - REF_PAD / 2, IB_ROW - REF_PAD / 2, IB_COLUMN + REF_PAD / 2, IB_ROW + REF_PAD / 2,
+            "metal3", "metal5")
+    kit.label(cell, "metal5", "REF", IB_COLUMN, IB_ROW)
+
     # place XMGP, XMGN as P N N P
     gm = {}
+    sources = []
     for index, name in enumerate("PNNP"):
         unit = Mos(cell, "sg13_lv_nmos", 48.6 + 2.1 * index, 5.0, w="10u", l="0.25u", ng="2")
-        strap(cell, "metal1", unit.strips[0], vss_bottom, unit.bottom)
-        strap(cell, "metal1", unit.strips[2], vss_bottom, unit.bottom)
+        sources += [unit.strips[0], unit.strips[2]]
         centre = unit.strips[1]
         gate_y = gate_bar(cell, unit, [centre])
         row = RFP_ROW if name == "P" else RFN_ROW
@@ -328,6 +335,7 @@ def draw_nmos(cell):
         gm.setdefault(name, []).append(centre)
     run(cell, "metal2", [(38.9, RFP_ROW), (max(gm["P"]), RFP_ROW)])
     run(cell, "metal2", [(40.3, RFN_ROW), (max(gm["N"]), RFN_ROW)])
+    draw_ground_line(cell, mbr, sources)
 
     # place switch quad S1..S4
     quad = []
@@ -363,6 +371,33 @@ def draw_nmos(cell):
     # collect gm-node strips
     drains = {"GMP": gm["P"] + quad[:2], "GMN": gm["N"] + quad[2:]}
     return drains
+
+
+def draw_ground_line(cell, replica, sources):
+    """VSSG: the gm pair's and the replica's sources on a Metal2 bar over the pair, up to Metal5.
+
+    They no longer reach the tie ring, which carries the logic return: iq_core joins VSSG to VSS at the
+    shared diode only, so that the I and Q pairs see the same ground."""
+    print("gilbert: gm ground line VSSG")
+    low, high = VSSG_BAR
+    kit.rect(cell, "metal2", min(sources) - END_PAD[0] / 2, low, max(sources) + END_PAD[0] / 2, high)
+    for x in sources:
+        for y in VSSG_CUTS:
+            stack(cell, x, y, "metal1", "metal2")
+
+    # bring the replica's source along Metal1 under its own bottom edge
+    x = replica.strips[0]
+    y = (low + high) / 2
+    strap(cell, "metal1", x, y - 0.15, replica.bottom)
+    join = VSSG_REPLICA_X
+    kit.rect(cell, "metal1", x - STUB / 2, y - 0.15, join + 0.13, y + 0.15)
+    stack(cell, join, y, "metal1", "metal2")
+    kit.rect(cell, "metal2", join - END_PAD[0] / 2, low, min(sources), high)
+
+    # the port: a via stack over the pair's middle
+    x0, x1 = VSSG_STACK
+    kit.via(cell, x0, low, x1, high, "metal2", "metal5")
+    kit.label(cell, "metal5", "VSSG", (x0 + x1) / 2, (low + high) / 2)
 
 
 def draw_bleed(cell):

@@ -1,6 +1,7 @@
 """I and Q mixer and TIA core."""
 
 import functools
+import json
 
 import gdstk
 
@@ -39,10 +40,33 @@ GROUND_JOG_X = 64.0
 # mixer ports whose Metal3 tab already carries a Metal4 pad (top-plate drops)
 PADDED = {"RFP", "RFN", "LOP", "LON"}
 
+# Shared gm reference, in the free space above the I mixer.
+# The gm ground line runs on Metal5 from the I pair's VSSG stack to the Q pair's, and is tapped at its
+# midpoint, the tee, by one Metal4 strap to the VSS trunk: the only point where it joins VSS.
+LINE_WIDTH = 3.0
+TEE_STRAP = 3.0
+# REF runs on Metal5 from one mixer's REF landing to the other's
+REF_WIDTH = 0.6
+# the diode stands right of the line, above the tee, inside its own tie ring
+DIODE_GAP = 2.2
+DIODE_RISE = 5.0
+DIODE_CLEAR = 0.8
+# the MIM left of REF, centred on the tee, its bottom plate on the tee strap
+MIM_SIDE = 18
+MIM_X = 52.0
+# IB_MIX comes in from the left edge on Metal4 at this height, clear of every branch of the I row
+IB_MIX_Y = 100.0
+
+# sheet resistance of Metal2 to Metal5 and one Via1 to Via4 cut, typical, from the kit's extraction
+# rules; the estimate of the line is written beside the GDS for the mismatch bench
+METAL_OHM_SQ = 0.088
+VIA_OHM = 9.0
+GROUND_LINE = {}
+
 CHANNELS = {
-    "I": {"LOP": "LOIP", "LON": "LOIN", "IB_MIX": "IB_MIXI", "IB_TIA": "IB_TIAI",
+    "I": {"LOP": "LOIP", "LON": "LOIN", "IB_TIA": "IB_TIAI",
           "ITP": "ITPI", "ITN": "ITNI", "OUTP": "IFIP", "OUTN": "IFIN"},
-    "Q": {"LOP": "LOQP", "LON": "LOQN", "IB_MIX": "IB_MIXQ", "IB_TIA": "IB_TIAQ",
+    "Q": {"LOP": "LOQP", "LON": "LOQN", "IB_TIA": "IB_TIAQ",
           "ITP": "ITPQ", "ITN": "ITNQ", "OUTP": "IFQN", "OUTN": "IFQP"},
 }
 
@@ -141,7 +165,7 @@ def draw_row(cell, trunks, base, names, leaves, tops):
     for port in ("RFP", "RFN", "VBLOP", "VBLON", "EN"):
         x, y = mixer_pin(port)
         trunks.branch(cell, port, x, y, padded=port in PADDED)
-    for port, net in (("LOP", names["LOP"]), ("LON", names["LON"]), ("IB", names["IB_MIX"])):
+    for port, net in (("LOP", names["LOP"]), ("LON", names["LON"])):
         x, y = mixer_pin(port)
         if port in PADDED:
             hline(cell, "metal4", TRACK / 2, x + 0.6, y)
@@ -239,6 +263,92 @@ def draw_row(cell, trunks, base, names, leaves, tops):
             "height": feedback_height, "width": feedback_x + size(feedback)[0]}
 
 
+def cuts(x0, y0, x1, y1):
+    """How many Via1 to Via4 cuts kit.via puts in a box."""
+    return len(kit._array(x0 + kit.VIA_ENCLOSURE, y0 + kit.VIA_ENCLOSURE, x1 - kit.VIA_ENCLOSURE,
+                          y1 - kit.VIA_ENCLOSURE, kit.VIA_SIZE, kit.VIA_SPACE))
+
+
+def draw_reference(cell, mixer, origins):
+    """One gm reference diode for both mixers, its MIM, REF to both mixers and the gm ground line."""
+    print("iq_core: shared gm reference and gm ground line")
+    leaf = pins(mixer)
+    (ix, iy), (qx, qy) = origins["I"], origins["Q"]
+    vssg_x, vssg_y = leaf["VSSG"]
+    ref_x, ref_y = leaf["REF"]
+    x = snap(ix + vssg_x)
+    assert abs(qx - ix) < 1e-6, "the ground line is straight only for mixers one above the other"
+
+    # the ground line, over both VSSG stacks, and its tee midway between them
+    stack_low, stack_high = gilbert.VSSG_BAR
+    i_top, q_bottom = iy + stack_high, qy + stack_low
+    tee = snap((iy + qy) / 2 + vssg_y)
+    kit.rect(cell, "metal5", x - LINE_WIDTH / 2, iy + stack_low, x + LINE_WIDTH / 2, qy + stack_high)
+
+    # the tee strap to the VSS trunk on Metal4, and the VSS join there
+    vss = SUPPLY_X["VSS"]
+    low, high = tee - TEE_STRAP / 2, tee + TEE_STRAP / 2
+    kit.rect(cell, "metal4", vss, low, x + LINE_WIDTH / 2, high)
+    kit.via(cell, x - LINE_WIDTH / 2, low, x + LINE_WIDTH / 2, high, "metal4", "metal5")
+    kit.via(cell, vss, low, vss + STRAP, high, "metal3", "metal4")
+
+    # REF from the I mixer's landing to the Q mixer's
+    rx = snap(ix + ref_x)
+    kit.rect(cell, "metal5", rx - REF_WIDTH / 2, iy + ref_y - REF_WIDTH / 2, rx + REF_WIDTH / 2, qy + ref_y + REF_WIDTH / 2)
+
+    # the diode: both 20 uA currents, sources on the tie ring, drain and gates joined under it
+    dx, dy = snap(x + LINE_WIDTH / 2 + DIODE_GAP + DIODE_CLEAR + gilbert.RING), snap(tee + DIODE_RISE)
+    diode = gilbert.Mos(cell, "sg13_lv_nmos", dx, dy, w="2.68u", l="0.25u", ng="2")
+    gate_y = gilbert.gate_bar(cell, diode, [diode.strips[1]])
+    gilbert.strap(cell, "metal1", diode.strips[1], gate_y, diode.bottom)
+    x0, y0 = dx - DIODE_CLEAR - gilbert.RING, gate_y - 0.15 - DIODE_CLEAR - gilbert.RING
+    x1, y1 = diode.strips[-1] + 0.3 + DIODE_CLEAR + gilbert.RING, diode.top + DIODE_CLEAR + gilbert.RING
+    gilbert.ring(cell, x0, y0, x1, y1, substrate=True)
+    for strip in (diode.strips[0], diode.strips[-1]):
+        gilbert.strap(cell, "metal1", strip, diode.top, y1 - gilbert.RING)
+
+    # the ring's left side onto the line, above REF's Metal4 so that the two never meet
+    kit.via(cell, x0, diode.top - 0.2, x0 + gilbert.RING, y1, "metal1", "metal5")
+    kit.rect(cell, "metal5", x + LINE_WIDTH / 2, diode.top - 0.2, x0 + gilbert.RING, y1)
+
+    # the diode's gate and drain to REF on Metal4, under the line
+    gx = diode.strips[1]
+    gilbert.stack(cell, gx, gate_y, "metal1", "metal4")
+    hline(cell, "metal4", rx, gx, gate_y)
+    kit.via(cell, rx - REF_WIDTH / 2, gate_y - 0.3, rx + REF_WIDTH / 2, gate_y + 0.3, "metal4", "metal5")
+
+    # the MIM: bottom plate on the tee strap, top plate onto REF through TopVia1
+    gilbert.mim(cell, MIM_SIDE, MIM_X, tee - MIM_SIDE / 2)
+    kit.via(cell, MIM_X + 1.0, low, MIM_X + MIM_SIDE - 1.0, high, "metal4", "metal5")
+    kit.rect(cell, "metal5", rx - 0.85, tee - 0.6, rx + 0.85, tee + 0.6)
+    gilbert.cut(cell, "topvia1", rx, tee, 0.42)
+    kit.rect(cell, "topmetal1", MIM_X + MIM_SIDE - 2.0, tee - 0.82, rx + 0.85, tee + 0.82)
+
+    # IB_MIX, the port of both bias currents, from the left edge to REF
+    hline(cell, "metal4", TRACK / 2, rx, IB_MIX_Y)
+    kit.via(cell, rx - REF_WIDTH / 2, IB_MIX_Y - 0.3, rx + REF_WIDTH / 2, IB_MIX_Y + 0.3, "metal4", "metal5")
+    kit.label(cell, "metal4", "IB_MIX", 0.3, IB_MIX_Y)
+
+    # hand estimate of each branch, from its VSSG stack's edge to the tee centre, and of the path
+    # inside the mixer from the source strips to the top of its stack, the same in both
+    line = {"I": tee - i_top, "Q": q_bottom - tee}
+    stack_x0, stack_x1 = gilbert.VSSG_STACK
+    per_level = cuts(stack_x0, stack_low, stack_x1, stack_high)
+    sources = 8 * len(gilbert.VSSG_CUTS)
+    inside = VIA_OHM / sources + 3 * VIA_OHM / per_level
+    estimate = {
+        "about": "hand estimate of the gm ground line of iq_core from its drawn metal, written by layout/iq_core.py",
+        "sheet_ohm_sq": METAL_OHM_SQ, "via_ohm": VIA_OHM, "line_width_um": LINE_WIDTH,
+        "mixer_ohm": round(inside, 4),
+        "branches": {channel: {"length_um": round(length, 3), "line_ohm": round(METAL_OHM_SQ * length / LINE_WIDTH, 4)}
+                     for channel, length in line.items()},
+    }
+    print(f"iq_core: ground line tee at y {tee:.2f}, branches I {line['I']:.2f} um, Q {line['Q']:.2f} um, "
+          f"{estimate['branches']['I']['line_ohm']:.3f} and {estimate['branches']['Q']['line_ohm']:.3f} ohm, "
+          f"{inside:.3f} ohm inside each mixer")
+    return estimate
+
+
 def report(channel, row):
     origins = ", ".join(f"{leaf} at ({row[leaf][0]:.3f}, {row[leaf][1]:.3f})" for leaf in ("mixer", "amp", "feedback"))
     print(f"iq_core: {channel} row {origins}")
@@ -255,10 +365,13 @@ def draw():
     print("iq_core: I row")
     row = draw_row(cell, trunks, 0.0, CHANNELS["I"], leaves, tops)
     report("I", row)
+    origins = {"I": row["mixer"]}
     print("iq_core: Q row")
     base = snap(row["height"] + ROW_GAP)
     row = draw_row(cell, trunks, base, CHANNELS["Q"], leaves, tops)
     report("Q", row)
+    origins["Q"] = row["mixer"]
+    GROUND_LINE.update(draw_reference(cell, leaves[0], origins))
 
     # draw the trunks and supply straps
     print("iq_core: trunks")
