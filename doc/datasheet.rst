@@ -19,7 +19,8 @@ chip places outside the drawn blocks, with the RF pad and its ESD diodes.
 .. image:: iq_core.png
    :width: 600
    :alt: The drawn core, iq_core: the I channel below and the Q channel above, each row holding
-         the Gilbert mixer, the TIA amplifier and the feedback array.
+         the Gilbert mixer, the TIA amplifier and the feedback array; above the I mixer, the
+         shared gm reference diode and its MIM at the midpoint of the gm ground line.
 
 Pins
 ----
@@ -104,7 +105,8 @@ Modes
 In active mode the code follows the gain pins directly. The IF outputs carry the wanted signal at
 +4 MHz in I + jQ, because the Q outputs are crossed inside the core, so that a receiver forms
 I + jQ and keeps the positive frequencies. The image of I + jQ at -4 MHz lies more than 50 dB down
-without mismatch; with device mismatch it can rise (see `Mismatch and calibration`_).
+without mismatch, and 40.4 dB down at the worst of 10 fixed mismatch samples at tt (see
+`Mismatch and calibration`_).
 
 When EN falls, every block current stops and every bias line is clamped. When EN rises, every
 block current and both IF common modes reach 1 % of their final values within the wake-up time
@@ -235,10 +237,12 @@ offsets, the LNA's input reactance (its input is a resistor) or any noise in a t
 Mismatch and calibration
 ------------------------
 
-Over 10 fixed mismatch samples at tt, the image of I + jQ of the extracted core lies 23.1 to
-61.8 dB below the wanted sideband (``runs/mismatch.csv``, core's image bench). A receiver that needs
-more image rejection than the lowest sample gives must calibrate the I/Q gain and phase in its
-baseband. The differential output offset at code 15 spans -84 to +89 mV over the 10 fixed
+Over 10 fixed mismatch samples at tt, the image of I + jQ of the extracted core, with the
+hand-estimated resistance of its gm ground line, lies 40.37 dB below the wanted sideband at the
+worst sample and 66.41 dB at the best (``make mismatch``, core's image bench, ``runs/mismatch.csv``;
+transistors, extracted). Both mixers share one gm reference, so the bias block's own mismatch no
+longer unbalances I against Q. A receiver that needs more image rejection than the lowest sample
+gives must calibrate the I/Q gain and phase in its baseband. The differential output offset at code 15 spans -84 to +89 mV over the 10 fixed
 mismatch samples at tt of the testmode bench (transistors, the run of the table above), against
 -8.0 mV at tt and within 10 mV at every corner without mismatch. Test mode reads differences of
 settled levels, so the offset does not enter its figures.

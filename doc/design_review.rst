@@ -361,6 +361,35 @@ schematic run is named.
        VDDLNA currents of the wakeup bench at each corner, before and after.
      - lna_op and sparam on the extracted LNA core at every corner (CI); supply_active at tt
        (CI).
+   * - R25
+     - With one diode for both mixers, each gm pair's VGS is the shared node's voltage less its
+       own source voltage, so a ground drop that reaches one pair's sources and not the other's
+       unbalances I against Q; Magic extracts capacitance only, so the extracted core shows no
+       such drop.
+     - moderate
+     - The gm pair's and the bleed replica's sources in each gilbert sit on a Metal2 bar over the
+       pair, no longer on the tie ring, and climb to Metal5 in a stack over its middle (port
+       VSSG). In iq_core a 3 um Metal5 line runs straight from the I stack to the Q stack; one
+       Metal4 strap from its midpoint, the tee, to the VSS trunk is its only join to VSS, and
+       it carries no TIA or logic return. The shared diode (2.68/0.25 um, two units, both
+       20 uA currents) stands beside the tee in its own tie ring, its sources on the line, with
+       a 0.5 pF MIM from the reference to the tee. Each branch is 71.5 um long, 2.10 ohm, plus
+       0.73 ohm of cuts and bar inside each mixer, a hand estimate at the kit's typical
+       88 mohm/sq and 9 ohm a cut that ``layout/iq_core.py`` writes beside the GDS;
+       ``scripts/ground_line.py`` puts each branch between its mixer's sources and VSS in the
+       extracted core that the mismatch bench simulates. The branches are equal by drawing, so
+       only their currents' difference moves the pairs, as source degeneration. Over 10 fixed
+       seeds at tt the image of I + jQ lies 40.37 to 66.41 dB down, against 27.82 to 49.53 dB
+       with one diode per mixer on the core as it stood before (both ``make mismatch``,
+       ``runs/mismatch.csv``); 43.48 to 69.12 dB on the schematic core. Wake-up at tt and
+       slow_cold: 0.377 and 0.511 us (wakeup bench, signoff sim), against 0.380 and 0.503 us in
+       the CI record of 0d7e5a1.
+     - ``make mismatch`` on the extracted core with the line's estimate; row iq_balance_image of
+       the core configuration (CI): the image that the I/Q gain and phase ratio at 4 MHz with the
+       LO frozen leaves, over the same 10 seeds, at least 35 dB. It gives 38.28 to 66.85 dB on
+       this core and 26.56 to 45.98 dB on the core before (the iq_balance bench with its ports
+       mapped to that core, signoff sim), and wherever it lay under 42 dB the LO-driven figure of
+       the same seed lay at most 1.06 dB below it.
    * - R26
      - Without a port on the pad side of the DC block, the pad, the ESD diodes and the 80 fF pad
        estimate in the lna level connect to nothing, and LVS of the leaf alone still matches.

@@ -122,6 +122,21 @@ LNA input match on the extracted core
    At 18.6 nH the worst S11 was -15.6 dB, but the noise figure at slow_hot rose by 0.15 dB, so
    the coil stays between the two.
 
+Image rejection over mismatch from two reference diodes
+   Each Gilbert cell set its gm current from its own 1.34 by 0.25 um diode, about 6.7 mV of
+   threshold sigma against 1.7 mV for a gm device, fed by its own output of the bias block, so
+   the I and Q gm currents differed by both. Over 10 fixed mismatch seeds at tt on the extracted
+   core the image of I + jQ lay 27.82 to 49.53 dB down (``make mismatch`` on the core as it
+   stood, 23.1 dB at worst in the record before the bias block was drawn). Both mixers now
+   return their gm gates to one diode at the iq_core level, carrying both bias currents, and
+   their gm sources to one symmetric ground line that joins VSS only at that diode: 40.37 to
+   66.41 dB over the 10 seeds, with the line's hand-estimated resistance in the netlist.
+
+Ground-line cuts on bare source strips
+   The first draw of the gm ground line put its Via1 cuts straight on the gm devices' 0.16 um
+   source strips, without a Metal1 landing, and KLayout's deck found 40 V1.c1 endcap errors in
+   gilbert. Each cut now has its Metal1 landing, as the drain stacks do.
+
 Benches and logic
 -----------------
 

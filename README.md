@@ -37,7 +37,8 @@ inductors (Q of 10), the RF pad and its ESD diodes around the drawn cores. The j
 drawn blocks carry wire estimates in `frontend_analog` until a drawn top places the blocks.
 
 ![The drawn core: the I channel below, the Q channel above; each row holds the Gilbert mixer,
-the TIA amplifier and the feedback array](doc/iq_core.png)
+the TIA amplifier and the feedback array; above the I mixer, the shared gm reference diode and its
+MIM sit at the midpoint of the gm ground line](doc/iq_core.png)
 
 | LNA core | Balun core | Bias |
 | --- | --- | --- |
@@ -206,9 +207,15 @@ crossing is missed at slow and hot with bcs passives by 0.30 dB; it stays in `si
 with that figure.
 
 `make mismatch` ran the core's image bench (iq_core extracted, LO running, code 15) over 10 fixed
-mismatch seeds at tt (`runs/mismatch.csv`): the image of I + jQ lies 23.1 to 61.8 dB below the
-wanted sideband, against 68.5 dB without mismatch. A receiver that needs more image rejection than
-the lowest sample gives must calibrate the I/Q gain in its baseband. The testmode bench prints the
+mismatch seeds at tt (`runs/mismatch.csv`). Both mixers set their gm pairs from one shared
+reference diode and return them on one symmetric ground line (doc/design_review.rst, R25), whose
+hand-estimated resistance, 2.82 ohm a branch, is put into the extracted core for this bench: the
+image of I + jQ lies 40.37 to 66.41 dB below the wanted sideband, against 27.82 to 49.53 dB with
+one reference diode per mixer on the core before the change. The core configuration's row
+iq_balance_image guards that balance in CI over the same 10 seeds, from the I/Q gain and phase
+ratio at 4 MHz with the LO frozen (at least 35 dB; 38.3 dB at the worst seed). A receiver that
+needs more image rejection than the lowest sample gives must calibrate the I/Q gain and phase in
+its baseband. The testmode bench prints the
 differential output offset and the lowest IF pin voltage at code 15. Without mismatch the offset
 is -8.0 mV at tt and lies within 10 mV at every corner (CI run above) and crossing, where it stayed
 under 3 mV with the LNA, balun and bias from their schematics; the cause in the drawn blocks was
@@ -303,14 +310,14 @@ installs what it needs.
 | `make signoff` | installs the Python packages, builds the co-simulated sequencer with Verilator, draws and extracts every drawn block, and runs `signoff run` on each configuration in `signoff/`, as CI does |
 | `make test` | installs the Python packages and runs the pytest suite of the measurement code |
 | `make layout` | draws gilbert, tia_amp, tia_feedback, lna_core, balun_core, bias and iq_core into `build/gds/` |
-| `make extracted` | takes Magic's netlists of the drawn cells from `signoff extract` and merges the fingers of each transistor into one device in `build/extracted/merged/` |
+| `make extracted` | takes Magic's netlists of the drawn cells from `signoff extract` and merges the fingers of each transistor into one device in `build/extracted/merged/`; writes the core with its gm ground line's hand estimate into `build/extracted/line/` for the mismatch bench |
 | `make tables` | rebuilds the gm/ID tables in `tables/` |
 | `make routed` | runs the sequencer through the kit's OpenROAD flow in `build/routed/flow` and writes its routed netlist as SPICE with the kit's standard cells and the routed net capacitances (`build/routed/sequencer.spice`) and as Verilog |
 | `make model` | compiles the Verilog-A model with OpenVAF into `build/model/frontend_analog.osdi` |
 | `make records` | runs the model at every corner, records gain, NF, IIP3 and 1 dB compression against code in `runs/model_codes.csv` and the IF response in `runs/model_if_response.csv` |
 | `make iip3` | sweeps the two-tone level and corners on the transistors, records `runs/iip3.csv` with the third-order slope of each level, and the quoted IIP3 per corner in `runs/iip3_summary.csv`; `IIP3_ARGS="--mode high-iip3 --corners tt"` sweeps the high-IIP3 window into `runs/iip3_linear.csv` and `runs/iip3_linear_summary.csv` |
 | `make crossings` | runs the short benches and the rf bench at the four crossings, records `runs/crossings.csv` |
-| `make mismatch` | runs the core's image bench over 10 fixed mismatch seeds at tt, records `runs/mismatch.csv` |
+| `make mismatch LABEL="..."` | runs the core's image bench over 10 fixed mismatch seeds at tt on the extracted core with its ground line's estimate, records `runs/mismatch.csv` under the design's label and keeps the other designs' lines |
 | `make cpu` | runs each bench alone at its corners and records its CPU time in `runs/bench_cpu.csv` |
 
 `.ci/run` installs what it uses, runs `make test`, builds the sequencer and the extracted core,
