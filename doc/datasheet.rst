@@ -242,8 +242,9 @@ hand-estimated resistance of its gm ground line, lies 40.37 dB below the wanted 
 worst sample and 66.41 dB at the best (``make mismatch``, core's image bench, ``runs/mismatch.csv``;
 transistors, extracted). Both mixers share one gm reference, so the bias block's own mismatch no
 longer unbalances I against Q. A receiver that needs more image rejection than the lowest sample
-gives must calibrate the I/Q gain and phase in its baseband. The differential output offset at code 15 spans -84 to +89 mV over the 10 fixed
-mismatch samples at tt of the testmode bench (transistors, the run of the table above), against
+gives must calibrate the I/Q gain and phase in its baseband. The differential output offset at
+code 15 spans -53 to +80 mV over the 10 fixed mismatch samples at tt of the testmode bench
+(transistors, the run of the table above), against
 -8.0 mV at tt and within 10 mV at every corner without mismatch. Test mode reads differences of
 settled levels, so the offset does not enter its figures.
 

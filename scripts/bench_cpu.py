@@ -15,7 +15,7 @@ from coign.records import kept_rows  # noqa: E402
 BENCHES = {
     "signoff/frontend.toml": ["rf", "testmode", "powerdown", "wakeup", "nf", "startup", "iip3", "sparam", "stability",
                               "sequencer", "flow", "model", "lna_op", "tia_zt", "tia_rf"],
-    "signoff/core.toml": ["gm_node", "amp_pm", "tia_rf", "core_zt", "lna_s11", "balun_balance", "bias_out"],
+    "signoff/core.toml": ["gm_node", "amp_pm", "tia_rf", "core_zt", "iq_balance", "lna_s11", "balun_balance", "bias_out"],
 }
 OUTPUT = Path("runs/bench_cpu.csv")
 UNMET = re.compile(r"^row (\w+), (not measured|missed)")

@@ -77,7 +77,7 @@ outputs placed symmetrically about it.
 
 ## Results
 
-Figures from `signoff run signoff/frontend.toml` in the clean-clone `.ci/run` of commit 0d7e5a1,
+Figures from `signoff run signoff/frontend.toml` in the clean-clone `.ci/run` of commit f5d6c45,
 which ended SIGNOFF PASS; every figure of that run is recorded per bench and corner in
 `runs/signoff_frontend.csv` (`scripts/signoff_record.py`). Every drawn block (gilbert, tia_amp,
 tia_feedback, lna_core, balun_core and bias) is simulated from its extracted layout with merged
@@ -107,7 +107,7 @@ column is the worst over tt, slow_cold, slow_hot and fast_hot, with its corner.
 | Sequencer bench failures and unknown outputs after reset, RTL and routed netlist | 0, 0 | | 0 | sequencer |
 | S11 at 1575.42 MHz (stretch) | -28.5 dB | -14.3 dB, fast_hot | at most -10 dB | sparam |
 | IIP3 at code 0, tones at -40 dBm (stretch) | -15.3 dBm | tt only | at least -35 dBm | iip3 |
-| Image of I + jQ below the wanted sideband (own row) | 64.4 dB | 52.8 dB, slow_cold | at least 20 dB | rf |
+| Image of I + jQ below the wanted sideband (own row) | 65.1 dB | 53.6 dB, slow_hot | at least 20 dB | rf |
 | LNA input VDS - Vdsat, worse of both modes (own row) | 0.32 V | 0.17 V, slow_cold | at least 0.05 V | lna_op |
 | Mixer switch VGS - Vth, LO static outside test mode (own row) | 0.126 V | 0.120 V, slow_cold | at least 0.1 V | wakeup |
 | Feedback Rf above R_u/(19 - code) (own row) | 1.27 % | 2.13 %, slow_hot | at most 3 % | tia_rf |
@@ -145,10 +145,11 @@ balun_core, bias and iq_core, and each has a row of the project's own on its ext
 
 | Row of the drawn blocks | tt | Worst | Limit | Bench |
 | --- | --- | --- | --- | --- |
-| gm-node capacitance, devices and wiring, from the admittance at 1571.42 MHz | 62.8 fF | 64.0 fF, slow_hot | at most 80 fF | gm_node |
+| gm-node capacitance, devices and wiring, from the admittance at 1571.42 MHz | 63.2 fF | 64.4 fF, slow_hot | at most 80 fF | gm_node |
 | Amplifier phase margin in a fixed code-0 feedback | 78.0 deg | 76.2 deg, fast_hot | at least 45 deg | amp_pm |
 | Feedback Rf above R_u/(19 - code) | 1.27 % | 2.13 %, slow_hot | at most 3 % | tia_rf |
 | Test-mode transimpedance at code 15, I and Q | 4.04 kohm | 3.79 to 4.29 kohm | 3.6 to 4.4 kohm | core_zt |
+| Image left by the I/Q gain and phase ratio at 4 MHz, LO frozen, 10 mismatch seeds | 38.3 to 66.8 dB | tt only | at least 35 dB | iq_balance |
 | S11 of the LNA level alone, low-noise mode | -28.7 dB | -14.4 dB, fast_hot | at most -10 dB | lna_s11 |
 | S11 of the LNA level alone, high-IIP3 mode | -22.3 dB | -12.7 dB, fast_hot | at most -10 dB | lna_s11 |
 | Balun OUTP over OUTN at 1575.42 MHz | -0.05 dB | 0.12 dB, slow_hot | within 0.5 dB | balun_balance |
@@ -219,10 +220,10 @@ its baseband. The testmode bench prints the
 differential output offset and the lowest IF pin voltage at code 15. Without mismatch the offset
 is -8.0 mV at tt and lies within 10 mV at every corner (CI run above) and crossing, where it stayed
 under 3 mV with the LNA, balun and bias from their schematics; the cause in the drawn blocks was
-not traced. Over the 10 samples that CI runs at tt it spans -84 to +89 mV, from the current
+not traced. Over the 10 samples that CI runs at tt it spans -53 to +80 mV, from the current
 mismatch of the gm, bleed and injector devices, which the TIA sees as a DC input. Test mode reads
 differences of settled levels, so the offset does not enter its figures. The lowest pin voltage
-is 0.269 V over those samples and 0.237 V at slow and cold with bcs passives, about 0.09 V or
+is 0.273 V over those samples and 0.237 V at slow and cold with bcs passives, about 0.09 V or
 more above the output NMOS's saturation voltage, which a hand estimate puts at 0.10 to 0.15 V, so
 no sample comes within 50 mV of clipping and no row holds it.
 
@@ -247,9 +248,11 @@ tones at -30 dBm. The other corners of this mode have not been swept.
 
 ## Run time
 
-The whole `.ci/run` on a clean clone of commit 0d7e5a1 took 160 CPU-minutes (user + sys of
-`time .ci/run`: 158.27 and 2.02 minutes) and 31 minutes on this 8-core machine, with the machine
-otherwise idle. Both configurations ended SIGNOFF PASS. The limit is 200 CPU-minutes, so that a
+The whole `.ci/run` on a clean clone of commit f5d6c45, with a copy of the shared documents beside
+it and HOME unset, took 146 CPU-minutes (user + sys of `time .ci/run`: 144.40 and 1.78 minutes)
+and 27.5 minutes on this 8-core machine, with the machine otherwise idle. Both configurations
+ended SIGNOFF PASS. The run before the shared gm reference, of commit 0d7e5a1, took 160
+CPU-minutes on the same machine. The limit is 200 CPU-minutes, so that a
 2-core machine with both cores busy finishes CI in about 92 minutes. The last release's run of
 the same script took 183 CPU-minutes on another machine of this kind.
 
@@ -260,7 +263,8 @@ alone at tt with `signoff sim`, the rf bench then took 21.5 CPU-minutes (24.4 wi
 with every block extracted) and the iip3 bench 10.2 CPU-minutes.
 
 `make cpu` (`runs/bench_cpu.csv`) measured each bench on its own at the corners and samples of its
-rows, on the sources of that run, except rf and iip3: their lines are those of an earlier release,
+rows, on the sources of the run of 0d7e5a1; gm_node, core_zt and the new iq_balance were run again
+on f5d6c45 (`scripts/bench_cpu.py gm_node core_zt iq_balance`). The exception is rf and iip3: their lines are those of an earlier release,
 before the model and the high-IIP3 mode, and were not run again; the standalone figures above
 stand for them. The rest of `.ci/run` is the planted faults, DRC, LVS and the builds.
 
@@ -281,10 +285,11 @@ stand for them. The rest of `.ci/run` is the planted faults, DRC, LVS and the bu
 | frontend | lna_op | 0.05 | 4 corners |
 | frontend | tia_zt | 0.24 | 4 corners, not run in CI since no row uses it |
 | frontend | tia_rf | 0.09 | 4 corners |
-| core | gm_node | 0.06 | 4 corners |
+| core | gm_node | 0.07 | 4 corners |
 | core | amp_pm | 0.15 | 4 corners |
 | core | tia_rf | 0.09 | 4 corners |
-| core | core_zt | 0.41 | 4 corners |
+| core | core_zt | 0.65 | 4 corners |
+| core | iq_balance | 0.30 | tt, 10 mismatch samples |
 | core | lna_s11 | 0.08 | 4 corners |
 | core | balun_balance | 0.04 | 4 corners |
 | core | bias_out | 0.05 | 4 corners |
