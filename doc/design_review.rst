@@ -374,8 +374,9 @@ schematic run is named.
        it carries no TIA or logic return. The shared diode (2.68/0.25 um, two units, both
        20 uA currents) stands beside the tee in its own tie ring, its sources on the line, with
        a 0.5 pF MIM from the reference to the tee. Each branch is 71.5 um long, 2.10 ohm, plus
-       0.73 ohm of cuts and bar inside each mixer, a hand estimate at the kit's typical
-       88 mohm/sq and 9 ohm a cut that ``layout/iq_core.py`` writes beside the GDS;
+       0.73 ohm of cuts inside each mixer (its short Metal2 bar left out), a hand estimate at
+       the kit's typical 88 mohm/sq and 9 ohm a cut that ``layout/iq_core.py`` writes beside the
+       GDS;
        ``scripts/ground_line.py`` puts each branch between its mixer's sources and VSS in the
        extracted core that the mismatch bench simulates. The branches are equal by drawing, so
        only their currents' difference moves the pairs, as source degeneration. Over 10 fixed

@@ -330,7 +330,8 @@ def draw_reference(cell, mixer, origins):
     kit.label(cell, "metal4", "IB_MIX", 0.3, IB_MIX_Y)
 
     # hand estimate of each branch, from its VSSG stack's edge to the tee centre, and of the path
-    # inside the mixer from the source strips to the top of its stack, the same in both
+    # inside the mixer, the cuts from the source strips up the stack, the same in both; the short
+    # Metal2 bar between them is left out
     line = {"I": tee - i_top, "Q": q_bottom - tee}
     stack_x0, stack_x1 = gilbert.VSSG_STACK
     per_level = cuts(stack_x0, stack_low, stack_x1, stack_high)

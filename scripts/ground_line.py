@@ -4,8 +4,8 @@
 Magic extracts capacitance only, so in the merged netlist of iq_core the gm pairs' and the bleed
 replicas' sources sit on VSS itself. This script gives each mixer's sources a node of their own and
 joins it to VSS through the estimate that layout/iq_core.py writes from the drawn metal (build/gds/
-iq_core.line.json): the Metal5 branch from that mixer's VSSG stack to the tee, plus the vias and the
-bar inside the mixer. Everything else of the netlist is left as it is.
+iq_core.line.json): the Metal5 branch from that mixer's VSSG stack to the tee, plus the cuts inside the
+mixer from its source strips up its stack (its short Metal2 bar is left out). Everything else of the netlist is left as it is.
 """
 
 import argparse
