@@ -34,7 +34,7 @@ ROUTP VOUTS OUTP 1m
 ROUTN VOUTS OUTN 1m
 
 * one mixer's half of the core's shared gm reference diode
-XMREF IBM IBM 0 0 sg13_lv_nmos w=1.34u l=0.25u ng=1
+XMREF IBM IBM 0 0 sg13_lv_nmos w=1.34u l=0.25u ng=1     ; one 1.34 um unit for this mixer's 20 uA, 1/15 of each gm device
 XMIX RFP RFN LOP LON OUTP OUTN VBLOP VBLON VTRIM IBM EN VDDM 0 0 gilbert
 
 * test current into each gm node

@@ -38,7 +38,7 @@ RLOIP LOS LOIP 100
 RLOIN LOS LOIN 100
 RLOQP LOS LOQP 100
 RLOQN LOS LOQN 100
-VBLP VBLOP 0 {vdd}
+VBLP VBLOP 0 {vdd}                              ; the bias block's test-mode levels on the LO gate returns
 VBLN VBLON 0 0
 
 XCORE RFP RFN LOIP LOIN LOQP LOQN IFIP IFIN IFQP IFQN C0 C1 C2 C3
@@ -54,19 +54,15 @@ RIFQ IFQP IFQN 20k
 
 .control
 set num_threads=1
-option klu
+set wr_singlescale
+set wr_vecnames
+option klu numdgt=9
 ac lin 1 4e6 4e6
-* the Q outputs are crossed in the core, so IFQN stands where IFIP does
+* the Q outputs are crossed in the core, so IFQN stands where IFIP does; coign.iq_balance takes the
+* gain and phase of the ratio and the image they leave
 let ratio = (v(ifqn) - v(ifqp)) / (v(ifip) - v(ifin))
-let g = mag(ratio)
-let phi = cph(ratio)
-* a floor of 1e-15 keeps a perfect match finite, at 150 dB
-let irr = (1 + 2*g*cos(phi) + g*g) / (1 - 2*g*cos(phi) + g*g + 1e-15)
-let gain_db = 20*log10(g)
-let phase_deg = 180/pi*phi
-let image_db = 10*log10(irr)
-echo "iq_gain_imbalance_db = $&gain_db"
-echo "iq_phase_imbalance_deg = $&phase_deg"
-echo "iq_image_estimate_db = $&image_db"
+let ratio_re = real(ratio)
+let ratio_im = imag(ratio)
+wrdata iq_balance_run.txt ratio_re ratio_im
 .endc
 .end

@@ -54,8 +54,8 @@ XBAL lnaout rfp rfn ib_bal lnaon vddbal 0 balun
 Cw_rfp rfp 0 30f
 Cw_rfn rfn 0 30f
 * the core's shared gm reference: one diode for both mixers, with its RF-ground MIM
-XMREF ib_mix ib_mix 0 0 sg13_lv_nmos w=2.68u l=0.25u ng=2
-XCREF ib_mix 0 cap_cmim w=18u l=18u
+XMREF ib_mix ib_mix 0 0 sg13_lv_nmos w=2.68u l=0.25u ng=2 ; both mixers' 20 uA, two units, sized as in iq_core
+XCREF ib_mix 0 cap_cmim w=18u l=18u                    ; 0.5 pF RF ground, as in iq_core
 XMIXI rfp rfn loip loin mip min vblop vblon vtrimi ib_mix en vddmix 0 0 gilbert
 XTIAI gip gin ifip ifin vtrimi c0 c1 c2 c3 ib_tiai vcm en vddtia 0 tia
 XMIXQ rfp rfn loqp loqn gqp gqn vblop vblon vtrimq ib_mix en vddmix 0 0 gilbert

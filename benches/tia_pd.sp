@@ -30,7 +30,7 @@ RBLN VBLON 0 1k
 RRFP RFP 0 50
 RRFN RFN 0 50
 * one mixer's half of the core's shared gm reference diode
-XMREF IBM IBM 0 0 sg13_lv_nmos w=1.34u l=0.25u ng=1
+XMREF IBM IBM 0 0 sg13_lv_nmos w=1.34u l=0.25u ng=1     ; one 1.34 um unit for this mixer's 20 uA, 1/15 of each gm device
 XMIX RFP RFN LOP LON INP INN VBLOP VBLON VTRIM IBM EN VDDM 0 0 gilbert
 
 * TIA and IF load

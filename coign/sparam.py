@@ -6,7 +6,7 @@ import sys
 import numpy as np
 from skrf.network import z2s
 
-from coign.waveform import WaveformError
+from coign.waveform import WaveformError, load_named
 
 CENTRE_HZ = 1575.42e6
 COLUMNS = ("frequency", "zin_re", "zin_im")
@@ -14,20 +14,7 @@ COLUMNS = ("frequency", "zin_re", "zin_im")
 
 def load_impedance(path):
     """Read a wrdata file with columns frequency, zin_re, zin_im; return frequency and complex impedance."""
-    try:
-        with open(path) as handle:
-            names = tuple(handle.readline().split())
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except OSError as error:
-        raise WaveformError(f"{path}: cannot read ({error})") from error
-    except ValueError as error:
-        raise WaveformError(f"{path}: garbled ({error})") from error
-    if names != COLUMNS:
-        raise WaveformError(f"{path}: header {names}, expected {COLUMNS}")
-    if data.shape[1] != len(COLUMNS) or data.shape[0] < 1:
-        raise WaveformError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns")
-    if not np.all(np.isfinite(data)):
-        raise WaveformError(f"{path}: values that are not finite")
+    data = load_named(path, COLUMNS)
     return data[:, 0], data[:, 1] + 1j * data[:, 2]
 
 

@@ -33,6 +33,27 @@ def load(path, names):
     return waves
 
 
+def load_named(path, columns):
+    """Read a wrdata file written with wr_vecnames: its header must name exactly these columns.
+
+    Returns the rows as an array, at least one row, every value finite."""
+    try:
+        with open(path) as handle:
+            names = tuple(handle.readline().split())
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except OSError as error:
+        raise WaveformError(f"{path}: cannot read ({error})") from error
+    except ValueError as error:
+        raise WaveformError(f"{path}: garbled ({error})") from error
+    if names != tuple(columns):
+        raise WaveformError(f"{path}: header {names}, expected {tuple(columns)}")
+    if data.shape[1] != len(columns) or data.shape[0] < 1:
+        raise WaveformError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns")
+    if not np.all(np.isfinite(data)):
+        raise WaveformError(f"{path}: values that are not finite")
+    return data
+
+
 def window(waves, start, stop):
     """Return the samples with start <= time <= stop."""
     time = waves["time"]

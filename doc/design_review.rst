@@ -382,7 +382,8 @@ schematic run is named.
        only their currents' difference moves the pairs, as source degeneration. Over 10 fixed
        seeds at tt the image of I + jQ lies 40.37 to 66.41 dB down, against 27.82 to 49.53 dB
        with one diode per mixer on the core as it stood before (both ``make mismatch``,
-       ``runs/mismatch.csv``); 43.48 to 69.12 dB on the schematic core. Wake-up at tt and
+       ``runs/mismatch.csv``); 43.48 to 69.12 dB on the schematic core (image bench, signoff sim
+       --schematic, not recorded in runs/). Wake-up at tt and
        slow_cold: 0.377 and 0.511 us (wakeup bench, signoff sim), against 0.380 and 0.503 us in
        the CI record of 0d7e5a1.
      - ``make mismatch`` on the extracted core with the line's estimate; row iq_balance_image of
