@@ -133,8 +133,9 @@ agreement come from one more IF period at code 15 in the rf bench's transient, a
 
 The whole supply current at code 15 is 10.3 mA at tt in the high-IIP3 mode, 0.14 mA more than in
 the low-noise mode, because M1's drain sits higher with both cascodes on. Against the previous
-release (LNA, balun and bias from their schematics, 0.77 um LNA replica, Lg 17.6 nH), the gain at
-code 15 is 42.03 against 42.00 dB at tt and 39.40 against 39.5 dB at slow_hot, and the noise
+release (LNA, balun and bias from their schematics, 0.77 um LNA replica, Lg 17.6 nH), the CI run
+of 0d7e5a1, with those blocks drawn and one reference diode per mixer, gave the gain at code 15 as
+42.03 against 42.00 dB at tt and 39.40 against 39.5 dB at slow_hot, and the noise
 figure 3.81 against 3.85 dB at tt and 5.50 against 5.50 dB at slow_hot. The LNA draws 3.47 mA at
 tt, 2.80 mA at slow_cold and 4.17 mA at fast_hot from its 180 uA finger replica (3.57, 3.08 and
 4.05 mA before); doc/design_review.rst, R24, gives the runs.
@@ -195,8 +196,9 @@ noise. The figure is per channel.
 not run (`runs/crossings.csv`): fast and cold (ff, -40 C, 1.32 V, bcs), slow and hot with bcs
 passives (ss, 85 C, 1.08 V), slow and cold with bcs passives (ss, -40 C, 1.08 V), and fast and hot
 at low supply (ff, 85 C, 1.08 V, wcs). With every block drawn, `scripts/crossings.py` ran testmode,
-powerdown, wakeup, nf, startup, sparam, stability, lna_op, tia_zt and tia_rf there again, on the
-commit that the CI run above signed off but for records; the rf lines of the record predate the
+powerdown, wakeup, nf, startup, sparam, stability, lna_op, tia_zt and tia_rf there again, with
+the shared gm reference, on commit 48d4b9e (its circuits are those of the CI run above and its
+benches differ only in comments). The rf lines of the record predate the
 high-IIP3 mode and the drawn LNA, balun and bias. Every row holds there. The tightest figures are
 the noise figure, 6.30 dB at slow and hot with bcs passives, the mode's noise figure, 13.44 dB at
 the same crossing against its 14 dB row, the lowest phase margin, 54.8 deg at slow and cold with
