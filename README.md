@@ -197,8 +197,9 @@ not run (`runs/crossings.csv`): fast and cold (ff, -40 C, 1.32 V, bcs), slow and
 passives (ss, 85 C, 1.08 V), slow and cold with bcs passives (ss, -40 C, 1.08 V), and fast and hot
 at low supply (ff, 85 C, 1.08 V, wcs). With every block drawn, `scripts/crossings.py` ran testmode,
 powerdown, wakeup, nf, startup, sparam, stability, lna_op, tia_zt and tia_rf there again, with
-the shared gm reference, on commit 48d4b9e (its circuits are those of the CI run above and its
-benches differ only in comments). The rf lines of the record predate the
+the shared gm reference, on commit 48d4b9e (its circuits are those of the CI run above; the
+benches it ran differ from that run's only in comments and in sparam's file reader, moved into
+coign.waveform). The rf lines of the record predate the
 high-IIP3 mode and the drawn LNA, balun and bias. Every row holds there. The tightest figures are
 the noise figure, 6.30 dB at slow and hot with bcs passives, the mode's noise figure, 13.44 dB at
 the same crossing against its 14 dB row, the lowest phase margin, 54.8 deg at slow and cold with
