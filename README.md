@@ -255,7 +255,13 @@ The whole `.ci/run` on a clean clone of commit f5d6c45, with a copy of the share
 it and HOME unset, took 146 CPU-minutes (user + sys of `time .ci/run`: 144.40 and 1.78 minutes)
 and 27.5 minutes on this 8-core machine, with the machine otherwise idle. Both configurations
 ended SIGNOFF PASS. The run before the shared gm reference, of commit 0d7e5a1, took 160
-CPU-minutes on the same machine. The limit is 200 CPU-minutes, so that a
+CPU-minutes on the same machine. The last run, on a clean clone of commit 37b3489 in the same way, ended
+SIGNOFF PASS for both configurations with every figure of the record equal to that of f5d6c45,
+and took 181 CPU-minutes (178.26 and 2.26) and 35.6 minutes. The host ran slower then: right
+after it, the wakeup bench at tt took 44.0 CPU-seconds on f5d6c45 and 44.9 on 37b3489, run one
+after the other, and 60 CPU-seconds a few minutes before; the commits between change the I/Q
+balance bench's post script, sparam's file reader, comments and records. Against the 200
+CPU-minute limit that run leaves about 10 % of margin. The limit is 200 CPU-minutes, so that a
 2-core machine with both cores busy finishes CI in about 92 minutes. The last release's run of
 the same script took 183 CPU-minutes on another machine of this kind.
 
