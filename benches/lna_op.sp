@@ -123,5 +123,47 @@ echo "lna_gate_v = $&v_gate"
 echo "lna_out_v = $&v_out"
 echo "balun_outp_v = $&v_outp"
 echo "balun_outn_v = $&v_outn"
+
+* LNA current, VDDLNA and VDDSTEER together, with both pins swept from 1.08 to 1.32 V in each mode:
+* the change over the range, relative to the current at 1.2 V; the balun's supply stays at the corner's.
+* Each op makes a new plot, so the currents are carried over as variables.
+set tag = ln
+foreach mode 0 1
+  if $mode = 1
+    set tag = lin
+  end
+  let level = $mode*$supply
+  alter VLIN dc = $&level
+  alter VLNA dc = 1.08
+  alter VSTEER dc = 1.08
+  op
+  let i_low = (-i(VLNA) - i(VSTEER))*1e3
+  set i_low = "$&i_low"
+  alter VLNA dc = 1.2
+  alter VSTEER dc = 1.2
+  op
+  let i_mid = (-i(VLNA) - i(VSTEER))*1e3
+  set i_mid = "$&i_mid"
+  alter VLNA dc = 1.32
+  alter VSTEER dc = 1.32
+  op
+  let i_high = (-i(VLNA) - i(VSTEER))*1e3
+  let i_low = $i_low
+  let i_mid = $i_mid
+  let change = (i_high - i_low)/i_mid*100
+  echo "lna_idd_1v08_{$tag}_ma = $&i_low"
+  echo "lna_idd_1v32_{$tag}_ma = $&i_high"
+  echo "lna_supply_change_{$tag}_pct = $&change"
+  set change_{$tag} = "$&change"
+end
+
+* the mode whose current moves more
+let change_ln = $change_ln
+let change_lin = $change_lin
+let change = change_ln
+if abs(change_lin) > abs(change_ln)
+  let change = change_lin
+end
+echo "lna_supply_change_pct = $&change"
 .endc
 .end

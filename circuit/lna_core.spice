@@ -12,7 +12,9 @@ XM2B VDDSTEER CASB DRAIN VSS sg13_lv_nmos w=190u l=0.13u ng=38 ; k = 1.73 times 
 XCT OUT VSS cap_cmim w=31u l=31u ; 1.45 pF, tunes OUT to 1575.42 MHz with the balun load
 
 * gate bias
-XMB IB IB VSS VSS sg13_lv_nmos w=5u l=0.13u ; one of M1's 5 um fingers in its row, 1:20 at 180 uA, so the ratio holds over the narrow-width shift
+XMB DB IB VSS VSS sg13_lv_nmos w=5u l=0.13u ; one of M1's 5 um fingers in its row, 1:20 at 180 uA, so the ratio holds over the narrow-width shift
+XMCB IB VDDLNA DB VSS sg13_lv_nmos w=5u l=0.13u ; one 5 um finger at M2A's density with M2A's gate level: DB sits at M1's VDS, the LNA current moves 2 % from 1.08 to 1.32 V (11 % as a diode)
+XMBD IB IB DB VSS sg13_lv_nmos w=5u l=0.13u ; the replica row's right end finger; its VGS is XMCB's VDS, at most 0.4 V, so it stays off
 XCIB IB VSS cap_cmim w=26u l=26u ; 1 pF, shorts the replica noise at RF
 XRB IB GATE VSS rppd w=0.5u l=19u b=0 ; 10 kohm, RC 43 ns at wcs with the DC block and Cgs + Cex
 

@@ -33,6 +33,14 @@ Y1 = 29.3
 DRAIN_BAR = (Y1 + FINGER + 0.2, Y1 + FINGER + 0.96)
 Y2 = DRAIN_BAR[1] + 0.2
 RING = (49.3, 27.4, 83.6, 42.74)
+
+# the replica's cascode right of the pull-down, its source net DB in Metal2 under the row's middle,
+# and its gate's route to VDDLNA: up in Metal4 past the cascodes, across in Metal5 onto the logic's rail
+XM = 81.7
+DB_Y = Y1 + 0.6
+VDD_HEAD_Y = Y1 + FINGER + 0.55
+VDD_RAIL_Y = 50.4
+VDD_DROP_X = 109.0
 RING_WIDTH = 0.44
 
 # bars across the fingers, Metal2 doubled in Metal3
@@ -177,7 +185,7 @@ def mim(cell, side, corner):
 
 
 def draw_input_row(cell):
-    print("lna_core: input row, replica, M1 and the gate pull-down")
+    print("lna_core: input row, replica, M1, the gate pull-down and the replica's cascode")
     kit.place(cell, kit.device(NMOS, w="110u", l="0.13u", ng="22"), X1, Y1)
     kit.place(cell, kit.device(NMOS, w="15u", l="0.13u", ng="3"), XB, Y1)
     kit.place(cell, kit.device(NMOS, w="1u", l="0.13u"), XP, Y1)
@@ -215,16 +223,16 @@ def draw_input_row(cell):
         sx = strip_x(X1, strip)
         kit.rect(cell, "metal1", sx - 0.08, Y1 + FINGER - 0.1, sx + 0.08, DRAIN_BAR[0] + 0.1)
 
-    # tie the replica as a diode with its right dummy, its left dummy to VSS
+    # the replica's gate and its right end finger on IB, the replica's drain strip on DB, its left dummy to VSS
     first, last = finger_x(XB, 1)[0], finger_x(XB, 2)[1]
     kit.rect(cell, "gatpoly", first, gate_low, last, gate_high)
     square(cell, "cont", (first + last) / 2, Y1 - 0.35, 0.16)
     kit.rect(cell, "metal1", XB + 0.95, pad_low, XB + 1.76, pad_high)
-    for strip in (2, 3):
-        sx = strip_x(XB, strip)
-        kit.rect(cell, "metal1", sx - 0.08, pad_low, sx + 0.08, Y1)
-        via_column(cell, sx, IB_BAR[0] + 0.05, IB_BAR[1] - 0.05)
+    sx = strip_x(XB, 3)
+    kit.rect(cell, "metal1", sx - 0.08, pad_low, sx + 0.08, Y1)
+    via_column(cell, sx, IB_BAR[0] + 0.05, IB_BAR[1] - 0.05)
     kit.rect(cell, "metal2", XB + 0.95, IB_BAR[0], IB_X + 0.5, IB_BAR[1])
+    via_column(cell, strip_x(XB, 2), DB_Y - 0.25, DB_Y + 0.25)
     poly_head(cell, sum(finger_x(XB, 0)) / 2, gate_low, gate_high)
     kit.rect(cell, "metal1", XB + 0.07, inner_bottom - 0.1, XB + 0.74, pad_high)
     for strip in (0, 1):
@@ -245,6 +253,20 @@ def draw_input_row(cell):
 
     # run GATE along the row in Metal2, out to the pull-down
     kit.rect(cell, "metal2", 60.6, inner_bottom + 0.2, drain + 0.15, pad_high)
+
+    # the replica's cascode at the row's right end: drain on the IB bar, source on DB, gate up to VDDLNA
+    kit.place(cell, kit.device(NMOS, w="5u", l="0.13u"), XM, Y1)
+    source, drain = strip_x(XM, 0), strip_x(XM, 1)
+    via_column(cell, drain, IB_BAR[0] + 0.05, IB_BAR[1] - 0.05)
+    via_column(cell, source, DB_Y - 0.25, DB_Y + 0.25)
+    hline(cell, "metal2", strip_x(XB, 2), source, DB_Y)
+    head = sum(finger_x(XM, 0)) / 2
+    poly_head(cell, head, Y1 + FINGER + 0.17, Y1 + FINGER + 0.93)
+    stack(cell, head, VDD_HEAD_Y, "metal1", "metal4")
+    vline(cell, "metal4", head, VDD_HEAD_Y, VDD_RAIL_Y)
+    stack(cell, head, VDD_RAIL_Y, "metal4", "metal5")
+    hline(cell, "metal5", head, VDD_DROP_X, VDD_RAIL_Y, 0.4)
+    stack(cell, VDD_DROP_X, VDD_RAIL_Y, "metal3", "metal5")
 
 
 def draw_cascodes(cell):
