@@ -40,10 +40,14 @@ def pole(low, high, frequencies=TONES):
 
 
 def intercept(tone_dbm, tone, product, attenuation_db=0.0):
-    """Input IP3 in dBm from a tone and its product, with the IF attenuation of the product over the tone."""
+    """Input IP3 in dBm from a tone and its product at the output, and the IF filter's extra loss at the product.
+
+    The filter takes attenuation_db more from the product than from the tone, so the ratio at the input is the
+    output ratio less that loss.
+    """
     if tone <= 0 or product <= 0:
         raise ValueError("amplitudes must be positive")
-    return tone_dbm + (fit.db(tone) - fit.db(product) + attenuation_db) / 2
+    return tone_dbm + (fit.db(tone) - fit.db(product) - attenuation_db) / 2
 
 
 def rf_lines(time, values, frequencies, step):
@@ -66,8 +70,16 @@ def balun_intercept(tone_dbm, part):
     return intercept(tone_dbm, tone, product)
 
 
+def referred_intercept(tone_dbm, part):
+    """IIP3 and the IF pole from one window of I and Q: the 10 MHz product referred to the 6 MHz tone."""
+    low, high, _, product = lines(part["time"], part["if_i"], part["if_q"], [*TONES, IMAGE_SIDE, PRODUCT], step=0.2e-9)
+    corner = pole(low, high)
+    attenuation = 10 * np.log10((1 + (PRODUCT / corner) ** 2) / (1 + (TONES[1] / corner) ** 2))
+    return intercept(tone_dbm, high, product, attenuation), corner
+
+
 def mode_figures(tone_dbm, part, prefix):
-    """Print one window's lines and intercepts."""
+    """Print one window's lines and intercepts; returns the intercept."""
     frequencies = [*TONES, IMAGE_SIDE, PRODUCT]
     low, high, image_side, product = lines(part["time"], part["if_i"], part["if_q"], frequencies, step=0.2e-9)
     for frequency, amplitude in zip(frequencies, (low, high, image_side, product)):
@@ -78,21 +90,30 @@ def mode_figures(tone_dbm, part, prefix):
     print(f"{prefix}if_10mhz_dbv = {fit.db(product):.3f}")
 
     # refer the 10 MHz product to the 6 MHz tone through the measured IF pole
-    corner = pole(low, high)
-    attenuation = 10 * np.log10((1 + (PRODUCT / corner) ** 2) / (1 + (TONES[1] / corner) ** 2))
+    value, corner = referred_intercept(tone_dbm, part)
     print(f"{prefix}if_pole_mhz = {corner / 1e6:.3f}")
     print(f"{prefix}balun_iip3_dbm = {balun_intercept(tone_dbm, part):.2f}")
-    print(f"{prefix}iip3_dbm = {intercept(tone_dbm, high, product, attenuation):.2f}")
+    print(f"{prefix}iip3_dbm = {value:.2f}")
+    return value
 
 
-def main(folder):
-    log = os.path.join(folder, "run.log")
+def main(folder, log_name="run.log"):
+    """Figures of the transistors and, where the bench ran it beside them, of the model, window by window."""
+    log = os.path.join(folder, log_name)
     waves = load(os.path.join(folder, "iip3_run.txt"), ["if_i", "if_q", "rf"])
+    model_path = os.path.join(folder, "iip3_model.txt")
+    model_waves = load(model_path, ["if_i", "if_q"]) if os.path.exists(model_path) else None
     print("# the -2 MHz line holds the image of the 2 MHz tone as well as a product, so it is printed, not used")
     print("# balun_iip3_dbm is referred to the pin from the balun output, at the upper tone's product")
     for mode, prefix, span in MODES:
         print(f"{mode} mode, {span[0] * 1e9:.0f} to {span[1] * 1e9:.0f} ns")
-        mode_figures(figure_from_log(log, prefix + "tone_dbm"), window(waves, *span), prefix)
+        tone_dbm = figure_from_log(log, prefix + "tone_dbm")
+        print(f"{prefix}tone_dbm = {tone_dbm:g}")
+        transistors = mode_figures(tone_dbm, window(waves, *span), prefix)
+        if model_waves is not None:
+            behaviour, _ = referred_intercept(tone_dbm, window(model_waves, *span))
+            print(f"{prefix}model_iip3_dbm = {behaviour:.2f}")
+            print(f"{prefix}model_iip3_error_db = {behaviour - transistors:.2f}")
     return 0
 
 

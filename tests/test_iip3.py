@@ -12,8 +12,19 @@ def test_known_intercept():
 
 
 def test_attenuated_product_is_referred_back():
-    print("a product 6 dB down in the IF filter raises the intercept by 3 dB")
-    assert iip3.intercept(-45, 1.0, 0.01, attenuation_db=6.0) == pytest.approx(-22.0)
+    print("a product that the IF filter takes 6 dB more from than the tone lowers the intercept by 3 dB")
+    assert iip3.intercept(-45, 1.0, 0.01, attenuation_db=6.0) == pytest.approx(-28.0)
+
+
+def test_cubic_through_the_if_pole_gives_its_own_intercept():
+    print("input tones at -40 dBm with their product 50 dB under them, then a 9.8 MHz pole: IIP3 -15 dBm")
+    corner = 9.8e6
+    time = np.arange(0.0, 250e-9, 0.1e-9)
+    inputs = {2e6: 0.1, 6e6: 0.1, -2e6: 0.1 * 10 ** (-50 / 20), 10e6: 0.1 * 10 ** (-50 / 20)}
+    signal = sum(a / (1 + 1j * f / corner) * np.exp(2j * np.pi * f * time + 0.7j) for f, a in inputs.items())
+    value, found_corner = iip3.referred_intercept(-40.0, {"time": time, "if_i": signal.real, "if_q": signal.imag})
+    assert found_corner == pytest.approx(corner, rel=1e-3)
+    assert value == pytest.approx(-15.0, abs=0.02)
 
 
 def test_pole_from_two_tones():
