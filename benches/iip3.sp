@@ -1,4 +1,4 @@
-coign-gnss two-tone intermodulation at code 0, both LNA modes
+coign-gnss two-tone intermodulation at code 0, both LNA modes, on the transistors
 .include $ROOT/circuit/lna_core.spice
 .include $ROOT/circuit/lna.spice
 .include $ROOT/circuit/balun_core.spice
@@ -21,8 +21,9 @@ coign-gnss two-tone intermodulation at code 0, both LNA modes
 .param ptone=-40
 .param atone={sqrt(8*50*1e-3*pwr(10, ptone/10))}
 * The high-IIP3 window follows with LINEAR high and its tones 10 dB stronger, so that its products stay
-* above the transient's floor; make iip3 finds the third-order slope within 3 +/- 0.3 there.
-.param ptone_linear=-30
+* above the transient's floor; make iip3 finds the third-order slope within 3 +/- 0.3 there. A sweep of
+* ptone moves both windows' levels. iip3_model.sp drives the model with the same tones and windows.
+.param ptone_linear={ptone+10}
 .param atone_linear={sqrt(8*50*1e-3*pwr(10, ptone_linear/10))}
 .param rf_on=1 lo_on=1 test_on=0
 .param ton=500n tlin=900n tend=1.225u

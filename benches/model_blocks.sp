@@ -3,7 +3,7 @@ coign-gnss block runs for the model's parameters
 .include $ROOT/circuit/balun.spice
 .include $ROOT/circuit/tia.spice
 
-.param flo=1571.42e6 frf=1575.42e6 tstep=10n
+.param flo=1571.42e6 frf=1575.42e6
 
 * supplies, one pin per block
 Vlna vddlna 0 {vdd}
@@ -13,12 +13,8 @@ Vmix vddmix 0 {vdd}
 Vtia vddtia 0 {vdd}
 Vbias vddbias 0 {vdd}
 
-* 50 ohm source at the pin, AC for the small-signal runs and a stepped tone for the compression run, whose
-* small and large amplitudes are the levels of two bench nodes, so that each mode can have its own
-Vsmall asmall 0 1m
-Vlarge alarge 0 25m
-Brf rsrc rtone v=(time < {tstep} ? v(asmall) : v(alarge)) * sin(6.283185307179586*{frf}*time)
-Vs rtone 0 dc 0 ac 1
+* 50 ohm source at the pin, for the small-signal runs; the compression has a deck of its own
+Vs rsrc 0 dc 0 ac 1
 Rs rsrc rfin 50
 
 * mode and code pins through 1 kohm, active at code 15
@@ -127,6 +123,9 @@ let vcm_out = (v(ifip) + v(ifin))/2
 let vin_cm = (v(gip) + v(gin))/2
 echo "ribias = $&ribias"
 echo "vcm_out = $&vcm_out"
+echo "vin_cm = $&vin_cm"
+let vtrim = v(vtrimi)
+echo "vtrim = $&vtrim"
 
 * feedback network held where the I channel's TIA sits
 alter @vfbp[dc] = $&vin_cm
@@ -278,22 +277,6 @@ let vo_top = vecmax(vo)
 let vo_bottom = vecmin(vo)
 echo "vo_top = $&vo_top"
 echo "vo_bottom = $&vo_bottom"
-
-* compression of the RF path: the tone steps from asmall to alarge at the source
-save v(rfin) v(imp) v(imn)
-tran 10p 20n
-let imix = v(imp) - v(imn)
-wrdata model_compression.txt v(rfin) imix
-
-* The high-IIP3 mode compresses at a pin level about 10 dB higher, so both tones are 10 dB stronger, to keep
-* the large one about as deep in compression as in the low-noise mode.
-alter @vlnalin[dc] = $supply
-alter @vsmall[dc] = 3.2m
-alter @vlarge[dc] = 80m
-tran 10p 20n
-let imix = v(imp) - v(imn)
-wrdata model_compression_lin.txt v(rfin) imix
-alter @vlnalin[dc] = 0
 
 * test mode: tester current at 15 and 5 uA, LNA off
 alter @vteston[dc] = $supply

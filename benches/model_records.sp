@@ -1,4 +1,4 @@
-coign-gnss behavioural model: compression and intermodulation per code, IF response
+coign-gnss behavioural model: compression and intermodulation per code in both LNA modes, IF response
 .include model_card.spice
 
 .param flo=1571.42e6 tlo={1/flo} tedge=30p
@@ -57,46 +57,62 @@ Rifq ifqp ifqn 20k
 
 .control
 set num_threads=1
+* The products lie 40 to 70 dB under the tones, below what the default tolerances hold.
+option reltol=1e-6 abstol=1e-15 vntol=1e-9
 op
 let supply = v(vsup)
 set supply = "$&supply"
 
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let level0 = ($code - 2*floor($code/2))*$supply
-  let level1 = (floor($code/2) - 2*floor($code/4))*$supply
-  let level2 = (floor($code/4) - 2*floor($code/8))*$supply
-  let level3 = floor($code/8)*$supply
-  alter @vc0[dc] = $&level0
-  alter @vc1[dc] = $&level1
-  alter @vc2[dc] = $&level2
-  alter @vc3[dc] = $&level3
+* both LNA modes; the high-IIP3 mode's levels lie 10 dB higher, as its compression does
+set tag = ln
+foreach mode 0 1
+  if $mode = 1
+    set tag = lin
+  end
+  * each tran makes a new plot, so the shift is carried as a variable
+  let shift_db = 10*$mode
+  set shift = "$&shift_db"
+  let linear = $mode*$supply
+  alter @vlnalin[dc] = $&linear
 
-  * one tone from -50 to -14 dBm available, 100 ns to settle and one IF period
-  foreach level -50 -40 -34 -30 -28 -26 -24 -22 -20 -18 -16 -14
-    let amplitude = sqrt(8*50*1e-3*10^($level/10))
-    alter @vrf1[sin] = [ 0 $&amplitude 1575.42e6 ]
-    tran 0.1n 350n 100n
+  foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let level0 = ($code - 2*floor($code/2))*$supply
+    let level1 = (floor($code/2) - 2*floor($code/4))*$supply
+    let level2 = (floor($code/4) - 2*floor($code/8))*$supply
+    let level3 = floor($code/8)*$supply
+    alter @vc0[dc] = $&level0
+    alter @vc1[dc] = $&level1
+    alter @vc2[dc] = $&level2
+    alter @vc3[dc] = $&level3
+
+    * one tone from -50 to -14 dBm available in the low-noise mode, 100 ns to settle and one IF period
+    foreach level -50 -40 -34 -30 -28 -26 -24 -22 -20 -18 -16 -14
+      let amplitude = sqrt(8*50*1e-3*10^(($level + $shift)/10))
+      alter @vrf1[sin] = [ 0 $&amplitude 1575.42e6 ]
+      tran 0.1n 350n 100n
+      let vi = v(ifip) - v(ifin)
+      let vq = v(ifqp) - v(ifqn)
+      linearize vi vq
+      wrdata record_tone_{$tag}_{$code}_{$level}.txt vi vq
+      echo "tone_run_{$tag}_{$code}_{$level} = 1"
+    end
+    alter @vrf1[sin] = [ 0 0 1575.42e6 ]
+
+    * two tones of -50 dBm each in the low-noise mode, where the TIA output stays in its cubic range at code 15
+    let amplitude = sqrt(8*50*1e-3*10^((-50 + $shift)/10))
+    alter @vrf2[sin] = [ 0 $&amplitude 1573.42e6 ]
+    alter @vrf3[sin] = [ 0 $&amplitude 1577.42e6 ]
+    tran 0.1n 0.9u 0.6u
     let vi = v(ifip) - v(ifin)
     let vq = v(ifqp) - v(ifqn)
     linearize vi vq
-    wrdata record_tone_{$code}_{$level}.txt vi vq
-    echo "tone_run_{$code}_{$level} = 1"
+    wrdata record_iip3_{$tag}_{$code}.txt vi vq
+    echo "iip3_run_{$tag}_{$code} = 1"
+    alter @vrf2[sin] = [ 0 0 1573.42e6 ]
+    alter @vrf3[sin] = [ 0 0 1577.42e6 ]
   end
-  alter @vrf1[sin] = [ 0 0 1575.42e6 ]
-
-  * two tones of -50 dBm each, where the TIA output stays in its cubic range at code 15
-  let amplitude = sqrt(8*50*1e-3*10^(-50/10))
-  alter @vrf2[sin] = [ 0 $&amplitude 1573.42e6 ]
-  alter @vrf3[sin] = [ 0 $&amplitude 1577.42e6 ]
-  tran 0.1n 0.9u 0.6u
-  let vi = v(ifip) - v(ifin)
-  let vq = v(ifqp) - v(ifqn)
-  linearize vi vq
-  wrdata record_iip3_{$code}.txt vi vq
-  echo "iip3_run_{$code} = 1"
-  alter @vrf2[sin] = [ 0 0 1573.42e6 ]
-  alter @vrf3[sin] = [ 0 0 1577.42e6 ]
 end
+alter @vlnalin[dc] = 0
 
 * IF response at codes 0, 7 and 15: eight tones of -70 dBm, 300 ns to settle and a 2 us window
 let amplitude = sqrt(8*50*1e-3*10^(-70/10))

@@ -1,4 +1,4 @@
-coign-gnss behavioural model: gain per code, test-mode response, noise and intermodulation
+coign-gnss behavioural model: gain per code, test-mode response and noise
 .include model_card.spice
 
 .param flo=1571.42e6 tlo={1/flo} tedge=30p
@@ -7,11 +7,10 @@ coign-gnss behavioural model: gain per code, test-mode response, noise and inter
 * supplies
 Vsup vsup 0 {vdd}
 
-* one tone at the wanted frequency and two for intermodulation, 50 ohm at the pin; the source resistor
-* is noiseless, so that .noise gives the model's own noise
-Vrf1 rfa 0 dc 0 ac 1 sin(0 {arf} 1575.42e6)
-Vrf2 rfb rfa dc 0 sin(0 0 {flo+2e6})
-Vrf3 rfs rfb dc 0 sin(0 0 {flo+6e6})
+* one tone at the wanted frequency, 50 ohm at the pin; the source resistor is noiseless, so that .noise
+* gives the model's own noise. The model's intermodulation runs in the iip3 bench and the records, with
+* the compression that only they fit.
+Vrf1 rfs 0 dc 0 ac 1 sin(0 {arf} 1575.42e6)
 Rrf rfs rfin 50 noisy=0
 
 * quadrature LO, 100 ohm per line, Q lagging I by a quarter period
@@ -88,7 +87,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   setplot const
 end
 
-* high-IIP3 mode: gain per code as above, then noise at code 15
+* high-IIP3 mode: gain and noise per code
 alter @vlnalin[dc] = $supply
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let level0 = ($code - 2*floor($code/2))*$supply
@@ -105,50 +104,14 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   linearize vi vq
   wrdata model_gain_lin{$code}.txt vi vq
   echo "gain_lin_run{$code} = 1"
+  noise v(ifip, ifin) Vrf1 lin 1 4e6 4e6 1
+  let density = onoise_spectrum
+  echo "output_noise_lin{$code} = $&density"
+  setplot const
 end
-noise v(ifip, ifin) Vrf1 lin 1 4e6 4e6 1
-let density = onoise_spectrum
-echo "output_noise_lin15 = $&density"
-setplot const
-alter @vlnalin[dc] = 0
-
-* two tones at code 0, -40 dBm each available from 50 ohm
-let tone_dbm = -40
-let atone = sqrt(8*50*1e-3*10^(tone_dbm/10))
-echo "iip3_tone_dbm = $&tone_dbm"
-alter @vc0[dc] = 0
-alter @vc1[dc] = 0
-alter @vc2[dc] = 0
-alter @vc3[dc] = 0
-alter @vrf1[sin] = [ 0 0 1575.42e6 ]
-alter @vrf2[sin] = [ 0 $&atone 1573.42e6 ]
-alter @vrf3[sin] = [ 0 $&atone 1577.42e6 ]
-tran 0.1n 0.9u 0.6u
-let vi = v(ifip) - v(ifin)
-let vq = v(ifqp) - v(ifqn)
-linearize vi vq
-wrdata model_iip3.txt vi vq
-echo "iip3_run = 1"
-
-* The high-IIP3 mode's tones are 15 dB stronger: at -40 dBm its products would fall 20 dB lower against the
-* tones, near the transient's floor, and at -25 dBm the tones still stay out of compression.
-alter @vlnalin[dc] = $supply
-let tone_dbm = -25
-let atone = sqrt(8*50*1e-3*10^(tone_dbm/10))
-echo "iip3_tone_lin_dbm = $&tone_dbm"
-alter @vrf2[sin] = [ 0 $&atone 1573.42e6 ]
-alter @vrf3[sin] = [ 0 $&atone 1577.42e6 ]
-tran 0.1n 0.9u 0.6u
-let vi = v(ifip) - v(ifin)
-let vq = v(ifqp) - v(ifqn)
-linearize vi vq
-wrdata model_iip3_lin.txt vi vq
-echo "iip3_lin_run = 1"
 alter @vlnalin[dc] = 0
 
 * test mode: transimpedance and IF response per code from the tester current
-alter @vrf2[sin] = [ 0 0 1573.42e6 ]
-alter @vrf3[sin] = [ 0 0 1577.42e6 ]
 alter @vlnaon[dc] = 0
 alter @vteston[dc] = $supply
 alter @iitest[dc] = 10u

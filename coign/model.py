@@ -5,7 +5,7 @@ import os
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import brentq
+from scipy.optimize import brentq, least_squares
 
 from coign import fit, nf, spice
 from coign.rawfile import load_ascii
@@ -19,15 +19,20 @@ TEST_STEP = 10e-6
 TEST_HIGH = 15e-6
 UNCOMPRESSED_SCALE = 10.0
 GAIN_RESOLUTION = 1e-6
-COMPRESSION_WINDOWS = ((6e-9, 10e-9), (16e-9, 20e-9))
+COMPRESSION_STEP = 55e-9
+COMPRESSION_SETTLE = 48e-9
+COMPRESSION_SPAN = 6 / RF_FREQUENCY
+COMPRESSION_LEVELS = 6
+KNEE_POWER_RANGE = (0.1, 4.0)
 PINS = ("lna", "steer", "bal", "mix", "tia", "bias")
 MODES = ("on", "test", "off")
 BLOCK_DECK = spice.ROOT / "benches" / "model_blocks.sp"
+COMPRESSION_DECK = spice.ROOT / "benches" / "model_compression.sp"
 POWERDOWN_DECK = spice.ROOT / "benches" / "powerdown.sp"
 OSDI = spice.ROOT / "build" / "model" / "frontend_analog.osdi"
 
 BLOCK_FIGURES = (
-    ["ribias", "vcm_out", "rcom", "gm_rf", "hrf", "rin", "zt_active15", "vo_top", "vo_bottom",
+    ["ribias", "vcm_out", "vin_cm", "vtrim", "rcom", "gm_rf", "hrf", "rin", "zt_active15", "vo_top", "vo_bottom",
      "vo_test_high", "vo_test_low", "x_test_high", "x_test_low", "vitest_high"]
     + [f"{name}{code}" for code in CODES for name in ("rf", "cf", "zt_static", "zt_static_if", "a_lo", "a_if", "g_shunt")]
     + [f"idd_{pin}_{mode}" for pin in PINS for mode in ("on", "test")]
@@ -63,33 +68,74 @@ def loop_capacitance(magnitude, frequency, gain, pole, shunt, resistance):
     return brentq(excess, 0.0, 1e-9, xtol=1e-17)
 
 
-def compression_scale(pin_small, current_small, pin_large, current_large):
-    """Pin voltage scale vx of a tanh front end, vx tanh(v / vx), from the tone gain at two amplitudes.
+def knee_gain(amplitude, knee, power, nodes=48):
+    """Fundamental gain of v (1 + (v / vx)^2)^(-p / 2) for a tone of `amplitude`, its small-signal gain being 1.
 
-    For a tone of amplitude A the fundamental gain of vx tanh(v / vx) falls as 1 - A^2 / (4 vx^2).
-    A gain loss under GAIN_RESOLUTION is taken as none: two fits of one linear gain differ by rounding,
-    which would otherwise give a scale of thousands of volts.
+    The describing function (4 / pi) times the integral over a quarter period of sin^2 t (1 + (A sin t / vx)^2)^(-p / 2),
+    by Gauss-Legendre quadrature, which is exact to rounding for so smooth an integrand.
     """
-    if min(pin_small, current_small, pin_large, current_large) <= 0 or pin_large <= pin_small:
-        raise ValueError("compression needs a small and a larger tone, both with output")
-    ratio = (current_large / pin_large) / (current_small / pin_small)
-    if ratio >= 1 - GAIN_RESOLUTION:
-        return math.inf
-    return pin_large / (2 * math.sqrt(1 - ratio))
+    points, weights = np.polynomial.legendre.leggauss(nodes)
+    phase = (points + 1) * math.pi / 4
+    sine = np.sin(phase)
+    amplitude = np.asarray(amplitude, float)[..., None]
+    integrand = sine ** 2 * (1 + (amplitude * sine / knee) ** 2) ** (-power / 2)
+    return (4 / math.pi) * (math.pi / 4) * np.sum(weights * integrand, axis=-1)
 
 
-def fitted_scale(name, pin_small, current_small, pin_large, current_large):
-    """The compression scale, or a bound where the large tone shows no compression.
+def intercept_amplitude(knee, power):
+    """Pin amplitude of the third-order intercept of v (1 + (v / vx)^2)^(-p / 2): its cubic term is p v^3 / (2 vx^2)."""
+    return knee * math.sqrt(8 / (3 * power))
 
-    A starved or expanding front end keeps its gain up to the large tone. The model then takes the scale
-    at which that tone would have lost 0.25 %, ten times its pin amplitude, and says so.
+
+def knee_fit(pins, currents):
+    """Knee vx and power p of v (1 + (v / vx)^2)^(-p / 2) from the tone gain at several amplitudes.
+
+    The gains are taken against the smallest tone's; the fit is least squares in dB. The cubic term sets the
+    gain's bend at the middle steps, the power how fast it falls through compression. Returns None when no
+    step has lost more than GAIN_RESOLUTION, where the RF path shows no compression to fit.
     """
-    scale = compression_scale(pin_small, current_small, pin_large, current_large)
-    if math.isinf(scale):
-        scale = UNCOMPRESSED_SCALE * pin_large
-        print(f"{name}: no compression up to the large tone; taken as {scale:.4g} V, "
+    pins = np.asarray(pins, float)
+    currents = np.asarray(currents, float)
+    if pins.shape != currents.shape or len(pins) < 3 or min(pins.min(), currents.min()) <= 0:
+        raise ValueError("a knee fit needs three or more tones, each with a pin amplitude and an output")
+    order = np.argsort(pins)
+    pins, currents = pins[order], currents[order]
+    if np.any(np.diff(pins) <= 0):
+        raise ValueError("the tones of a knee fit need distinct amplitudes")
+    relative = (currents / pins) / (currents[0] / pins[0])
+    if relative.min() >= 1 - GAIN_RESOLUTION:
+        return None
+    deepest = int(np.argmin(relative))
+    start = pins[deepest] * math.sqrt(3 / (8 * (1 - relative[deepest])))
+    upper = UNCOMPRESSED_SCALE * pins[-1]
+
+    def residual(x):
+        knee, power = math.exp(x[0]), x[1]
+        gains = knee_gain(pins, knee, power)
+        return 20 * np.log10(gains / gains[0]) - 20 * np.log10(relative)
+
+    low, high = KNEE_POWER_RANGE
+    result = least_squares(residual, [math.log(min(start, upper)), 1.0],
+                           bounds=([math.log(pins[0]), low], [math.log(upper), high]), x_scale=[1.0, 1.0],
+                           xtol=1e-12, ftol=1e-12)
+    if not result.success:
+        raise ValueError(f"the knee fit did not converge: {result.message}")
+    return math.exp(result.x[0]), float(result.x[1])
+
+
+def fitted_knee(name, pins, currents):
+    """The knee and power, or a bound where no step shows compression.
+
+    A starved or expanding front end keeps its gain up to the largest tone. The model then takes a knee of
+    UNCOMPRESSED_SCALE times that tone's pin amplitude with a power of 1, at which the tone would have lost
+    about 0.4 %, and says so.
+    """
+    found = knee_fit(pins, currents)
+    if found is None:
+        found = (UNCOMPRESSED_SCALE * max(pins), 1.0)
+        print(f"{name}: no compression up to the largest tone; knee taken as {found[0]:.4g} V with power 1, "
               f"{UNCOMPRESSED_SCALE:g} times its pin amplitude")
-    return scale
+    return found
 
 
 def injector_gain(figures):
@@ -111,15 +157,15 @@ def amplifier_noise(powers_if, transimpedance, rf15, rcom, kelvin):
 
 
 def compression(folder, name="model_compression.txt"):
-    """Pin amplitude and mixer difference current of the small and the large tone."""
+    """Pin amplitude and mixer difference current of each step of the compression run, as two lists."""
     waves = load(Path(folder) / name, ["rfin", "imix"])
-    amplitudes = []
-    for start, stop in COMPRESSION_WINDOWS:
-        part = window(waves, start, stop)
-        pin = abs(fit.tone(part["time"], part["rfin"], RF_FREQUENCY, step=2e-12, slope=False))
-        current = abs(fit.tone(part["time"], part["imix"], RF_FREQUENCY, step=2e-12, slope=False))
-        amplitudes.append((pin, current))
-    return amplitudes
+    pins, currents = [], []
+    for index in range(COMPRESSION_LEVELS):
+        start = index * COMPRESSION_STEP + COMPRESSION_SETTLE
+        part = window(waves, start, start + COMPRESSION_SPAN)
+        pins.append(abs(fit.tone(part["time"], part["rfin"], RF_FREQUENCY, step=2e-12, slope=False)))
+        currents.append(abs(fit.tone(part["time"], part["imix"], RF_FREQUENCY, step=2e-12, slope=False)))
+    return pins, currents
 
 
 def parameters(figures, folder, kelvin):
@@ -151,9 +197,6 @@ def parameters(figures, folder, kelvin):
     values["idd_lna_lin"] = figures["idd_lna_lin"]
     values["idd_steer_lin"] = figures["idd_steer_lin"]
 
-    # compression referred to the pin
-    (pin_small, current_small), (pin_large, current_large) = compression(folder)
-    values["vx_rf"] = fitted_scale("vx_rf", pin_small, current_small, pin_large, current_large)
 
     # noise: RF factor up to the mixer output, then the amplifier's share of the TIA side
     total_rf, powers_rf = nf.contributions(load_ascii(Path(folder) / "model_rf_noise.raw"))
@@ -164,12 +207,18 @@ def parameters(figures, folder, kelvin):
     # RF path in the high-IIP3 mode
     values["gm_rf_lin"] = figures["gm_rf_lin"]
     values["hrf_lin"] = figures["hrf_lin"]
-    (pin_small, current_small), (pin_large, current_large) = compression(folder, "model_compression_lin.txt")
-    values["vx_rf_lin"] = fitted_scale("vx_rf_lin", pin_small, current_small, pin_large, current_large)
     total_rf, powers_rf = nf.contributions(load_ascii(Path(folder) / "model_rf_noise_lin.raw"))
     values["f_rf_lin"], _ = nf.rf_factor(total_rf, powers_rf, kelvin)
     if not all(np.isfinite(value) for value in values.values()):
         raise ValueError("a model parameter is not finite: " + ", ".join(k for k, v in values.items() if not np.isfinite(v)))
+    return values
+
+
+def compression_parameters(folder):
+    """Knee and power of the RF path's compression in both LNA modes, from the compression run's steps."""
+    values = {}
+    values["vx_rf"], values["px_rf"] = fitted_knee("vx_rf", *compression(folder))
+    values["vx_rf_lin"], values["px_rf_lin"] = fitted_knee("vx_rf_lin", *compression(folder, "model_compression_lin.txt"))
     return values
 
 
@@ -181,11 +230,25 @@ def card(values, name="frontend_model"):
     return "\n".join(lines) + "\n"
 
 
-def block_runs(folder, header, netlist):
-    """Simulate the blocks at the corner and return the model's parameters."""
+def block_runs(folder, header, netlist, compression=False):
+    """Simulate the blocks at the corner and return their figures and the model's parameters.
+
+    The compression run costs some CPU-minutes, so only the benches that drive the model into compression ask
+    for it; without it the card leaves vx_rf, px_rf and their high-IIP3 pair at the Verilog-A defaults.
+    """
     output = spice.run(spice.compose(BLOCK_DECK, header, netlist), folder, "model_blocks")
     figures = spice.figures(output, BLOCK_FIGURES)
     output = spice.run(spice.compose(POWERDOWN_DECK, header, netlist), folder, "model_powerdown")
     figures |= spice.figures(output, POWERDOWN_FIGURES.values())
     kelvin = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
-    return figures, parameters(figures, folder, kelvin)
+    values = parameters(figures, folder, kelvin)
+    if compression:
+        levels = Path(folder) / "compression_levels.spice"
+        levels.write_text(f"* levels of the block runs' operating point\n"
+                          f".param vin_cm={figures['vin_cm']:.6g} vtrim={figures['vtrim']:.6g}\n")
+        output = spice.run(spice.compose(COMPRESSION_DECK, header, levels, netlist), folder, "model_compression")
+        spice.figures(output, ["compression_runs"])
+        values |= compression_parameters(folder)
+    else:
+        print("model compression: not fitted in this bench; the card leaves it at the Verilog-A defaults")
+    return figures, values

@@ -4,7 +4,7 @@ import math
 import sys
 from pathlib import Path
 
-from coign import fit, iip3, model, spice
+from coign import fit, model, spice
 from coign.waveform import load
 
 MODEL_DECK = spice.ROOT / "benches" / "model_run.sp"
@@ -45,16 +45,6 @@ def noise_figure(output_density, gain, values, mode=""):
     return 10 * math.log10(1 + output_density ** 2 / source)
 
 
-def intercept(path, tone_dbm):
-    """Input IP3 of the model at code 0 from a two-tone run, as the iip3 bench refers it."""
-    waves = load(path, ["i", "q"])
-    low, high, _, product = iip3.lines(waves["time"], waves["i"], waves["q"], [*iip3.TONES, iip3.IMAGE_SIDE,
-                                                                              iip3.PRODUCT], step=0.2e-9)
-    corner = iip3.pole(low, high)
-    attenuation = 10 * math.log10((1 + (iip3.PRODUCT / corner) ** 2) / (1 + (iip3.TONES[1] / corner) ** 2))
-    return iip3.intercept(tone_dbm, high, product, attenuation)
-
-
 def spread_pct(poles):
     """Largest pole over the smallest, less one, in percent."""
     if min(poles) <= 0:
@@ -67,9 +57,8 @@ def run_model(folder, header, values):
     Path(folder, "model_card.spice").write_text(model.card(values))
     output = spice.run(spice.compose(MODEL_DECK, header), folder, "model_run")
     names = [f"{name}{code}" for code in model.CODES
-             for name in ("gain_run", "gain_lin_run", "output_noise", "zt_test", "pole")]
-    return spice.figures(output, names + ["output_noise_lin15", "iip3_run", "iip3_lin_run", "iip3_tone_dbm",
-                                          "iip3_tone_lin_dbm"])
+             for name in ("gain_run", "gain_lin_run", "output_noise", "output_noise_lin", "zt_test", "pole")]
+    return spice.figures(output, names)
 
 
 def main():
@@ -99,12 +88,11 @@ def main():
     block_zt = figures["zt_static15"] * values["k_inj"]
     print(f"model_test_zt15_less_blocks_db = {fit.db(outputs['zt_test15'] / block_zt):.3f}")
 
-    # noise and intermodulation
+    # noise
     for code in model.CODES:
         gain_i = gain[code]["i"]
         print(f"model_nf{code}_db = {noise_figure(outputs[f'output_noise{code}'], gain_i, values):.3f}")
     print(f"model_nf_db = {noise_figure(outputs['output_noise15'], gain[15]['i'], values):.3f}")
-    print(f"model_iip3_dbm = {intercept(Path(folder) / 'model_iip3.txt', outputs['iip3_tone_dbm']):.2f}")
 
     # high-IIP3 mode
     gain_lin = gains(folder, values, "model_gain_lin")
@@ -115,8 +103,6 @@ def main():
     print(f"model_step15_lin_db = {decibels[15] - decibels_lin[15]:.3f}")
     nf_lin = noise_figure(outputs["output_noise_lin15"], gain_lin[15]["i"], values, "_lin")
     print(f"model_nf_lin_db = {nf_lin:.3f}")
-    intercept_lin = intercept(Path(folder) / "model_iip3_lin.txt", outputs["iip3_tone_lin_dbm"])
-    print(f"model_iip3_lin_dbm = {intercept_lin:.2f}")
     return 0
 
 

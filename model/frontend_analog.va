@@ -14,8 +14,8 @@ module frontend_analog(RFIN, LOIP, LOIN, LOQP, LOQN, IBIAS, EN, LNAON, LNALIN, T
     electrical RFIN, LOIP, LOIN, LOQP, LOQN, IBIAS, EN, LNAON, LNALIN, TESTON, ITEST, C0, C1, C2, C3;
     electrical IFIP, IFIN, IFQP, IFQN, VDDLNA, VDDSTEER, VDDBAL, VDDMIX, VDDTIA, VDDBIAS, VSS;
 
-    // differential virtual ground and amplifier output of each channel
-    electrical xi, xq, oi, oq;
+    // differential virtual ground and amplifier output of each channel, and the states of the RF tanks
+    electrical xi, xq, oi, oq, tank1, tank1_b, tank2, tank2_b;
 
     // pins
     parameter real vlogic = 0.02 from (0:inf);
@@ -23,13 +23,21 @@ module frontend_analog(RFIN, LOIP, LOIN, LOQP, LOQN, IBIAS, EN, LNAON, LNALIN, T
     parameter real ribias = 50k from (0:inf);
     parameter real ritest = 50k from (0:inf);
 
-    // RF path: pin voltage to mixer difference current, tanh compression referred to the pin
+    // RF path: pin voltage to mixer difference current, compressed at the pin as v (1 + (v / vx)^2)^(-px / 2):
+    // its cubic term px v^3 / (2 vx^2) sets the IIP3, px how fast the gain falls through compression
     parameter real gm_rf = 0.05 from (0:inf);
     parameter real vx_rf = 0.03 from (0:inf);
+    parameter real px_rf = 1 from (0:inf);
+
+    // The LNA's and balun's tuned loads keep the compression's products near 3 LO, which the LO's third harmonic
+    // would fold onto the IF, out of the mixer. Two second-order band-passes, unity at f_tank, stand for them.
+    parameter real f_tank = 1575.42M from (0:inf);
+    parameter real q_tank = 4 from (0:inf);
 
     // RF path with LNALIN high, two thirds of M1's current steered to VDDSTEER
     parameter real gm_rf_lin = 0.016 from (0:inf);
     parameter real vx_rf_lin = 0.1 from (0:inf);
+    parameter real px_rf_lin = 1 from (0:inf);
 
     // switching: LO differential voltage over which a switch pair commutates
     parameter real vlo = 0.05 from (0:inf);
@@ -90,7 +98,7 @@ module frontend_analog(RFIN, LOIP, LOIN, LOQP, LOQN, IBIAS, EN, LNAON, LNALIN, T
     endfunction
 
     real threshold, enable, active, linear, testing, code, gf, cf, gain, pole, lo_i, lo_q, rf_pin, i_mix_i, i_mix_q;
-    real gm_mode, vx_mode, f_mode, hrf_mode, i_test, g_total, vo_i, vo_q, folded, fold_noise, resistor_noise, vcm;
+    real gm_mode, vx_mode, px_mode, f_mode, hrf_mode, i_test, g_total, vo_i, vo_q, folded, fold_noise, resistor_noise, vcm;
 
     analog begin
         // mode and code from the logic pins
@@ -115,15 +123,20 @@ module frontend_analog(RFIN, LOIP, LOIN, LOQP, LOQN, IBIAS, EN, LNAON, LNALIN, T
         // RF parameters of the LNA mode
         gm_mode = gm_rf + linear * (gm_rf_lin - gm_rf);
         vx_mode = vx_rf + linear * (vx_rf_lin - vx_rf);
+        px_mode = px_rf + linear * (px_rf_lin - px_rf);
         f_mode = f_rf + linear * (f_rf_lin - f_rf);
         hrf_mode = hrf + linear * (hrf_lin - hrf);
 
         // front-end transconductance with compression, commutated by the LO
-        rf_pin = vx_mode * tanh(V(RFIN, VSS) / vx_mode);
+        rf_pin = V(RFIN, VSS) * pow(1 + pow(V(RFIN, VSS) / vx_mode, 2), -px_mode / 2);
+        I(tank1) <+ ddt(V(tank1)) / (`M_TWO_PI * f_tank) - (rf_pin - V(tank1)) / q_tank + V(tank1_b);
+        I(tank1_b) <+ ddt(V(tank1_b)) / (`M_TWO_PI * f_tank) - V(tank1);
+        I(tank2) <+ ddt(V(tank2)) / (`M_TWO_PI * f_tank) - (V(tank1) - V(tank2)) / q_tank + V(tank2_b);
+        I(tank2_b) <+ ddt(V(tank2_b)) / (`M_TWO_PI * f_tank) - V(tank2);
         lo_i = tanh(V(LOIP, LOIN) / vlo);
         lo_q = tanh(V(LOQP, LOQN) / vlo);
-        i_mix_i = active * gm_mode * rf_pin * lo_i;
-        i_mix_q = active * gm_mode * rf_pin * lo_q;
+        i_mix_i = active * gm_mode * V(tank2) * lo_i;
+        i_mix_q = active * gm_mode * V(tank2) * lo_q;
 
         // tester current into both channels
         i_test = testing * k_inj * (V(ITEST, VSS) / ritest - itest_mid);

@@ -42,37 +42,60 @@ def test_loop_capacitance_refuses_a_magnitude_out_of_reach():
         model.loop_capacitance(1e6, 4e6, 77.0, 6.3e6, 255e-6, 4052.0)
 
 
-def test_compression_scale_of_a_tanh():
-    # the fundamental of vx tanh(A sin / vx), computed here by a discrete Fourier sum
-    scale = 0.02
-    phase = np.linspace(0, 2 * math.pi, 4096, endpoint=False)
-
-    def fundamental(amplitude):
-        wave = scale * np.tanh(amplitude * np.sin(phase) / scale)
-        return 2 * np.mean(wave * np.sin(phase))
-
-    small, large = 0.0005, 0.005
-    found = model.compression_scale(small, fundamental(small), large, fundamental(large))
-    assert found == pytest.approx(scale, rel=0.03)
+PHASE = np.linspace(0, 2 * math.pi, 4096, endpoint=False)
 
 
-def test_compression_scale_without_compression_is_infinite():
-    assert math.isinf(model.compression_scale(1e-3, 2e-3, 1e-2, 2e-2))
+def _fundamental(shape, amplitude):
+    """Fundamental amplitude of shape(A sin t), by a discrete Fourier sum written here."""
+    return 2 * np.mean(shape(amplitude * np.sin(PHASE)) * np.sin(PHASE))
 
 
-def test_compression_scale_within_rounding_of_no_compression_is_infinite():
-    print("a gain ratio a rounding error either side of 1 is no compression; 1 % of loss is")
-    gain = 2.0
+def _knee(knee, power):
+    return lambda v: v * (1 + (v / knee) ** 2) ** (-power / 2)
+
+
+def test_knee_gain_known_answers():
+    print("the describing function against a Fourier sum, and the cubic term's loss (3 p / 8)(A / vx)^2 at small A")
+    for amplitude in (0.002, 0.02, 0.05):
+        expected = _fundamental(_knee(0.03, 0.7), amplitude) / amplitude
+        assert model.knee_gain(amplitude, 0.03, 0.7) == pytest.approx(expected, rel=1e-9)
+    assert 1 - model.knee_gain(0.001, 0.03, 2.0) == pytest.approx(3 * 2.0 / 8 * (0.001 / 0.03) ** 2, rel=1e-3)
+    assert model.intercept_amplitude(0.03, 1.5) == pytest.approx(0.04, rel=1e-12)
+
+
+AMPLITUDES = [1e-3, 6e-3, 12e-3, 18e-3, 25e-3, 35e-3]
+
+
+def test_knee_fit_recovers_its_own_shape_in_either_order():
+    print("a knee of 40 mV with power 0.7, the steps given rising and falling")
+    currents = [_fundamental(_knee(0.04, 0.7), amplitude) for amplitude in AMPLITUDES]
+    for pins, values in ((AMPLITUDES, currents), (AMPLITUDES[::-1], currents[::-1])):
+        knee, power = model.knee_fit(pins, values)
+        assert knee == pytest.approx(0.04, rel=1e-4)
+        assert power == pytest.approx(0.7, rel=1e-4)
+
+
+def test_knee_fit_of_a_tanh_keeps_its_intercept():
+    print("a 30 mV tanh has its intercept at 60 mV at the pin; the fit must put it there within 0.1 dB")
+    currents = [_fundamental(lambda v: 0.03 * np.tanh(v / 0.03), amplitude) for amplitude in AMPLITUDES]
+    knee, power = model.knee_fit(AMPLITUDES, currents)
+    assert 20 * math.log10(model.intercept_amplitude(knee, power) / 0.06) == pytest.approx(0.0, abs=0.1)
+
+
+def test_knee_fit_without_compression_is_none():
+    print("a gain constant to a rounding error either side is no compression; 1 % of loss is some")
     for ratio in (1 - 1e-12, 1 + 1e-12):
-        assert math.isinf(model.compression_scale(1e-3, gain * 1e-3, 1e-2, ratio * gain * 1e-2))
-    assert model.compression_scale(1e-3, gain * 1e-3, 1e-2, 0.99 * gain * 1e-2) == pytest.approx(0.05)
+        assert model.knee_fit(AMPLITUDES, [2 * a * (ratio if index else 1) for index, a in enumerate(AMPLITUDES)]) is None
+    assert model.knee_fit(AMPLITUDES, [2 * a * (0.99 if index else 1) for index, a in enumerate(AMPLITUDES)]) is not None
 
 
-def test_compression_scale_needs_two_levels():
+def test_knee_fit_needs_three_distinct_tones_with_output():
     with pytest.raises(ValueError):
-        model.compression_scale(1e-2, 1e-3, 1e-3, 1e-4)
+        model.knee_fit([1e-3, 1e-2], [1e-3, 1e-2])
     with pytest.raises(ValueError):
-        model.compression_scale(1e-3, 0.0, 1e-2, 1e-3)
+        model.knee_fit([1e-3, 1e-2, 1e-2], [1e-3, 1e-2, 1e-2])
+    with pytest.raises(ValueError):
+        model.knee_fit([1e-3, 1e-2, 2e-2], [1e-3, 0.0, 2e-2])
 
 
 def test_injector_gain_from_the_two_levels():
@@ -174,6 +197,33 @@ def test_compression_point_between_levels():
     assert model_records.compression_point(levels, [30.0, 30.0, 30.0, 29.5]) is None
 
 
+def test_pin_amplitude_of_a_matched_tone():
+    from coign import model_records
+    print("-10 dBm available from 50 ohm into 50 ohm is 100 uW, 100 mV peak at the pin; a short gives none")
+    assert model_records.pin_amplitude(-10.0, 50.0) == pytest.approx(0.1, rel=1e-9)
+    assert model_records.pin_amplitude(-10.0, 1e-12) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_compressing_stage_reads_each_mode_own_knee():
+    from coign import model_records
+    print("a knee that loses over half a dB at the point is the RF path; one far above it leaves the TIA")
+    amplitude = model_records.pin_amplitude(-20.0, 50.0)
+    tight, loose = {"vx": amplitude, "px": 1.0}, {"vx": 100 * amplitude, "px": 1.0}
+    assert -20 * math.log10(model.knee_gain(amplitude, amplitude, 1.0)) > 0.5
+    for low_noise, linear in ((tight, loose), (loose, tight)):
+        values = {"rin": 50.0, "vx_rf": low_noise["vx"], "px_rf": low_noise["px"],
+                  "vx_rf_lin": linear["vx"], "px_rf_lin": linear["px"]}
+        expected = {id(tight): "RF path", id(loose): "TIA output swing"}
+        assert model_records.compressing_stage(values, "ln", -20.0) == expected[id(low_noise)]
+        assert model_records.compressing_stage(values, "lin", -20.0) == expected[id(linear)]
+
+
+def test_compressing_stage_needs_the_knee():
+    from coign import model_records
+    with pytest.raises(KeyError):
+        model_records.compressing_stage({"rin": 50.0, "vx_rf": 0.03}, "ln", -20.0)
+
+
 def _chain_file(path, gains, columns):
     """A wrdata file of the rf chain: a 1 mV tone at the pin and IF tones of `gains` in each fit window."""
     from coign import rf
@@ -221,11 +271,12 @@ def _noise_raw(path, powers):
     path.write_text("\n".join(lines) + "\n")
 
 
-def _compression_file(path, scale, gm=0.05, small=1e-3, large=10e-3):
-    """A compression run of a vx tanh(v / vx) front end: the small tone, then the large one from 10 ns."""
-    time = np.linspace(0, 20e-9, 10001)
-    pin = np.where(time < 10e-9, small, large) * np.sin(2 * np.pi * model.RF_FREQUENCY * time)
-    current = gm * (pin if scale is None else scale * np.tanh(pin / scale))
+def _compression_file(path, knee, power=1.0, gm=0.05, smallest=1e-3):
+    """A compression run of a v (1 + (v / vx)^2)^(-p / 2) front end: six steps of 55 ns, the first at `smallest`."""
+    time = np.linspace(0, 330e-9, 165001)
+    steps = smallest * np.array([1, 6, 12, 18, 25, 35])
+    pin = steps[np.minimum((time / 55e-9).astype(int), 5)] * np.sin(2 * np.pi * model.RF_FREQUENCY * time)
+    current = gm * (pin if knee is None else _knee(knee, power)(pin))
     np.savetxt(path, np.column_stack([time, pin, time, current]))
 
 
@@ -249,19 +300,24 @@ def _block_folder(folder):
     _noise_raw(folder / "model_rf_noise.raw", {"rs": 1e-16, "xlna.xm1": 0.5e-16})
     _noise_raw(folder / "model_rf_noise_lin.raw", {"rs": 1e-16, "xlna.xm1": 1e-16, "xlna.xm2b": 1e-16})
     _noise_raw(folder / "model_if_noise.raw", {"rs": 1e-16, "xtiai.xamp": 1e-12})
-    _compression_file(folder / "model_compression.txt", 0.02, small=0.5e-3, large=6e-3)
-    _compression_file(folder / "model_compression_lin.txt", 0.06, gm=0.018, small=1.5e-3, large=18e-3)
+    _compression_file(folder / "model_compression.txt", 0.02, 0.8, smallest=0.5e-3)
+    _compression_file(folder / "model_compression_lin.txt", 0.06, 1.6, gm=0.018, smallest=1.5e-3)
     return figures
 
 
 def test_parameters_of_both_modes(tmp_path):
-    print("block runs with vx 20 and 60 mV, F 1.5 and 3, 0.5 uA of VDDSTEER in power-down")
+    print("block runs with knees of 20 and 60 mV at powers 0.8 and 1.6, F 1.5 and 3, 0.5 uA of VDDSTEER in power-down")
     values = model.parameters(_block_folder(tmp_path), tmp_path, 290.0)
+    assert not {"vx_rf", "px_rf", "vx_rf_lin", "px_rf_lin"} & set(values)
+    values |= model.compression_parameters(tmp_path)
     assert values["gm_rf"] == pytest.approx(0.056)
     assert values["gm_rf_lin"] == pytest.approx(0.018)
     assert values["hrf_lin"] == pytest.approx(0.009)
-    assert values["vx_rf"] == pytest.approx(0.02, rel=0.03)
-    assert values["vx_rf_lin"] == pytest.approx(0.06, rel=0.03)
+    # the tone fits over sampled waves leave a few tenths of a percent
+    assert values["vx_rf"] == pytest.approx(0.02, rel=5e-3)
+    assert values["px_rf"] == pytest.approx(0.8, rel=5e-3)
+    assert values["vx_rf_lin"] == pytest.approx(0.06, rel=5e-3)
+    assert values["px_rf_lin"] == pytest.approx(1.6, rel=5e-3)
     assert values["f_rf"] == pytest.approx(1.5, rel=1e-6)
     assert values["f_rf_lin"] == pytest.approx(3.0, rel=1e-6)
     assert values["idd_lna_lin"] == pytest.approx(1.18e-3)
@@ -278,24 +334,25 @@ def test_card_names_only_parameters_of_the_model(tmp_path):
     for line in source.splitlines():
         if line.strip().startswith("parameter real"):
             declared |= {part.split("=")[0].strip() for part in line.strip()[len("parameter real"):].split(",")}
-    values = model.parameters(_block_folder(tmp_path), tmp_path, 290.0)
+    values = model.parameters(_block_folder(tmp_path), tmp_path, 290.0) | model.compression_parameters(tmp_path)
     assert set(values) <= declared
     assert {name for name in declared if name.endswith("_lin") or "steer" in name} <= set(values)
-    assert {"gm_rf_lin", "hrf_lin", "f_rf_lin", "vx_rf_lin", "idd_steer_off"} <= set(values)
+    assert {"gm_rf_lin", "hrf_lin", "f_rf_lin", "vx_rf_lin", "px_rf_lin", "idd_steer_off"} <= set(values)
 
 
 def test_uncompressed_high_iip3_mode_is_bounded(tmp_path, capsys):
-    print("a high-IIP3 compression run without compression gives vx of ten times the large tone at the pin")
+    print("a high-IIP3 compression run without compression gives a knee of ten times the largest tone at the pin")
     figures = _block_folder(tmp_path)
-    _compression_file(tmp_path / "model_compression_lin.txt", None, gm=0.018, small=1.5e-3, large=18e-3)
-    values = model.parameters(figures, tmp_path, 290.0)
-    assert values["vx_rf_lin"] == pytest.approx(10 * 18e-3, rel=1e-3)
+    _compression_file(tmp_path / "model_compression_lin.txt", None, gm=0.018, smallest=1.5e-3)
+    values = model.compression_parameters(tmp_path)
+    assert values["vx_rf_lin"] == pytest.approx(10 * 35 * 1.5e-3, rel=1e-3)
+    assert values["px_rf_lin"] == 1.0
     assert "vx_rf_lin: no compression" in capsys.readouterr().out
 
 
 def test_high_iip3_runs_must_be_there(tmp_path):
     from coign.waveform import WaveformError
-    print("a missing high-IIP3 noise run and a garbled compression run must fail")
+    print("a missing high-IIP3 noise run, a garbled and a missing compression run must fail")
     figures = _block_folder(tmp_path)
     (tmp_path / "model_rf_noise_lin.raw").unlink()
     with pytest.raises(WaveformError):
@@ -303,7 +360,10 @@ def test_high_iip3_runs_must_be_there(tmp_path):
     figures = _block_folder(tmp_path)
     (tmp_path / "model_compression_lin.txt").write_text("0 1e-3 0 x\n1e-12 2e-3 1e-12\n")
     with pytest.raises(WaveformError):
-        model.parameters(figures, tmp_path, 290.0)
+        model.compression_parameters(tmp_path)
+    (tmp_path / "model_compression.txt").unlink()
+    with pytest.raises(WaveformError):
+        model.compression_parameters(tmp_path)
     figures = _block_folder(tmp_path)
     del figures["vddsteer_ua"]
     with pytest.raises(KeyError):
@@ -349,7 +409,7 @@ def test_gains_read_the_mode_files(tmp_path):
 
 
 def test_intercept_takes_the_run_and_its_tone_level(tmp_path):
-    from coign import iip3
+    from coign import iip3, model_records
     from coign.waveform import WaveformError
     print("tones at -25 dBm through a 10 MHz pole, a product 40 dB under the 6 MHz tone")
     corner = 10e6
@@ -359,9 +419,9 @@ def test_intercept_takes_the_run_and_its_tone_level(tmp_path):
     signal = sum(a * np.exp(2j * np.pi * f * time + 0.4j) for f, a in lines.items())
     np.savetxt(tmp_path / "model_iip3_lin.txt", np.column_stack([time, signal.real, time, signal.imag]))
     attenuation = 10 * math.log10((1 + (iip3.PRODUCT / corner) ** 2) / (1 + (6e6 / corner) ** 2))
-    expected = -25 + (40 + attenuation) / 2
-    assert model_bench.intercept(tmp_path / "model_iip3_lin.txt", -25.0) == pytest.approx(expected, abs=0.01)
-    assert model_bench.intercept(tmp_path / "model_iip3_lin.txt", -40.0) == pytest.approx(expected - 15, abs=0.01)
+    expected = -25 + (40 - attenuation) / 2
+    assert model_records.intercept(tmp_path / "model_iip3_lin.txt", -25.0) == pytest.approx(expected, abs=0.01)
+    assert model_records.intercept(tmp_path / "model_iip3_lin.txt", -40.0) == pytest.approx(expected - 15, abs=0.01)
     (tmp_path / "model_iip3.txt").write_text("0 0.1 0\n")
     with pytest.raises(WaveformError):
-        model_bench.intercept(tmp_path / "model_iip3.txt", -40.0)
+        model_records.intercept(tmp_path / "model_iip3.txt", -40.0)
