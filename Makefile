@@ -3,7 +3,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all setup test signoff cosim routed model layout extracted tables iip3 crossings mismatch cpu records clean
+.PHONY: all setup test signoff cosim routed model layout extracted tables iip3 compression supply crossings mismatch cpu records clean
 
 all: cosim routed model extracted
 
@@ -72,9 +72,17 @@ tables:
 	$(PYTHON) scripts/gmid.py
 
 # longer sweeps, recorded in runs/
-# IIP3_ARGS picks the mode and corners, for example --mode high-iip3 --corners tt
+# one sweep records both LNA modes at every corner; IIP3_ARGS narrows it, for example --corners tt
 iip3: setup cosim routed model extracted
 	$(PYTHON) scripts/iip3_sweep.py $(IIP3_ARGS)
+
+# the transistors' one-tone compression at codes 0 and 15 in both modes, typical corner
+compression: setup cosim routed model extracted
+	$(PYTHON) scripts/compression_sweep.py
+
+# active supply current of each pin in both modes at 1.08, 1.2 and 1.32 V, typical corner
+supply: setup cosim routed model extracted
+	$(PYTHON) scripts/supply_sweep.py
 
 crossings: setup cosim routed model extracted
 	$(PYTHON) scripts/crossings.py

@@ -180,3 +180,17 @@ def test_high_iip3_run_without_its_figures_fails():
     figures, failure = iip3_sweep.parse(text, "ptone_linear", "linear_")[("tt", -25.0)]
     assert figures == {}
     assert "iip3_dbm" in failure
+
+
+def test_one_sweep_gives_both_modes_at_their_own_levels():
+    print("a ptone sweep line carries both windows; the high-IIP3 mode's level is 10 dB above the swept one")
+    text = ("iip3 tt ptone=-40: tone_dbm=-40, if_6mhz_dbv=-22.2, if_10mhz_dbv=-70.6, iip3_dbm=-14.93, "
+            "model_iip3_dbm=-15.40, linear_tone_dbm=-30, linear_if_6mhz_dbv=-21.1, linear_if_10mhz_dbv=-68.2, "
+            "linear_iip3_dbm=-5.62, linear_model_iip3_dbm=-6.01\n")
+    low = iip3_sweep.parse(text, "ptone", "", 0.0)
+    high = iip3_sweep.parse(text, "ptone", "linear_", 10.0)
+    assert list(low) == [("tt", -40.0)] and list(high) == [("tt", -30.0)]
+    assert low[("tt", -40.0)][0]["iip3_dbm"] == -14.93 and low[("tt", -40.0)][0]["model_iip3_dbm"] == -15.40
+    assert high[("tt", -30.0)][0]["iip3_dbm"] == -5.62 and high[("tt", -30.0)][0]["model_iip3_dbm"] == -6.01
+    rows = iip3_sweep.corner_rows("tt", [-30.0], high)
+    assert rows[0]["tone_dbm"] == "-30" and rows[0]["model_iip3_dbm"] == "-6.01"
