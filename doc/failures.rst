@@ -318,3 +318,48 @@ Compression scale from rounding
    compression scale of 382 kV in place of its bound, and the test of that case failed. A gain
    loss under 1e-6 is now taken as none, and requirements.txt pins every package to the
    versions that CI runs.
+
+Compression read before the bias settles
+   The model's compression was one tanh fitted to the RF path's gain at two amplitudes, each read
+   6 ns after a step. At 12.5 mV on the pin that gain had lost 1.0 dB, but the bias lines settle
+   within about 30 ns of a step (10 ns with the TIAs' trim loop held), after which the loss is
+   0.34 dB. The model's 1 dB point at code 0 therefore lay at -27.66 dBm, where the transistors
+   lose 0.25 dB. The compression now has its own run, which steps the tone through six levels with
+   48 ns of settling at each, and the model compresses as v (1 + (v/v_x)^2)^(-p/2), fitted to the
+   settled gains. Its 1 dB point at code 0 at tt is -23.66 dBm in the low-noise mode and
+   -14.47 dBm in the high-IIP3 mode, against the transistors' -23.43 and -14.34 dBm
+   (``make records``, ``make compression``).
+
+Model IIP3 against the transistors
+   Three fits of the model's compression were tried against the iip3 bench at tt, code 0. A tanh
+   from two tones read 6 ns after each step (attempt 1) and the knee fitted to six such steps
+   (attempt 2) put too much cubic term into the model; the knee fitted to the settled steps
+   (attempt 3) puts too little. With the intercept referral corrected (next entry), attempt 3
+   gives -14.26 dBm against the transistors' -17.21 dBm in the low-noise mode and -4.75 against
+   -8.03 dBm in the high-IIP3 mode (iip3 bench at tt, transistors extracted). The transistors'
+   single-tone compression at code 0 follows the settled fit within 0.3 dB, but their two-tone
+   products are some 3 dB stronger than a memoryless stage with that compression gives, so no
+   memoryless fit can follow both. The cause has not been traced. A model whose gain follows the
+   envelope through the bias lines' settling is the next attempt. Both agreement rows stay in
+   ``signoff/pending``.
+
+Intermodulation product referred the wrong way through the IF pole
+   The intercept added the IF pole's extra loss at the 10 MHz product to the output ratio instead
+   of taking it off, so every IIP3 from the iip3 bench, ``make iip3`` and the model records read
+   high by that loss, 1.7 dB at tt. It showed when the model's own two-tone IIP3 lay 1.8 dB above
+   the intercept of its memoryless compression at the pin. The referral now takes the loss off,
+   and a test drives a known cubic product through a 9.8 MHz pole. The transistors' IIP3 at code 0
+   at tt is -17.21 dBm (was read as -15.51) and -8.03 dBm in the high-IIP3 mode (was read as
+   -6.29), which misses that mode's -8 dBm row by 0.03 dB.
+
+Model products near three times the LO
+   The model compressed the pin voltage without any filtering, so its products near 3 LO reached
+   the mixer, which a square LO converts with a third of its gain. The LNA's and balun's tuned
+   loads remove them on the chip. The model now passes the compressed voltage through two
+   second-order band-passes of Q 4 at 1575.42 MHz.
+
+Model two-tone runs at the default tolerances
+   Four runs of the same model card gave IIP3 figures 0.7 dB apart, because the products lie 50 to
+   70 dB under the tones and reltol 1e-3 leaves errors at about -60 dB. The model's two-tone decks
+   run at reltol 1e-6, which gives -14.60 dBm with the band-passes and -14.57 dBm without them from
+   one deck (tt, code 0, -40 dBm tones).
