@@ -166,9 +166,9 @@ missing unit or a wrong wire, not the mirror's accuracy.
 Five planted faults run in CI, each a patch that the sign-off applies to a copy: swapped code
 bits at the core level (caught by gain_monotonic), a tenth of the width in the bias block's LNA
 output XMO1 (caught by the model's noise-figure row, whose model NF at code 15 moves from
-3.82 to 8.74 dB at tt), the LNA's steering inverter driven from LNAON instead of
+3.73 to 8.83 dB at tt), the LNA's steering inverter driven from LNAON instead of
 LNALIN (caught by linear_steer_off, whose VDDSTEER current with LINEAR low moves from about
-0.1 nA to 2.2 mA at tt), the first release flop on the falling edge (caught by the sequencer bench
+0.1 nA to 2.37 mA at tt), the first release flop on the falling edge (caught by the sequencer bench
 on the routed netlist) and a swapped gate in the drawn switch quad (caught by LVS of gilbert).
 The two circuit faults in the LNA core and the bias block are drawn in both views: each patch
 edits the leaf's schematic and its layout script, and its [[fault]] entry runs `make extracted`,
@@ -176,13 +176,11 @@ so that the slip reaches the extracted netlist that the benches simulate. The fl
 count leaves out KLayout's global density and coverage rules, which a block of 140 um cannot meet
 on its own and which the chip's fill meets.
 
-The datasheet, `doc/datasheet.rst`, gives the characteristics at every corner with the source of
-each figure, the pins and modes, the test-mode procedure and the main curves, which
-`scripts/datasheet.py` draws from the records in `runs/`. It covers the low-noise mode only: the
-LINEAR and VDDSTEER pins, the high-IIP3 mode's characteristics and the VDDSTEER step of the test
-procedure are not in it yet, and the model records in `runs/model_codes.csv` and
-`runs/model_if_response.csv` predate the mode. The tables above and `doc/design_review.rst` hold
-the mode's figures until then.
+The datasheet, `doc/datasheet.rst`, gives the characteristics of both LNA modes at every corner
+with the source of each figure, the pins and modes, the system noise figure behind an active
+antenna of 15, 20 and 25 dB, the supply current of each pin at 1.08, 1.2 and 1.32 V, the
+test-mode procedure with its VDDSTEER step and the main curves, which `scripts/datasheet.py`
+draws from the records in `runs/`.
 
 The noise figure is an estimate: ngspice has no periodic noise analysis. The nf bench freezes the
 LO with one switch of each pair on, folds all circuit noise at the switch input from every odd LO
@@ -328,8 +326,10 @@ installs what it needs.
 | `make tables` | rebuilds the gm/ID tables in `tables/` |
 | `make routed` | runs the sequencer through the kit's OpenROAD flow in `build/routed/flow` and writes its routed netlist as SPICE with the kit's standard cells and the routed net capacitances (`build/routed/sequencer.spice`) and as Verilog |
 | `make model` | compiles the Verilog-A model with OpenVAF into `build/model/frontend_analog.osdi` |
-| `make records` | runs the model at every corner, records gain, NF, IIP3 and 1 dB compression against code in `runs/model_codes.csv` and the IF response in `runs/model_if_response.csv` |
-| `make iip3` | sweeps the two-tone level and corners on the transistors, records `runs/iip3.csv` with the third-order slope of each level, and the quoted IIP3 per corner in `runs/iip3_summary.csv`; `IIP3_ARGS="--mode high-iip3 --corners tt"` sweeps the high-IIP3 window into `runs/iip3_linear.csv` and `runs/iip3_linear_summary.csv` |
+| `make records` | runs the model at every corner in both LNA modes, records gain, NF, IIP3 and 1 dB compression with its stage against code in `runs/model_codes.csv` and the IF response in `runs/model_if_response.csv` |
+| `make iip3` | sweeps the two-tone level and corners on the transistors with the model beside them, records both LNA modes with the third-order slope of each level (`runs/iip3.csv`, `runs/iip3_linear.csv`) and the quoted IIP3 per corner (`runs/iip3_summary.csv`, `runs/iip3_linear_summary.csv`); `IIP3_ARGS="--corners tt"` narrows the corners |
+| `make compression` | steps one tone through eight levels at codes 0 and 15 in both modes at tt on the transistors, records the gain change in `runs/compression.csv` and the 1 dB points in `runs/compression_summary.csv` |
+| `make supply` | runs the front end at 1.08, 1.2 and 1.32 V at tt in both modes, records each supply pin's active current in `runs/supply_current.csv` |
 | `make crossings` | runs the short benches and the rf bench at the four crossings, records `runs/crossings.csv` |
 | `make mismatch LABEL="..."` | runs the core's image bench over 10 fixed mismatch seeds at tt on the extracted core with its ground line's estimate, records `runs/mismatch.csv` under the design's label and keeps the other designs' lines |
 | `make cpu` | runs each bench alone at its corners and records its CPU time in `runs/bench_cpu.csv` |
