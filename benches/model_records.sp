@@ -57,8 +57,7 @@ Rifq ifqp ifqn 20k
 
 .control
 set num_threads=1
-* The products lie 40 to 70 dB under the tones, below what the default tolerances hold.
-option reltol=1e-6 abstol=1e-15 vntol=1e-9
+save v(ifip) v(ifin) v(ifqp) v(ifqn) v(vsup)
 op
 let supply = v(vsup)
 set supply = "$&supply"
@@ -95,6 +94,7 @@ foreach mode 0 1
       linearize vi vq
       wrdata record_tone_{$tag}_{$code}_{$level}.txt vi vq
       echo "tone_run_{$tag}_{$code}_{$level} = 1"
+      destroy all
     end
     alter @vrf1[sin] = [ 0 0 1575.42e6 ]
 
@@ -102,12 +102,16 @@ foreach mode 0 1
     let amplitude = sqrt(8*50*1e-3*10^((-50 + $shift)/10))
     alter @vrf2[sin] = [ 0 $&amplitude 1573.42e6 ]
     alter @vrf3[sin] = [ 0 $&amplitude 1577.42e6 ]
+    * The products lie 40 to 70 dB under the tones, below what the default tolerances hold.
+    option reltol=1e-6 abstol=1e-15 vntol=1e-9
     tran 0.1n 0.9u 0.6u
+    option reltol=1e-3 abstol=1e-12 vntol=1e-6
     let vi = v(ifip) - v(ifin)
     let vq = v(ifqp) - v(ifqn)
     linearize vi vq
     wrdata record_iip3_{$tag}_{$code}.txt vi vq
     echo "iip3_run_{$tag}_{$code} = 1"
+    destroy all
     alter @vrf2[sin] = [ 0 0 1573.42e6 ]
     alter @vrf3[sin] = [ 0 0 1577.42e6 ]
   end

@@ -335,8 +335,8 @@ Model IIP3 against the transistors
    from two tones read 6 ns after each step (attempt 1) and the knee fitted to six such steps
    (attempt 2) put too much cubic term into the model; the knee fitted to the settled steps
    (attempt 3) puts too little. With the intercept referral corrected (next entry), attempt 3
-   gives -14.26 dBm against the transistors' -17.21 dBm in the low-noise mode and -4.75 against
-   -8.03 dBm in the high-IIP3 mode (iip3 bench at tt, transistors extracted). The transistors'
+   gives -14.60 dBm against the transistors' -17.21 dBm in the low-noise mode and -5.45 against
+   -8.03 dBm in the high-IIP3 mode (iip3 bench at tt, transistors extracted, ``make iip3``). The transistors'
    single-tone compression at code 0 follows the settled fit within 0.3 dB, but their two-tone
    products are some 3 dB stronger than a memoryless stage with that compression gives, so no
    memoryless fit can follow both. The cause has not been traced. A model whose gain follows the
