@@ -8,7 +8,10 @@ mostly by a PMOS bleed, so its switches carry no DC, and it delivers its IF curr
 virtual ground of a two-stage differential TIA. The TIA's switched rppd/MIM feedback sets the
 conversion gain from a 4-bit code in steps of about 0.5 dB over more than 13 dB, and holds the IF
 pole near 10 MHz at every code. A test mode measures every gain step with a tester current and
-no RF source, and a power-down pin lets the receiver sleep between position fixes.
+no RF source, and a power-down pin lets the receiver sleep between position fixes. A second LNA
+mode for an active antenna, selected by LINEAR, steers part of the LNA's signal current into its
+own supply pin. That lowers the gain ahead of the mixers by 9 to 10 dB (the table below) and
+raises the IIP3.
 
 The IP is built for IHP SG13G2 with 1.2 V devices only. Every analog block is drawn: the mixers
 and TIAs with their feedback networks form the drawn core, iq_core (441.6 um by 288.0 um), and
@@ -49,6 +52,10 @@ Pins
    * - G3 to G0
      - in
      - Gain code, G3 the most significant bit, 0 the lowest gain.
+   * - LINEAR
+     - in
+     - 0 for the low-noise mode (passive antenna), 1 for the high-IIP3 mode (active antenna).
+       Ignored in test mode and power-down.
    * - TEST, TCLK
      - in
      - Test mode and the tester clock.
@@ -59,10 +66,12 @@ Pins
      - out
      - Differential I and Q IF voltages at a common mode of about 0.32 V (VCM). The
        characteristics below are given for 1 pF per pin and 20 kohm across each pair.
-   * - VDDLNA, VDDBAL, VDDMIX, VDDTIA, VDDBIAS, VDDD
+   * - VDDLNA, VDDSTEER, VDDBAL, VDDMIX, VDDTIA, VDDBIAS, VDDD
      - supply
-     - 1.2 V (1.08 V to 1.32 V), one pin per block: LNA, balun, mixers, TIAs, bias and the
-       sequencer logic.
+     - 1.2 V (1.08 V to 1.32 V), one pin per block: LNA, the LNA's steering device, balun,
+       mixers, TIAs, bias and the sequencer logic. VDDSTEER carries the steered part of the LNA
+       current with LINEAR high and only leakage with LINEAR low. Decouple it as VDDLNA, because
+       it carries RF current.
    * - VSS
      - ground
      -
@@ -80,10 +89,17 @@ Modes
      - Mixers and TIAs
      - LO
      - Code from
-   * - Active
+   * - Active, low-noise
      - 1
      - 0
+     - on, all of its signal current into the tank
      - on
+     - running
+     - G3 to G0
+   * - Active, high-IIP3 (LINEAR = 1)
+     - 1
+     - 0
+     - on, about 5/8 of its current steered to VDDSTEER
      - on
      - running
      - G3 to G0
@@ -108,6 +124,9 @@ I + jQ and keeps the positive frequencies. The image of I + jQ at -4 MHz lies mo
 without mismatch, and 40.4 dB down at the worst of 10 fixed mismatch samples at tt (see
 `Mismatch and calibration`_).
 
+LINEAR can change at any time in active mode. The LNA's bias and input match are the same in both
+modes, and the rf bench allows 75 ns of settling after LINEAR rises.
+
 When EN falls, every block current stops and every bias line is clamped. When EN rises, every
 block current and both IF common modes reach 1 % of their final values within the wake-up time
 of the table, with the LO held at its common mode. Start the LO and the RF after that time.
@@ -129,6 +148,34 @@ pair on, the circuit noise at the switch input is folded from every odd LO harmo
 per-channel double-sideband figure.
 
 .. include:: characteristics.rst
+
+Rows marked high-IIP3 are taken with LINEAR high. The LNA current change is that of VDDLNA plus
+VDDSTEER over a sweep of both pins from 1.08 to 1.32 V with the LNA's bias current held, in both
+modes, the larger of the two.
+
+System noise figure with an active antenna
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+An active antenna's gain G_a, net of its cable, divides the receiver's excess noise, so the
+system noise figure is F_a + (F_rx - 1)/G_a. The table gives it for both modes at each corner
+for an antenna noise figure of 1 dB.
+
+.. include:: system_nf.rst
+
+Supply current per pin
+~~~~~~~~~~~~~~~~~~~~~~
+
+The active current of each supply pin in both modes, with every supply pin at the same level,
+code 15, EN high and the LO static (``make supply``, ``runs/supply_current.csv``, transistors,
+typical corner):
+
+.. include:: supply_current.rst
+
+The LNA itself holds its current within 2.1 % over that range with its bias current fixed (the LNA
+current change in the table above), because its cascode replica keeps M1's drain voltage
+independent of the supply. On the chip its current still rises by 11.8 %, because the bias block's
+LNA output current follows the supply, by about 9.5 % as the two runs put it. The TIAs' current rises by 31 % and the balun's by
+22 %, so the total active current rises from 9.53 to 11.36 mA in the low-noise mode.
 
 The specification's limits are: conversion gain at code 15 at least 30 dB, gain range at least
 11 dB and monotonic, test-mode steps within 0.5 dB of the RF steps at codes 0 and 7 against code
@@ -175,7 +222,18 @@ estimate at code 15 (nf bench).
 Time from EN rising until each block's supply current and each IF common mode stays within 1 % of
 its final value (wakeup bench, transistors); the limit is 2 us.
 
-The curves and the table are made by ``scripts/datasheet.py`` from the records in ``runs/``.
+.. image:: datasheet_linearity.png
+   :width: 600
+   :alt: Gain change against input level at codes 0 and 15 in both modes, and IIP3 against tone
+         level at code 0 in both modes at each corner.
+
+Left: change of the I + jQ gain against the level of one tone at LO + 4 MHz at codes 0 and 15 in
+both modes (``make compression``, ``runs/compression.csv``, transistors, tt), with the model's
+1 dB points (``runs/model_codes.csv``). At code 0 the mixers' gm stages set the compression, at
+code 15 the TIAs' output swing. Right: IIP3 at code 0 against the level per tone, transistors
+with the model beside them (``make iip3``, ``runs/iip3.csv`` and ``runs/iip3_linear.csv``).
+
+The curves and the tables are made by ``scripts/datasheet.py`` from the records in ``runs/``.
 
 Gain control
 ------------
@@ -206,6 +264,10 @@ The tester measures every code's transimpedance with no RF and a static LO:
    code is the difference of the two levels divided by 10 uA.
 6. The step from each code to code 15 tracks the RF conversion gain step within 0.5 dB at codes 0
    and 7. The DC offset of each channel cancels in the difference.
+7. Check the high-IIP3 mode by its steered current. Lower TEST with EN high, the LO static and no
+   RF. With LINEAR high, the VDDSTEER current must be at least 1 mA; with LINEAR low, at most
+   20 uA. A die with an open LINEAR path or a dead steering driver fails this step, because test
+   mode itself ignores LINEAR.
 
 Behavioural model
 -----------------
@@ -213,26 +275,38 @@ Behavioural model
 ``model/frontend_analog.va`` is a Verilog-A model of the analog front end with the ports of
 ``frontend_analog``. ``make model`` compiles it with OpenVAF into
 ``build/model/frontend_analog.osdi``, which ngspice loads with ``osdi``. The model is continuous
-in time. It forms the mixer current from the pin voltage through the front end's transconductance
-with tanh compression, multiplied by tanh of each LO pair's voltage (2/pi of switching for a
-square LO). The current enters a differential virtual-ground node that carries the shunt of the
-gm nodes, the commutation resistor in active mode and the feedback network of the code, and a
-one-pole amplifier with the code's gain closes the loop. The outputs clip softly at the TIA's
-output swing. Noise sources at the virtual ground hold the folded RF noise, the commutation and
-feedback resistors and the amplifier, so that .noise gives the model's own noise. The tester
+in time. The pin voltage v is compressed as v (1 + (v/v_x)^2)^(-p/2), whose cubic term
+p v^3/(2 v_x^2) sets the IIP3 and whose power p sets how fast the gain falls through compression.
+A band-pass at 1575.42 MHz with a Q of 4 stands for the LNA's and balun's tuned loads, so that the
+compression's products near three times the LO do not fold onto the IF through the LO's third
+harmonic. The front end's transconductance turns the result into the mixer current, multiplied by
+tanh of each LO pair's voltage (2/pi of switching for a square LO). The current enters a
+differential virtual-ground node that carries the shunt of the gm nodes, the commutation resistor
+in active mode and the feedback network of the code, and a one-pole amplifier with the code's gain
+closes the loop. The outputs clip softly at the TIA's output swing. Noise sources at the virtual
+ground hold the folded RF noise, the commutation and feedback resistors and the amplifier, so that
+.noise gives the model's own noise. LNALIN selects a second set of RF parameters. The tester
 current, enable and the supply current of each pin in each mode are modelled too.
 
 Every parameter comes from block runs at the corner (``benches/model_blocks.sp``): the front-end
 transconductance with the switch outputs at AC ground, the gm-node capacitance, the feedback
-network and the TIA per code, the noise of the RF and IF sides, the compression of the RF path,
-the output swing and the supply currents. The model bench (``signoff sim signoff/frontend.toml
-model``) makes a model card at any corner and prints the model's own figures. The rf bench runs
-the model beside the transistors in its chain transient and prints their difference at code 7.
-``make records`` records the model's gain, noise figure, IIP3 and 1 dB compression against code
+network and the TIA per code, the noise of the RF and IF sides, the output swing and the supply
+currents, in both LNA modes. The compression comes from its own run
+(``benches/model_compression.sp``), which steps one tone through six levels with 48 ns for the
+bias lines to settle at each, into the mixers' virtual grounds, and fits v_x and p to the settled
+gains. Only the benches that drive the model into compression run it (the iip3 bench and
+``make records``), because it costs about 2 CPU-minutes a corner; elsewhere the card leaves v_x
+and p at their defaults. The model bench (``signoff sim signoff/frontend.toml model``) makes a
+model card at any corner and prints the model's own figures. The rf bench runs the model beside
+the transistors in its chain transient and prints their difference at code 7 and, in the
+high-IIP3 mode, at code 15. The iip3 bench drives the model with the same tones and windows as the
+transistors and prints their difference. ``make records`` records the model's gain, noise figure,
+IIP3 and 1 dB compression against code in both modes, with the stage that sets the compression,
 and its IF response at every corner.
 
 The model does not hold the LO harmonics' own conversion, the image of a mismatched pair, DC
-offsets, the LNA's input reactance (its input is a resistor) or any noise in a transient.
+offsets, the LNA's input reactance (its input is a resistor), the bias lines' slow response to the
+RF envelope or any noise in a transient.
 
 Mismatch and calibration
 ------------------------
@@ -251,9 +325,20 @@ settled levels, so the offset does not enter its figures.
 Not met
 -------
 
-Every binding row of the specification is met at the sign-off corners. The design review's aim of
-6.0 dB for the noise figure at every crossing is missed by 0.15 dB at slow and hot with bcs
-passives, where the estimate is 6.15 dB against the specification's 7 dB (nf bench at the
-crossings, ``runs/crossings.csv``, transistors). IIP3 figures at tone
-levels whose third-order slope is not 3 within 0.3 dB/dB are left out of the quoted IIP3
-(``runs/iip3_summary.csv``); at slow_cold the quote rests on one level.
+Every binding row of the specification is met at the sign-off corners. These figures of the
+project's own are not met (``signoff/pending``):
+
+- The high-IIP3 mode's IIP3 at code 0 is -8.03 dBm at tt (iip3 bench, -30 dBm tones, transistors)
+  against the -8 dBm aim.
+- The model's IIP3 at code 0 lies 2.6 dB above the transistors' in both modes at tt, so the
+  model's intermodulation is optimistic by that much. Its 1 dB compression at code 15 lies 1.9 dB
+  (low-noise) and 1.4 dB (high-IIP3) above the transistors'.
+- On the chip the LNA's current rises 11.8 % from 1.08 to 1.32 V at tt, because the bias block's
+  output follows the supply.
+- The design review's aim of 6.0 dB for the noise figure at every crossing is missed at slow and
+  hot with bcs passives (6.30 dB against the specification's 7 dB, nf bench at the crossings,
+  ``runs/crossings.csv``, on the design before the LNA's cascoded replica).
+
+IIP3 figures at tone levels whose third-order slope is not 3 within 0.3 dB/dB are left out of the
+quoted IIP3 (``runs/iip3_summary.csv``, ``runs/iip3_linear_summary.csv``); at slow_hot no level of
+the high-IIP3 mode passes.

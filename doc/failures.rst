@@ -363,3 +363,9 @@ Model two-tone runs at the default tolerances
    70 dB under the tones and reltol 1e-3 leaves errors at about -60 dB. The model's two-tone decks
    run at reltol 1e-6, which gives -14.60 dBm with the band-passes and -14.57 dBm without them from
    one deck (tt, code 0, -40 dBm tones).
+
+Model records out of memory
+   With the tight tolerances set for the whole records deck, each corner's ngspice kept every node
+   of 400 transients and grew past 11 GB, and three corners were killed when the machine ran out of
+   memory. The deck now saves only the IF nodes, drops each run's plot once its file is written,
+   and tightens the tolerances for the two-tone runs alone.

@@ -228,24 +228,71 @@ is 0.273 V over those samples and 0.237 V at slow and cold with bcs passives, ab
 more above the output NMOS's saturation voltage, which a hand estimate puts at 0.10 to 0.15 V, so
 no sample comes within 50 mV of clipping and no row holds it.
 
-Before the high-IIP3 mode existed, `make iip3` ran the iip3 bench at every corner with tones from
--55 to -30 dBm in 5 dB steps
-(`runs/iip3.csv`, extracted leaves). The tones sit at IF 2 and 6 MHz; the bench reads the product
-at 10 MHz in I + jQ and refers it to the 6 MHz tone through the IF pole that the two tones measure.
-The sweep records the slope of the product against the tone level from each level to the next one
-up and flags every level whose slope is not 3 within 0.3 dB/dB, whose tone slope is not 1 within
-0.3, or whose tones are compressed by 1 dB. The quoted IIP3 of a corner is the mean over the
-levels that pass (`runs/iip3_summary.csv`): -15.1 dBm at tt, -16.0 dBm at slow_cold, -14.0 dBm at
-slow_hot and -14.3 dBm at fast_hot, against the stretch limit of -35 dBm. Below -45 dBm the
-products come within the accuracy of the reltol 1e-3 transient, and above -35 dBm the tones start
-to compress, so few levels pass: the slow_cold figure rests on the -35 dBm level alone, and the
-slow_hot one on -50 and -35 dBm, whose neighbours fail.
+`make iip3` runs the iip3 bench at every corner with the low-noise tones from -55 to -30 dBm in
+5 dB steps; the high-IIP3 window of the same transient runs 10 dB higher (`runs/iip3.csv`,
+`runs/iip3_linear.csv`, every drawn leaf extracted, the model beside each run). The tones sit at IF
+2 and 6 MHz; the bench reads the product at 10 MHz in I + jQ and refers it to the 6 MHz tone through
+the IF pole that the two tones measure. The sweep records the slope of the product against the
+tone level from each level to the next one up and flags every level whose slope is not 3 within
+0.3 dB/dB, whose tone slope is not 1 within 0.3, or whose tones are compressed by 1 dB. The quoted
+IIP3 of a corner is the mean over the levels that pass (`runs/iip3_summary.csv`,
+`runs/iip3_linear_summary.csv`):
 
-`scripts/iip3_sweep.py --mode high-iip3 --corners tt`, which `make iip3
-IIP3_ARGS="--mode high-iip3 --corners tt"` runs after its builds, swept the high-IIP3 window from
--40 to -15 dBm at tt (`runs/iip3_linear.csv`). Only the -30 dBm level passes the same tests, with a
-slope of 3.14 dB/dB to -25 dBm, and gives -5.68 dBm; the iip3 bench therefore runs that mode's
-tones at -30 dBm. The other corners of this mode have not been swept.
+| Corner | Low-noise mode | High-IIP3 mode |
+| --- | --- | --- |
+| tt | -17.23 dBm (-45, -40 dBm) | -7.79 dBm (-35, -30 dBm) |
+| slow_cold | -18.31 dBm (-40, -35 dBm) | -9.96 dBm (-45, -30 dBm) |
+| slow_hot | -17.06 dBm (-35 dBm) | no level passes |
+| fast_hot | -16.05 dBm (-40, -35 dBm) | -5.37 dBm (-35, -25 dBm) |
+
+These figures are about 1.7 dB lower than the earlier records, because the intercept now takes the
+IF pole's extra loss at the product off the ratio instead of adding it (doc/failures.rst). The
+stretch limit is -35 dBm. At the typical corner the high-IIP3 mode's -8.03 dBm from the iip3
+bench's -30 dBm tones misses its own -8 dBm row by 0.03 dB, which stays in `signoff/pending`.
+Below -45 dBm in the low-noise mode and -35 dBm in the high-IIP3 mode the products come within the
+accuracy of the reltol 1e-3 transient. One run of the 24 failed: at slow_cold with -45 dBm tones
+the model's deck wrote a time point twice, which the reader refuses, so that run gave no figure in
+either mode; it stays in the records as a failure.
+
+Beside each run the model takes the same tones in its own deck, with its compression fitted at the
+corner. At tt, -40 dBm, it gives -14.60 dBm against the transistors' -17.21 dBm, and -5.45 against
+-8.03 dBm in the high-IIP3 mode. Both agreement rows (within 1 dB) stay in `signoff/pending` after
+three recorded fits (doc/failures.rst, Model IIP3 against the transistors).
+
+`make compression` steps one tone at LO + 4 MHz through eight levels in one transient at codes 0
+and 15 in both modes at tt (`runs/compression.csv`, `runs/compression_summary.csv`, extracted
+leaves). The 1 dB compression points and the model's from `make records` (`runs/model_codes.csv`)
+are:
+
+| Code | Mode | Transistors | Model | Stage in the model |
+| --- | --- | --- | --- | --- |
+| 0 | low-noise | -23.43 dBm | -23.58 dBm | RF path |
+| 0 | high-IIP3 | -14.34 dBm | -14.38 dBm | RF path |
+| 15 | low-noise | -31.84 dBm | -29.91 dBm | TIA output swing |
+| 15 | high-IIP3 | -22.57 dBm | -21.12 dBm | TIA output swing |
+
+At code 0 the balun output's gain still rises slightly (0.24 dB at -27 dBm) while the IF gain
+falls, and the wanted line stops near 0.71 V, so the mixers' gm stages set the compression there.
+At code 15 the TIA's output swing sets it, near 1.25 V. The model follows at code 0 within 0.15 dB
+but compresses 1.4 to 1.9 dB later at code 15, where its swing comes from a DC sweep; that item
+stays in `signoff/pending`. The model records' IIP3 column comes from -50 dBm tones, where the
+model's own products approach its transient's floor: at tt and code 0 it gives -18.91 dBm, against
+-14.60 dBm from the same model at -40 dBm in the iip3 bench, so that column is not a figure to
+design from; it stays in `signoff/pending` too.
+
+The LNA's bias replica now copies M1's drain voltage as well as its gate voltage: a cascode finger
+with its gate at VDDLNA, as M2A's is, holds the replica's drain at M1's VDS. With its bias current
+held, the LNA's current (VDDLNA and VDDSTEER) moves 2.08 % from 1.08 to 1.32 V at tt, relative to
+1.2 V (lna_op, own row lna_supply_current, at most 5 %), against 11 % with the diode replica
+before. On the chip, `make supply` (`runs/supply_current.csv`, extracted leaves, tt) gives VDDLNA
+3.539, 3.745 and 3.958 mA at 1.08, 1.2 and 1.32 V in the low-noise mode, 11.8 % over the range,
+because the bias block's LNA output follows the supply; that stays in `signoff/pending`. The total
+active current is 9.53, 10.46 and 11.36 mA in the low-noise mode and 9.69, 10.61 and 11.50 mA in
+the high-IIP3 mode.
+
+`make crossings` and `make cpu` were not run again on this design: `runs/crossings.csv` and
+`runs/bench_cpu.csv` describe the design before the LNA's cascoded replica and the model's new
+compression run.
 
 ## Run time
 
