@@ -184,9 +184,10 @@ power-down current at most 10 uA at 85 C, fast corner and 1.32 V, and the model 
 transistors at code 7. S11 and IIP3 are stretch figures (at most -10 dB, at least -35 dBm).
 
 At the crossings of the ranges that the sign-off corners leave out (fast and cold; slow and hot,
-and slow and cold, with bcs passives; fast and hot at 1.08 V), every limit holds
-(``runs/crossings.csv``, transistors). The noise figure is highest at slow and hot with bcs
-passives, 6.15 dB.
+and slow and cold, with bcs passives; fast and hot at 1.08 V), every limit held on the design
+before the LNA's cascoded bias replica (``runs/crossings.csv``, transistors); the crossings have
+not been run again since. The noise figure was highest at slow and hot with bcs passives,
+6.30 dB.
 
 Typical curves
 --------------

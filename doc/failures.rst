@@ -326,8 +326,8 @@ Compression read before the bias settles
    0.34 dB. The model's 1 dB point at code 0 therefore lay at -27.66 dBm, where the transistors
    lose 0.25 dB. The compression now has its own run, which steps the tone through six levels with
    48 ns of settling at each, and the model compresses as v (1 + (v/v_x)^2)^(-p/2), fitted to the
-   settled gains. Its 1 dB point at code 0 at tt is -23.66 dBm in the low-noise mode and
-   -14.47 dBm in the high-IIP3 mode, against the transistors' -23.43 and -14.34 dBm
+   settled gains. Its 1 dB point at code 0 at tt is -23.58 dBm in the low-noise mode and
+   -14.38 dBm in the high-IIP3 mode, against the transistors' -23.43 and -14.34 dBm
    (``make records``, ``make compression``).
 
 Model IIP3 against the transistors

@@ -77,8 +77,10 @@ outputs placed symmetrically about it.
 
 ## Results
 
-Figures from `signoff run signoff/frontend.toml` in the clean-clone `.ci/run` of commit f5d6c45,
-which ended SIGNOFF PASS; every figure of that run is recorded per bench and corner in
+Figures from `signoff run signoff/frontend.toml` in the clean-clone `.ci/run` of commit f91ed3a,
+which ended SIGNOFF OPEN: every row passed but three of the project's own, the high-IIP3 mode's
+IIP3 and the model's IIP3 agreement in both modes, which stand in `signoff/pending`. Every figure
+of that run is recorded per bench and corner in
 `runs/signoff_frontend.csv` (`scripts/signoff_record.py`). Every drawn block (gilbert, tia_amp,
 tia_feedback, lna_core, balun_core and bias) is simulated from its extracted layout with merged
 fingers. The lumped inductors, the RF pad with its 80 fF estimate and the ESD diodes stay
@@ -91,27 +93,28 @@ column is the worst over tt, slow_cold, slow_hot and fast_hot, with its corner.
 
 | Row | tt | Worst | Limit | Bench |
 | --- | --- | --- | --- | --- |
-| Gain of I + jQ at +4 MHz, code 15 (function) | 42.0 dB | 39.4 dB, slow_hot | at least 30 dB | rf |
-| Conversion gain at code 15, lower of I and Q | 42.0 dB | 39.4 dB, slow_hot | at least 30 dB | rf |
+| Gain of I + jQ at +4 MHz, code 15 (function) | 42.2 dB | 39.8 dB, slow_hot | at least 30 dB | rf |
+| Conversion gain at code 15, lower of I and Q | 42.2 dB | 39.8 dB, slow_hot | at least 30 dB | rf |
 | Test-mode gain range, code 0 to 15 | 13.56 dB | 13.56 dB, fast_hot | at least 11 dB | testmode |
 | Smallest test-mode step | 0.475 dB | 0.475 dB, slow_cold | at least 0.01 dB | testmode |
 | Test-mode step less RF step, code 0 | -0.13 dB | -0.19 dB, slow_hot | within 0.5 dB (own row: 0.35 dB) | rf |
 | Test-mode step less RF step, code 7 | -0.11 dB | -0.17 dB, slow_hot | within 0.5 dB (own row: 0.35 dB) | rf |
-| Noise figure, DSB estimate from .noise, code 15 | 3.81 dB | 5.50 dB, slow_hot | at most 7 dB | nf |
+| Noise figure, DSB estimate from .noise, code 15 | 3.72 dB | 5.25 dB, slow_hot | at most 7 dB | nf |
 | Wake-up to 1 % of every block current and IF common mode, both LNA modes | 0.38 us | 0.53 us, slow_hot | at most 2 us | wakeup |
-| Active supply current | 10.2 mA | | at most 12 mA | rf |
+| Active supply current | 10.5 mA | | at most 12 mA | rf |
 | Power-down supply current, LINEAR high | 0.03 uA | 1.34 uA, fast_hot | at most 10 uA | powerdown |
 | Lowest phase margin of every TIA loop | 63.0 deg | 56.9 deg, slow_cold | at least 45 deg | stability |
 | State after a supply ramp against an enable wake-up | 0.0 % | 0.0002 %, slow_cold | at most 1 % | startup |
-| Model less transistors, conversion gain at code 7 | -0.11 dB | -0.20 dB, slow_cold | within 1 dB | rf |
+| Model less transistors, conversion gain at code 7 | -0.12 dB | -0.24 dB, slow_cold | within 1 dB | rf |
 | Sequencer bench failures and unknown outputs after reset, RTL and routed netlist | 0, 0 | | 0 | sequencer |
-| S11 at 1575.42 MHz (stretch) | -28.5 dB | -14.3 dB, fast_hot | at most -10 dB | sparam |
-| IIP3 at code 0, tones at -40 dBm (stretch) | -15.3 dBm | tt only | at least -35 dBm | iip3 |
-| Image of I + jQ below the wanted sideband (own row) | 65.1 dB | 53.6 dB, slow_hot | at least 20 dB | rf |
-| LNA input VDS - Vdsat, worse of both modes (own row) | 0.32 V | 0.17 V, slow_cold | at least 0.05 V | lna_op |
+| S11 at 1575.42 MHz (stretch) | -26.5 dB | -14.3 dB, fast_hot | at most -10 dB | sparam |
+| IIP3 at code 0, tones at -40 dBm (stretch) | -17.2 dBm | tt only | at least -35 dBm | iip3 |
+| Image of I + jQ below the wanted sideband (own row) | 68.4 dB | 59.0 dB, slow_hot | at least 20 dB | rf |
+| LNA input VDS - Vdsat, worse of both modes (own row) | 0.31 V | 0.14 V, slow_cold | at least 0.05 V | lna_op |
 | Mixer switch VGS - Vth, LO static outside test mode (own row) | 0.126 V | 0.120 V, slow_cold | at least 0.1 V | wakeup |
 | Feedback Rf above R_u/(19 - code) (own row) | 1.27 % | 2.13 %, slow_hot | at most 3 % | tia_rf |
-| Noise figure of the model at code 15 (own row) | 3.82 dB | 5.44 dB, slow_hot | at most 6 dB | model |
+| Noise figure of the model at code 15 (own row) | 3.82 dB | 5.31 dB, slow_hot |
+| LNA current, 1.08 to 1.32 V on its supplies, against 1.2 V (own row) | 2.08 % | tt only; 5.60 % at fast_hot, printed | within 5 % | lna_op | at most 6 dB | model |
 
 The test-mode figures over the 10 mismatch samples at tt, the sequencer's slack and its routing
 violations were held by the same run; their figures are in `runs/signoff_frontend.csv` and the
@@ -122,23 +125,22 @@ agreement come from one more IF period at code 15 in the rf bench's transient, a
 
 | Row of the high-IIP3 mode | tt | Worst | Limit | Bench |
 | --- | --- | --- | --- | --- |
-| Conversion gain at code 15, lower of I and Q | 32.7 dB | 30.2 dB, fast_hot | at least 24 dB | rf |
-| Gain step at code 15, low-noise less high-IIP3 | 9.36 dB | 8.90 dB, slow_cold to 9.82 dB, fast_hot | 8 to 14 dB | rf |
-| Model less transistors, conversion gain at code 15 | -0.12 dB | -0.28 dB, slow_cold | within 1 dB | rf |
-| Noise figure, DSB estimate from .noise, code 15 | 9.32 dB | 12.05 dB, slow_hot | at most 14 dB | nf |
-| S11 at 1575.42 MHz | -22.3 dB | -12.7 dB, fast_hot | at most -10 dB | sparam |
-| IIP3 at code 0, tones at -30 dBm | -5.90 dBm | tt only | at least -8 dBm | iip3 |
-| VDDSTEER current in active mode without RF, LINEAR high | 2.20 mA | 1.97 mA, slow_cold | at least 1 mA | lna_op |
+| Conversion gain at code 15, lower of I and Q | 32.8 dB | 30.2 dB, fast_hot | at least 24 dB | rf |
+| Gain step at code 15, low-noise less high-IIP3 | 9.41 dB | 8.97 dB, slow_cold to 9.85 dB, fast_hot | 8 to 14 dB | rf |
+| Model less transistors, conversion gain at code 15 | -0.14 dB | -0.31 dB, slow_cold | within 1 dB | rf |
+| Noise figure, DSB estimate from .noise, code 15 | 9.17 dB | 11.69 dB, slow_hot | at most 14 dB | nf |
+| S11 at 1575.42 MHz | -21.3 dB | -12.7 dB, fast_hot | at most -10 dB | sparam |
+| IIP3 at code 0, tones at -30 dBm | -8.03 dBm, missed, pending | tt only | at least -8 dBm | iip3 |
+| Model less transistors, IIP3 at code 0, low-noise and high-IIP3 | 2.61 and 2.59 dB, missed, pending | tt only | within 1 dB | iip3 |
+| VDDSTEER current in active mode without RF, LINEAR high | 2.37 mA | 2.34 mA, slow_cold | at least 1 mA | lna_op |
 | VDDSTEER current in active mode without RF, LINEAR low | 0.0001 uA | 0.0013 uA, fast_hot | at most 20 uA | lna_op |
 
-The whole supply current at code 15 is 10.3 mA at tt in the high-IIP3 mode, 0.14 mA more than in
-the low-noise mode, because M1's drain sits higher with both cascodes on. Against the previous
-release (LNA, balun and bias from their schematics, 0.77 um LNA replica, Lg 17.6 nH), the CI run
-of 0d7e5a1, with those blocks drawn and one reference diode per mixer, gave the gain at code 15 as
-42.03 against 42.00 dB at tt and 39.40 against 39.5 dB at slow_hot, and the noise
-figure 3.81 against 3.85 dB at tt and 5.50 against 5.50 dB at slow_hot. The LNA draws 3.47 mA at
-tt, 2.80 mA at slow_cold and 4.17 mA at fast_hot from its 180 uA finger replica (3.57, 3.08 and
-4.05 mA before); doc/design_review.rst, R24, gives the runs.
+The whole supply current at code 15 is 10.6 mA at tt in the high-IIP3 mode, 0.15 mA more than in
+the low-noise mode, because M1's drain sits higher with both cascodes on (`make supply`). With the
+cascoded bias replica, M1 draws 3.59 mA at tt, 3.55 mA at slow_cold and 3.84 mA at fast_hot
+(lna_op, the CI run above), against 3.47, 2.80 and 4.17 mA with the diode replica in the CI run of 0d7e5a1
+(doc/design_review.rst, R24, gives the runs of the earlier designs). The higher current at
+slow_cold lowers M1's VDS margin there from 0.17 to 0.14 V, against the row's 0.05 V.
 
 The drawn blocks are judged by `signoff run signoff/core.toml` in the same `.ci/run`, which ends
 SIGNOFF PASS: DRC, LVS and extraction pass for gilbert, tia_amp, tia_feedback, lna_core,
@@ -296,19 +298,16 @@ compression run.
 
 ## Run time
 
-The whole `.ci/run` on a clean clone of commit f5d6c45, with a copy of the shared documents beside
-it and HOME unset, took 146 CPU-minutes (user + sys of `time .ci/run`: 144.40 and 1.78 minutes)
-and 27.5 minutes on this 8-core machine, with the machine otherwise idle. Both configurations
-ended SIGNOFF PASS. The run before the shared gm reference, of commit 0d7e5a1, took 160
-CPU-minutes on the same machine. The last run, on a clean clone of commit 37b3489 in the same way, ended
-SIGNOFF PASS for both configurations with every figure of the record equal to that of f5d6c45,
-and took 181 CPU-minutes (178.26 and 2.26) and 35.6 minutes. The host ran slower then: right
-after it, the wakeup bench at tt took 44.0 CPU-seconds on f5d6c45 and 44.9 on 37b3489, run one
-after the other, and 60 CPU-seconds a few minutes before; the commits between change the I/Q
-balance bench's post script, sparam's file reader, comments and records. Against the 200
-CPU-minute limit that run leaves about 10 % of margin. The limit is 200 CPU-minutes, so that a
-2-core machine with both cores busy finishes CI in about 92 minutes. The last release's run of
-the same script took 183 CPU-minutes on another machine of this kind.
+The whole `.ci/run` on a clean clone of commit f91ed3a, with a copy of the shared documents beside
+it and HOME unset, took 172 CPU-minutes (user + sys of `time .ci/run`: 170.36 and 2.07 minutes)
+and 33.1 minutes on this 8-core machine, with the machine otherwise idle. The core configuration
+ended SIGNOFF PASS and the front end SIGNOFF OPEN, with only the three rows of `signoff/pending`
+failing. The commits after it change documents, records and `signoff/pending` only. The iip3 bench
+now makes the model's block and compression runs before its transient; run alone at tt with
+`signoff sim` it took 16.1 minutes of one core, of which those runs took about 3. The
+previous runs took 146 CPU-minutes (f5d6c45) and 181 CPU-minutes (37b3489, on a slower host) on
+this kind of machine. The limit is 200 CPU-minutes, so that a 2-core machine with both cores busy
+finishes CI within 100 minutes; this run took 86 minutes of two cores' time and leaves 14 % of margin.
 
 Before that run, the rf chain transient was profiled (doc/failures.rst, Co-simulated sequencer in
 the LO-driven transients): the sequencer's RTL in Icarus through d_cosim cost about 40 % more than
