@@ -2,6 +2,7 @@
 
 import csv
 import re
+import subprocess
 from pathlib import Path
 
 FIGURE = re.compile(r"^(\w+) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$")
@@ -34,3 +35,12 @@ def without_rerun_failures(rows, rerun, reason_column=4):
     """Rows less the failure lines whose reason points at a run folder of a bench run again."""
     return [row for row in rows
             if not (row[0] == "row" and any(f"/spec/{bench}/" in row[reason_column] for bench in rerun))]
+
+
+def signoff_sim(arguments, label):
+    """Run `signoff sim` with the arguments, print its command and the tail of its output, return its status."""
+    command = ["signoff", "sim", *arguments]
+    print(f"{label}: running", " ".join(command), flush=True)
+    result = subprocess.run(command, capture_output=True, text=True)
+    print(result.stdout[-3000:] + result.stderr[-2000:], flush=True)
+    return result.returncode

@@ -3,7 +3,6 @@
 
 import argparse
 import csv
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from coign.model_records import compression_point  # noqa: E402
 from coign.nf import figure_from_log  # noqa: E402
+from coign.records import signoff_sim  # noqa: E402
 
 CONFIG = "signoff/support/records.toml"
 OUT = Path("build/signoff/compression")
@@ -92,12 +92,9 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     returncode = 0
     if not arguments.read:
-        command = ["signoff", "sim", CONFIG, "compression", "--corner", CORNER, "--at",
-                   "code=" + ",".join(str(code) for code in CODES), "--at", "linear=0,1", "--out", str(OUT)]
-        print("compression: running", " ".join(command), flush=True)
-        result = subprocess.run(command, capture_output=True, text=True)
-        print(result.stdout[-3000:] + result.stderr[-2000:], flush=True)
-        returncode = result.returncode
+        returncode = signoff_sim([CONFIG, "compression", "--corner", CORNER, "--at",
+                                  "code=" + ",".join(str(code) for code in CODES), "--at", "linear=0,1",
+                                  "--out", str(OUT)], "compression")
     runs = [(code, linear, folder(code, linear)) for code in CODES for linear in MODES]
     rows, summary, failed = collect(runs)
     write(rows, summary, failed)

@@ -41,6 +41,17 @@ def signoff_figures():
     return found
 
 
+def label(axis, x, y, title=None, legend=True, **grid):
+    """Axis labels, title, legend and grid of one panel."""
+    axis.set_xlabel(x)
+    axis.set_ylabel(y)
+    if title:
+        axis.set_title(title, fontsize=9)
+    if legend:
+        axis.legend(fontsize=6)
+    axis.grid(alpha=0.3, **grid)
+
+
 def finish(figure, name):
     figure.tight_layout()
     path = DOC / name
@@ -65,16 +76,8 @@ def gain_plot(codes, figures):
         impedances = [test.get(f"zt_i{code}_kohm") for code in range(16)]
         if all(value is not None for value in impedances):
             right.plot(range(16), impedances, color=COLOURS[corner], label=corner)
-    left.set_xlabel("gain code")
-    left.set_ylabel("conversion gain (dB)")
-    left.set_title("RF, I channel; high-IIP3 dashed", fontsize=9)
-    left.legend(fontsize=6)
-    left.grid(alpha=0.3)
-    right.set_xlabel("gain code")
-    right.set_ylabel("transimpedance (kohm)")
-    right.set_title("test mode, I channel", fontsize=9)
-    right.legend(fontsize=6)
-    right.grid(alpha=0.3)
+    label(left, "gain code", "conversion gain (dB)", "RF, I channel; high-IIP3 dashed")
+    label(right, "gain code", "transimpedance (kohm)", "test mode, I channel")
     finish(figure, "datasheet_gain.png")
 
 
@@ -103,11 +106,7 @@ def noise_plot(codes, figures):
             estimate = figures.get(("nf", corner), {}).get(name)
             if estimate is not None:
                 axis.plot([15], [estimate], marker, color=COLOURS[corner], markersize=4)
-    axis.set_xlabel("gain code")
-    axis.set_ylabel("DSB noise figure (dB)")
-    axis.set_title("low-noise solid, high-IIP3 dashed", fontsize=9)
-    axis.legend(fontsize=6)
-    axis.grid(alpha=0.3)
+    label(axis, "gain code", "DSB noise figure (dB)", "low-noise solid, high-IIP3 dashed")
     finish(figure, "datasheet_nf.png")
 
 
@@ -141,11 +140,7 @@ def linearity_plot(compression, codes, sweeps):
             left.plot([float(model[0]["p1db_dbm"])], [-1.0], "x", color=colours[code], markersize=7)
     left.axhline(-1.0, color="grey", linestyle=":", linewidth=0.8)
     left.set_ylim(-4, 0.5)
-    left.set_xlabel("input level (dBm)")
-    left.set_ylabel("gain change (dB)")
-    left.set_title("tt; x: model's 1 dB point", fontsize=9)
-    left.legend(fontsize=6)
-    left.grid(alpha=0.3)
+    label(left, "input level (dBm)", "gain change (dB)", "tt; x: model's 1 dB point")
     for (mode, style), rows in zip(MODES.items(), sweeps):
         for corner in CORNERS:
             points = [row for row in rows if row["corner"] == corner and row["iip3_dbm"]]
@@ -154,11 +149,7 @@ def linearity_plot(compression, codes, sweeps):
             model = [row for row in points if row["model_iip3_dbm"]]
             right.plot([float(row["tone_dbm"]) for row in model], [float(row["model_iip3_dbm"]) for row in model],
                        "x", color=COLOURS[corner], markersize=5)
-    right.set_xlabel("level per tone (dBm)")
-    right.set_ylabel("IIP3 (dBm)")
-    right.set_title("code 0; high-IIP3 dashed; x: model", fontsize=9)
-    right.legend(fontsize=6)
-    right.grid(alpha=0.3)
+    label(right, "level per tone (dBm)", "IIP3 (dBm)", "code 0; high-IIP3 dashed; x: model")
     finish(figure, "datasheet_linearity.png")
 
 

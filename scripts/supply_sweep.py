@@ -3,13 +3,13 @@
 
 import argparse
 import csv
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from coign.nf import figure_from_log  # noqa: E402
+from coign.records import signoff_sim  # noqa: E402
 
 CONFIG = "signoff/support/records.toml"
 OUT = Path("build/signoff/supply")
@@ -82,12 +82,8 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     returncode = 0
     if not arguments.read:
-        command = ["signoff", "sim", CONFIG, "supply", "--corner", CORNER, "--at",
-                   "vdd=" + ",".join(f"{vdd:g}" for vdd in SUPPLIES), "--out", str(OUT)]
-        print("supply: running", " ".join(command), flush=True)
-        result = subprocess.run(command, capture_output=True, text=True)
-        print(result.stdout[-3000:] + result.stderr[-2000:], flush=True)
-        returncode = result.returncode
+        returncode = signoff_sim([CONFIG, "supply", "--corner", CORNER, "--at",
+                                  "vdd=" + ",".join(f"{vdd:g}" for vdd in SUPPLIES), "--out", str(OUT)], "supply")
     rows, failed = collect([(vdd, folder(vdd) / "run.log") for vdd in SUPPLIES])
     write(rows, failed)
     for mode, values in changes(rows).items():

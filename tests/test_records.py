@@ -39,3 +39,14 @@ def test_failures_of_benches_run_again_are_dropped():
     assert without_rerun_failures(rows, ["wakeup"]) == [rows[0], rows[2]]
     assert without_rerun_failures(rows, ["rf"]) == [rows[0], rows[1]]
     assert without_rerun_failures(rows, ["nf"]) == rows
+
+
+def test_signoff_sim_reports_a_failed_call(tmp_path, capsys):
+    import shutil
+    from coign import records
+    print("a configuration that is not there must give a failing status, and the command is printed")
+    if shutil.which("signoff") is None:
+        pytest.fail("signoff is not on PATH")
+    status = records.signoff_sim([str(tmp_path / "none.toml"), "rf"], "check")
+    assert status != 0
+    assert "check: running signoff sim" in capsys.readouterr().out
