@@ -302,7 +302,8 @@ The whole `.ci/run` on a clean clone of commit f91ed3a, with a copy of the share
 it and HOME unset, took 172 CPU-minutes (user + sys of `time .ci/run`: 170.36 and 2.07 minutes)
 and 33.1 minutes on this 8-core machine, with the machine otherwise idle. The core configuration
 ended SIGNOFF PASS and the front end SIGNOFF OPEN, with only the three rows of `signoff/pending`
-failing. The commits after it change documents, records and `signoff/pending` only. The iip3 bench
+failing. The commits after it change documents, records, `signoff/pending` and the record
+scripts' shared helpers (`coign/records.py`, `scripts/datasheet.py`), whose tests pass with `make test`. The iip3 bench
 now makes the model's block and compression runs before its transient; run alone at tt with
 `signoff sim` it took 16.1 minutes of one core, of which those runs took about 3. The
 previous runs took 146 CPU-minutes (f5d6c45) and 181 CPU-minutes (37b3489, on a slower host) on
