@@ -46,6 +46,8 @@ Pins
    * - IBIAS
      - in
      - 10 uA reference current sourced into the pin. Every bias current is mirrored from it.
+       The pin sinks the reference to VSS in power-down too, so switch the reference off with EN;
+       the power-down current of the table is that of the supply pins.
    * - EN
      - in
      - 1 for active or test mode, 0 for power-down.
@@ -127,9 +129,10 @@ without mismatch, and 40.4 dB down at the worst of 10 fixed mismatch samples at 
 LINEAR can change at any time in active mode. The LNA's bias and input match are the same in both
 modes, and the rf bench allows 75 ns of settling after LINEAR rises.
 
-When EN falls, every block current stops and every bias line is clamped. When EN rises, every
-block current and both IF common modes reach 1 % of their final values within the wake-up time
-of the table, with the LO held at its common mode. Start the LO and the RF after that time.
+When EN falls, every block current stops and every bias line is clamped. When EN rises at code 0,
+every block current and both IF common modes reach 1 % of their final values within the wake-up
+time of the table, with the LO held at its common mode. At code 15 the mixer trim servo settles
+later, so start the LO and the RF 2 us after EN rises.
 
 Electrical characteristics
 --------------------------
@@ -220,8 +223,8 @@ estimate at code 15 (nf bench).
    :alt: Time for each block current and IF common mode to settle within 1 % after EN rises, at
          each corner.
 
-Time from EN rising until each block's supply current and each IF common mode stays within 1 % of
-its final value (wakeup bench, transistors); the limit is 2 us.
+Time from EN rising at code 0 until each block's supply current and each IF common mode stays
+within 1 % of its final value (wakeup bench, transistors); the limit is 2 us.
 
 .. image:: datasheet_linearity.png
    :width: 600
@@ -256,9 +259,9 @@ The tester measures every code's transimpedance with no RF and a static LO:
 2. Raise EN, then TEST. The LNA turns off, the mixer switches are set fully on and off by the
    bias block, and the tester current is injected into both TIAs.
 3. Drive TCLK with a square wave (1 MHz in the benches; the logic is timed to 50 MHz). The
-   sequencer holds code 0 for the first full TCLK period after the first falling edge of TCLK
-   that follows TEST rising, and each rising edge after that advances the code by one, wrapping
-   after 15.
+   sequencer holds code 0 from TEST rising until the second rising edge of TCLK, so code 0 owns
+   the full period that starts at the first rising edge after TEST rises, whatever the TCLK level
+   when TEST rose. Each rising edge after that advances the code by one, wrapping after 15.
 4. Drive ITEST at 15 uA in the first half of each TCLK period and 5 uA in the second half.
 5. In each period, read the differential output of each channel late in each half period, after
    it has settled (the benches average the last 60 % of each half). The transimpedance of the

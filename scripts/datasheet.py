@@ -228,7 +228,7 @@ CHARACTERISTICS = (
     ("S11", "1575.42 MHz", "sparam", "s11_db", "dB", "transistors"),
     ("Active supply current", "code 15", "rf", "idd_ma", "mA", "transistors"),
     ("Power-down supply current", "EN low", "powerdown", "idd_ua", "uA", "transistors"),
-    ("Wake-up to 1 % of final", "EN rising", "wakeup", "wakeup_us", "us", "transistors"),
+    ("Wake-up to 1 % of final", "EN rising, code 0", "wakeup", "wakeup_us", "us", "transistors"),
     ("Lowest phase margin of the TIA loops", "codes 0, 7, 15", "stability", "pm_min_deg", "deg", "transistors"),
     ("Input IP3", "code 0, -40 dBm tones", "iip3", "iip3_dbm", "dBm", "transistors"),
     ("LNA current change, 1.08 to 1.32 V", "LO static, both LNA pins", "lna_op", "lna_supply_change_pct", "%",

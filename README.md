@@ -100,7 +100,7 @@ column is the worst over tt, slow_cold, slow_hot and fast_hot, with its corner.
 | Test-mode step less RF step, code 0 | -0.13 dB | -0.19 dB, slow_hot | within 0.5 dB (own row: 0.35 dB) | rf |
 | Test-mode step less RF step, code 7 | -0.11 dB | -0.17 dB, slow_hot | within 0.5 dB (own row: 0.35 dB) | rf |
 | Noise figure, DSB estimate from .noise, code 15 | 3.72 dB | 5.25 dB, slow_hot | at most 7 dB | nf |
-| Wake-up to 1 % of every block current and IF common mode, both LNA modes | 0.38 us | 0.53 us, slow_hot | at most 2 us | wakeup |
+| Wake-up to 1 % of every block current and IF common mode, both LNA modes, code 0 | 0.38 us | 0.53 us, slow_hot | at most 2 us | wakeup |
 | Active supply current | 10.5 mA | | at most 12 mA | rf |
 | Power-down supply current, LINEAR high | 0.03 uA | 1.34 uA, fast_hot | at most 10 uA | powerdown |
 | Lowest phase margin of every TIA loop | 63.0 deg | 56.9 deg, slow_cold | at least 45 deg | stability |
