@@ -298,9 +298,20 @@ compression run.
 
 ## Run time
 
+The last whole `.ci/run`, on a clean clone of commit 328a875 (the datasheet corrections after
+f91ed3a, documents only) with HOME unset and no copy of the shared documents beside it, took
+346 CPU-minutes (user + sys of `time .ci/run`: 342.75 and 3.23 minutes) and 70.6 minutes on an
+8-core 2.0 GHz machine of this kind with nothing else running. That is over the limit of
+200 CPU-minutes; it stays in `signoff/pending` (ci_cpu_time). The tests passed (228), the core
+configuration ended SIGNOFF PASS and the front end SIGNOFF OPEN with the same three failing rows
+as the run of f91ed3a below; each of its 1,330 nominal-corner figures, read from the run's folder
+as `scripts/signoff_record.py` reads them, equals that run's record (`runs/signoff_frontend.csv`),
+so the benches did the same work. Where the extra time went was not measured: no bench was run
+alone on this machine.
+
 The whole `.ci/run` on a clean clone of commit f91ed3a, with a copy of the shared documents beside
 it and HOME unset, took 172 CPU-minutes (user + sys of `time .ci/run`: 170.36 and 2.07 minutes)
-and 33.1 minutes on this 8-core machine, with the machine otherwise idle. The core configuration
+and 33.1 minutes on an 8-core machine of this kind, with the machine otherwise idle. The core configuration
 ended SIGNOFF PASS and the front end SIGNOFF OPEN, with only the three rows of `signoff/pending`
 failing. The commits after it change documents, records, `signoff/pending` and the record
 scripts' shared helpers (`coign/records.py`, `scripts/datasheet.py`), whose tests pass with `make test`. The iip3 bench
