@@ -44,11 +44,13 @@ build/model/frontend_analog.osdi: model/frontend_analog.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
-# drawn leaves: GDS of the leaves and iq_core, then their extracted netlists with merged fingers
+# drawn leaves: GDS of the leaves and iq_core, checked for space beside wide metal, then their extracted
+# netlists with merged fingers
 DRAWN := gilbert tia_amp tia_feedback iq_core lna_core balun_core bias
 
 layout: setup
 	$(PYTHON) layout/draw.py
+	$(PYTHON) scripts/wide_space.py $(DRAWN:%=build/gds/%.gds)
 
 extracted: layout
 	$(SIGNOFF) extract signoff/support/magic.toml $(DRAWN) --to build/extracted/magic

@@ -203,10 +203,12 @@ def port(cell, name, x0, y0, x1, y1):
 
 def draw_caps(cell):
     print("gilbert: coupling MIMs and their plate ports")
+    # Each Metal5 bottom plate reaches 0.6 um past its MIM and is over 10 um wide, so plates side by
+    # side keep 0.6 um of Metal5 between them (Mn.f): 1.8 um between the MIMs.
     mim(cell, 18, 3.3, 3.3)    # XCRP
-    mim(cell, 18, 22.9, 3.3)   # XCRN
+    mim(cell, 18, 23.1, 3.3)   # XCRN
     mim(cell, 12, 15.4, 30.7)  # XCLP
-    mim(cell, 12, 28.9, 30.7)  # XCLN
+    mim(cell, 12, 29.2, 30.7)  # XCLN
 
     # land on the bottom plates
     for x, y in [(20.7, RF_LOW), (20.7, RF_HIGH), (40.3, RF_LOW), (40.3, RF_HIGH), (26.8, LO_PLATE), (40.3, LO_PLATE)]:
