@@ -81,9 +81,17 @@ Figures from `signoff run signoff/frontend.toml` in the clean-clone `.ci/run` of
 which ended SIGNOFF OPEN: every row passed but three of the project's own, the high-IIP3 mode's
 IIP3 and the model's IIP3 agreement in both modes, which stand in `signoff/pending`. Every figure
 of that run is recorded per bench and corner in
-`runs/signoff_frontend.csv` (`scripts/signoff_record.py`). Every drawn block (gilbert, tia_amp,
-tia_feedback, lna_core, balun_core and bias) is simulated from its extracted layout with merged
-fingers. The lumped inductors, the RF pad with its 80 fF estimate and the ESD diodes stay
+`runs/signoff_frontend.csv` (`scripts/signoff_record.py`). Two of gilbert's coupling MIMs have
+moved since, 0.2 and 0.3 um further from their neighbours (doc/failures.rst, Coupling MIM plates too close). In the
+clean-clone `.ci/run` of 5ca96c1 that followed, with the same verdict and the same three rows
+failing, 409 of the record's 1,330 nominal-corner figures changed, each by at most 0.05 or at
+most 0.5 %, except at tt the IIP3 at code 0 (-17.35 and -8.17 dBm in the low-noise and high-IIP3
+modes, from -17.21 and -8.03), the model's IIP3 above the transistors' (2.73 and 2.74 dB, from
+2.61 and 2.59), the IIP3 at the balun level (-11.38 and -2.74 dBm, from -12.46 and -2.83), and the
+image rejection, 66.40 dB at tt and 61.71 dB at worst (slow_cold), from 68.42 and 59.02 dB
+(slow_hot). The tables and the datasheet's characteristics give the record of f91ed3a.
+Every drawn block (gilbert, tia_amp, tia_feedback, lna_core, balun_core and bias) is simulated
+from its extracted layout with merged fingers. The lumped inductors, the RF pad with its 80 fF estimate and the ESD diodes stay
 schematic in the lna and balun levels, and the joins between the blocks carry the wire estimates
 in `frontend_analog`, so signoff prints every chain row as met on the schematic. The co-simulated
 sequencer in the rf and iip3 benches and the routed one in the others use the kit's standard
@@ -255,7 +263,8 @@ IIP3 of a corner is the mean over the levels that pass (`runs/iip3_summary.csv`,
 These figures are about 1.7 dB lower than the earlier records, because the intercept now takes the
 IF pole's extra loss at the product off the ratio instead of adding it (doc/failures.rst). The
 stretch limit is -35 dBm. At the typical corner the high-IIP3 mode's -8.03 dBm from the iip3
-bench's -30 dBm tones misses its own -8 dBm row by 0.03 dB, which stays in `signoff/pending`.
+bench's -30 dBm tones misses its own -8 dBm row by 0.03 dB (-8.17 dBm in the CI run of 5ca96c1),
+which stays in `signoff/pending`.
 Below -45 dBm in the low-noise mode and -35 dBm in the high-IIP3 mode the products come within the
 accuracy of the reltol 1e-3 transient. One run of the 24 failed: at slow_cold with -45 dBm tones
 the model's deck wrote a time point twice, which the reader refuses, so that run gave no figure in
@@ -303,7 +312,15 @@ compression run.
 
 ## Run time
 
-The last whole `.ci/run`, on a clean clone of commit 328a875 (the datasheet corrections after
+The last whole `.ci/run`, on a clean clone of commit 5ca96c1 (the coupling MIMs moved) with HOME
+unset and no copy of the shared documents beside it, took 292.5 CPU-minutes (user + sys of
+`time .ci/run`: 289.52 and 3.00 minutes) and 53.5 minutes on an 8-core AMD EPYC machine of this
+kind with nothing else running: over the limit of 200 CPU-minutes
+(`signoff/pending`, ci_cpu_time). The tests passed (237), `make layout` found no fault of space
+beside wide metal, the core configuration ended SIGNOFF PASS and the front end SIGNOFF OPEN with
+the three rows of `signoff/pending` failing (figures under Results).
+
+The whole `.ci/run` on a clean clone of commit 328a875 (the datasheet corrections after
 f91ed3a, documents only) with HOME unset and no copy of the shared documents beside it, took
 346 CPU-minutes (user + sys of `time .ci/run`: 342.75 and 3.23 minutes) and 70.6 minutes on an
 8-core 2.0 GHz machine of this kind with nothing else running. That is over the limit of
