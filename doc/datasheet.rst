@@ -335,8 +335,8 @@ project's own are not met (``signoff/pending``):
 - The high-IIP3 mode's IIP3 at code 0 is -8.17 dBm at tt (iip3 bench, -30 dBm tones, transistors,
   clean-clone CI of 5ca96c1) against the -8 dBm aim.
 - The model's IIP3 at code 0 lies 2.7 dB above the transistors' in both modes at tt (the same
-  run), so the model's intermodulation is optimistic by that much. Its 1 dB compression at code 15 lies 1.9 dB
-  (low-noise) and 1.4 dB (high-IIP3) above the transistors'.
+  run), so the model's intermodulation is optimistic by that much. Its 1 dB compression at
+  code 15 lies 1.9 dB (low-noise) and 1.4 dB (high-IIP3) above the transistors'.
 - On the chip the LNA's current rises 11.8 % from 1.08 to 1.32 V at tt, because the bias block's
   output follows the supply.
 - The design review's aim of 6.0 dB for the noise figure at every crossing is missed at slow and

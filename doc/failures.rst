@@ -141,10 +141,10 @@ Coupling MIM plates too close
    The four coupling MIMs of gilbert stood 1.6 and 1.5 um apart, so their Metal5 bottom plates,
    each 0.6 um larger than its MIM on every side and over 10 um wide, were 0.4 and 0.3 um apart
    over runs of 19.2 and 13.2 um, against the kit's 0.6 um (Mn.f), in gilbert and twice in
-   iq_core. The kit's KLayout deck that the sign-off's DRC runs reports Mn.f only where a wide
-   line faces a narrower one, so it passed them. The MIMs now stand 1.8 um apart, which leaves
-   0.6 um of Metal5, and ``make layout`` checks the rule between any two lines
-   (``scripts/wide_space.py``).
+   iq_core. The kit's KLayout deck that the sign-off's DRC runs passed them; in one-cell runs it
+   reported Mn.f beside a narrow line but not between two wide ones. The MIMs now stand 1.8 um
+   apart, which leaves 0.6 um of Metal5, and ``make layout`` checks the wide-line rules of
+   Metal1 to Metal5 between any two lines (``scripts/wide_space.py``).
 
 Benches and logic
 -----------------

@@ -2,10 +2,12 @@
 
 Each rule asks for a larger space where at least one of two lines is wider than a width and
 their parallel run is longer than a length. The kit's KLayout deck, which the sign-off's drc
-runs, reports these only where a wide line faces a narrower one; two lines that are both wide
-pass it at any space. This check stands in for that case: the wide part of every metal polygon
-is checked against every other polygon of the same metal, the narrower ones included. Widths,
-runs and spaces come from the kit's own rule table. Exit 1 on a fault, 2 when it can't run.
+runs, reported a narrow line too close to a wide one but none of three pairs of lines that were
+both wide and too close, in one-cell runs of its metal1 and metaln tables. This check stands in
+for that case: the wide part of every metal polygon is checked against every other polygon of
+the same metal, the narrower ones included; notches inside one polygon are not checked. Widths,
+runs and spaces come from the kit's own rule table. Exit 1 on a fault, 2 when it can't run,
+a cell with no shape on Metal1 to Metal5 among them.
 """
 
 import argparse
@@ -60,17 +62,21 @@ def top_cell(path):
 
 
 def faults(path, table):
-    """(rule, space, x, y) in um of each place where facing edges lie closer than their rule, in one cell."""
+    """(rule, space, x, y) in um of each place where facing edges lie closer than their rule, in one cell,
+    and the number of metal polygons looked at."""
     layout, top = top_cell(path)
     dbu = layout.dbu
     # two wide lines face each other from both sides: each place is reported once
     found = set()
+    polygons = 0
     for name, layer, space, width, run in table:
         index = layout.find_layer(layer, 0)
         if index is None:
             continue
         metal = db.Region(top.begin_shapes_rec(index))
         metal.merge()
+        if name.endswith(".e"):  # each metal has an e and an f rule: count its polygons once
+            polygons += metal.count()
         half, gap = round(width / 2 / dbu), round(space / dbu)
         for polygon in metal.each():
             line = db.Region(polygon)
@@ -84,7 +90,9 @@ def faults(path, table):
             for pair in pairs.each():
                 centre = pair.bbox().center()
                 found.add((name, round(pair.distance() * dbu, 3), round(centre.x * dbu, 3), round(centre.y * dbu, 3)))
-    return sorted(found)
+    if not polygons:
+        raise CheckError(f"{path} has no shape on Metal1 to Metal5")
+    return sorted(found), polygons
 
 
 def main(argv=None):
@@ -99,9 +107,10 @@ def main(argv=None):
         table = rules(args.rules or Path(os.environ["PDK_ROOT"]) / RULE_TABLE)
         count = 0
         for path in args.gds:
-            found = faults(path, table)
+            found, polygons = faults(path, table)
             for name, distance, x, y in found:
                 print(f"wide_space: {Path(path).stem} {name}: {distance:.3f} um at ({x:.3f}, {y:.3f})")
+            print(f"wide_space: {Path(path).stem}: {polygons} metal polygons, {len(found)} faults")
             count += len(found)
     except CheckError as error:
         print(f"wide_space: {error}", file=sys.stderr)

@@ -34,7 +34,7 @@ def table():
 
 
 def found(path):
-    return wide_space.faults(path, table())
+    return wide_space.faults(path, table())[0]
 
 
 def test_kit_rule_values():
@@ -101,6 +101,11 @@ def test_missing_or_garbled_input_fails(tmp_path, monkeypatch):
     garbled = tmp_path / "garbled.gds"
     garbled.write_bytes(b"not a stream file\n")
     assert wide_space.main([str(garbled)]) == 2
+
+    no_metal = gdstk.Library()
+    no_metal.add(gdstk.Cell("empty").add(gdstk.rectangle((0, 0), (20, 20), layer=36, datatype=0)))
+    no_metal.write_gds(str(tmp_path / "no_metal.gds"))
+    assert wide_space.main([str(tmp_path / "no_metal.gds")]) == 2
 
     library = gdstk.Library()
     library.add(gdstk.Cell("one"), gdstk.Cell("two"))

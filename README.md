@@ -153,11 +153,11 @@ slow_cold lowers M1's VDS margin there from 0.17 to 0.14 V, against the row's 0.
 The drawn blocks are judged by `signoff run signoff/core.toml` in the same `.ci/run`, which ends
 SIGNOFF PASS: DRC, LVS and extraction pass for gilbert, tia_amp, tia_feedback, lna_core,
 balun_core, bias and iq_core, and each has a row of the project's own on its extracted netlist.
-The kit's KLayout deck, which that DRC runs, reports the larger space beside a wide metal line
-(the kit's rules M1.e, M1.f, Mn.e and Mn.f) only where the wide line faces a narrower one, so
-`make layout` checks every pair of lines on Metal1 to Metal5 of the seven cells for those rules
-with `scripts/wide_space.py`, and fails on a fault; the row kit_deck_wide_space in
-`signoff/pending` keeps the deck's gap open.
+The kit's KLayout deck, which that DRC runs, missed the larger space beside a wide metal line
+(the kit's rules M1.e, M1.f, Mn.e and Mn.f) between two lines that were both wide, in one-cell
+runs of it made here, so `make layout` checks the wide part of each line on Metal1 to Metal5 of
+the seven cells against every other line of its metal with `scripts/wide_space.py`, and fails on
+a fault; the row kit_deck_wide_space in `signoff/pending` keeps the deck's gap open.
 
 | Row of the drawn blocks | tt | Worst | Limit | Bench |
 | --- | --- | --- | --- | --- |
