@@ -312,13 +312,17 @@ compression run.
 
 ## Run time
 
-The last whole `.ci/run`, on a clean clone of commit 5ca96c1 (the coupling MIMs moved) with HOME
-unset and no copy of the shared documents beside it, took 292.5 CPU-minutes (user + sys of
-`time .ci/run`: 289.52 and 3.00 minutes) and 53.5 minutes on an 8-core AMD EPYC machine of this
-kind with nothing else running: over the limit of 200 CPU-minutes
-(`signoff/pending`, ci_cpu_time). The tests passed (237), `make layout` found no fault of space
-beside wide metal, the core configuration ended SIGNOFF PASS and the front end SIGNOFF OPEN with
-the three rows of `signoff/pending` failing (figures under Results).
+The last whole `.ci/run`, on a clean clone of commit 3e3b9a7 (the review of the wide-space check)
+with HOME unset and no copy of the shared documents beside it, took 189.1 CPU-minutes (user + sys
+of `time .ci/run`: 186.68 and 2.39 minutes) and 37.4 minutes on an 8-core AMD EPYC machine of
+this kind with nothing else running, 5 % under the limit of 200 CPU-minutes. The same run of
+commit 5ca96c1 (the coupling MIMs moved) an hour earlier on the same machine, whose benches
+differ from it in nothing, took 292.5 CPU-minutes (289.52 and 3.00) and 53.5 minutes. Why the same
+work cost half as much again was not measured, so the limit is not held with margin
+(`signoff/pending`, ci_cpu_time). In both runs the tests passed (237), `make layout` found no
+fault of space beside wide metal, the core configuration ended SIGNOFF PASS and the front end
+SIGNOFF OPEN with the three rows of `signoff/pending` failing at the same three figures (under
+Results).
 
 The whole `.ci/run` on a clean clone of commit 328a875 (the datasheet corrections after
 f91ed3a, documents only) with HOME unset and no copy of the shared documents beside it, took
